@@ -1,0 +1,54 @@
+* TITDLL ANALOG TOP
+* The logic is not built yet, so band, mode, hold and the PFD enable are ports here, and the samplers and the
+* comparator outputs leave as ports for the logic to take.
+.subckt titdll_analog refp refn outp outn band0 band1 band2 m0 m1 hold en rst_n refclk el harm wa wb tlo thi
++ mon_clk vctrl vcc vdd gnd
+
+* LINE
+xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 band2
++ vmid vwlo vwhi ibp vcc vdd gnd line
+
+* TAP LOADS
+* Every tap carries one combiner input and one converter input, real or dummy, so that all taps see the same load.
+xcomb t0p t0n t1p t1n t2p t2n t3p t3n m0 m1 combp combn vcc gnd combiner
+xcload4 t4p t4n vcc gnd combiner_load
+xcload5 t5p t5n vcc gnd combiner_load
+xcload6 t6p t6n vcc gnd combiner_load
+xcload7 t7p t7n vcc gnd combiner_load
+xcload8 t8p t8n vcc gnd combiner_load
+xconvref t0p t0n ref vcc vdd gnd c2c
+xconvfb t8p t8n fb vcc vdd gnd c2c
+xconvh t3p t3n h vcc vdd gnd c2c
+xconvload1 t1p t1n vcc gnd c2c_load
+xconvload2 t2p t2n vcc gnd c2c_load
+xconvload4 t4p t4n vcc gnd c2c_load
+xconvload5 t5p t5n vcc gnd c2c_load
+xconvload6 t6p t6n vcc gnd c2c_load
+xconvload7 t7p t7n vcc gnd c2c_load
+
+* DETECTOR AND PUMP
+xpfd ref fb h en up upb dn dnb el harm wa wb refclk vdd gnd pfd
+xpump up upb dn dnb hold vctrl vmid ibp vdd gnd pump
+xwin vctrl vwlo vwhi tlo thi vdd gnd wincomp
+
+* OUTPUT AND MONITOR
+xout combp combn outp outn vcc gnd outbuf
+xdiv8 combp combn d8p d8n vcc gnd div8
+xconvmon d8p d8n mon vcc vdd gnd c2c
+xdiv4 mon mon_clk rst_n vdd gnd div4
+
+* WIRE LOADS
+* Estimated until layout: 20 fF on the longer combiner output, 5 fF on local nets.
+cw_combp combp gnd 20f
+cw_combn combn gnd 20f
+cw_ref ref gnd 5f
+cw_fb fb gnd 5f
+cw_h h gnd 5f
+cw_up up gnd 5f
+cw_upb upb gnd 5f
+cw_dn dn gnd 5f
+cw_dnb dnb gnd 5f
+cw_d8p d8p gnd 5f
+cw_d8n d8n gnd 5f
+cw_mon mon gnd 5f
+.ends titdll_analog

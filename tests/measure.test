@@ -1,0 +1,443 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches measure.tcl]
+set cases [file join $here cases wrdata]
+
+# Lists of numbers equal within 1e-6 of the unit used in the test (ps or %)
+proc numbers_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch numbers numbers_match
+
+proc ps {seconds} {
+    return [lmap t $seconds {expr {$t * 1e12}}]
+}
+
+proc seconds {picoseconds} {
+    return [lmap t $picoseconds {expr {$t * 1e-12}}]
+}
+
+# Reference edges every 1250 ps, feedback offset by the given ps
+proc grid {count period offset} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {($k * $period + $offset) * 1e-12}]
+    }
+    return $edges
+}
+
+# Nine edges on a 312.5 ps grid with ps offsets at the given indices
+proc jittered {offsets} {
+    set edges [grid 9 312.5 0]
+    foreach {index offset} $offsets {
+        lset edges $index [expr {[lindex $edges $index] + $offset * 1e-12}]
+    }
+    return $edges
+}
+
+# Rises every 312.5 ps and one fall a cycle at the given duties
+proc clock_edges {duties} {
+    set rises {}
+    set falls {}
+    set k 0
+    foreach duty $duties {
+        lappend rises [expr {$k * 312.5e-12}]
+        lappend falls [expr {($k + $duty) * 312.5e-12}]
+        incr k
+    }
+    lappend rises [expr {$k * 312.5e-12}]
+    return [list $rises $falls]
+}
+
+proc load {name} {
+    global cases
+    return [measure::read_wrdata [file join $cases $name]]
+}
+
+proc wave_edges {data plus minus direction} {
+    return [measure::diff_crossings [dict get $data time] [dict get $data $plus] \
+        [dict get $data $minus] $direction]
+}
+
+# READ_WRDATA
+
+test read-1.1 {columns in header order, one value a row} -body {
+    set data [load phase.txt]
+    list [dict keys $data] [llength [dict get $data time]] [llength [dict get $data v(fbn)]]
+} -result {{time v(refp) v(refn) v(fbp) v(fbn)} 401 401}
+
+test read-1.2 {values of a row} -body {
+    set data [load clock.txt]
+    set row 5
+    lmap name [dict keys $data] {lindex [dict get $data $name] $row}
+} -match numbers -result {62.5e-12 2.15 2.25 0.4}
+
+test read-1.3 {committed cases match their generator} -setup {
+    set scratch [makeDirectory regenerated]
+} -body {
+    exec [info nameofexecutable] [file join $here cases make_wrdata.tcl] $scratch
+    set differ {}
+    foreach path [lsort [glob -directory $cases *.txt]] {
+        set name [file tail $path]
+        set old [open $path r]
+        set new [open [file join $scratch $name] r]
+        if {[read $old] ne [read $new]} {
+            lappend differ $name
+        }
+        close $old
+        close $new
+    }
+    set differ
+} -cleanup {
+    removeDirectory regenerated
+} -result {}
+
+test read-2.1 {missing file fails} -body {
+    measure::read_wrdata [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*not found}
+
+test read-2.2 {empty file fails} -body {
+    load empty.txt
+} -returnCodes error -match glob -result {*is empty}
+
+test read-2.3 {header and no rows fails} -body {
+    load header_only.txt
+} -returnCodes error -match glob -result {*no data}
+
+test read-2.4 {rows without a header fail} -body {
+    load no_header.txt
+} -returnCodes error -match glob -result {*header expected*}
+
+test read-2.5 {row with a field missing fails} -body {
+    load short_row.txt
+} -returnCodes error -match glob -result {*:6: 3 fields, header has 4}
+
+test read-2.6 {row with an extra field fails} -body {
+    load long_row.txt
+} -returnCodes error -match glob -result {*:6: 5 fields, header has 4}
+
+test read-2.7 {garbled number fails} -body {
+    load garbled.txt
+} -returnCodes error -match glob -result {*:6: field "5.000000000Oe-11" is not a number}
+
+test read-2.8 {row cut inside a number fails} -body {
+    load truncated.txt
+} -returnCodes error -match glob -result {*:9: field "1.2000000000e+" is not a number}
+
+test read-2.9 {nan from a failed run fails} -body {
+    load nan.txt
+} -returnCodes error -match glob -result {*:6: field "-nan" is not a number}
+
+test read-3.1 {missing column is named} -body {
+    measure::column [load clock.txt] v(out)
+} -returnCodes error -match glob -result {no column v(out) *}
+
+# CROSSINGS
+
+test crossings-1.1 {rise, fall and both on a triangle} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 2 1 0}
+    list [measure::crossings $times $values 1.5 rise] [measure::crossings $times $values 1.5 fall] \
+        [measure::crossings $times $values 1.5 both]
+} -result {1.5 2.5 {1.5 2.5}}
+
+test crossings-1.2 {samples resting on the level give one crossing} -body {
+    measure::crossings {0 1 2 3 4 5} {0 1 1 1 2 0} 1 both
+} -match numbers -result {1 4.5}
+
+test crossings-1.3 {interpolated between samples} -body {
+    measure::crossings {0 1e-12} {0 1.2} 0.3 rise
+} -match numbers -result {0.25e-12}
+
+test crossings-2.1 {unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {direction must be*}
+
+test crossings-2.2 {unequal lengths fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -match glob -result {3 times against 2 values}
+
+test crossings-3.1 {differential clock rises from a file} -body {
+    ps [wave_edges [load clock.txt] v(outp) v(outn) rise]
+} -match numbers -result {68.75 381.25 693.75 1006.25 1318.75 1631.25 1943.75}
+
+test crossings-3.2 {differential clock falls from a file} -body {
+    ps [wave_edges [load clock.txt] v(outp) v(outn) fall]
+} -match numbers -result {231.25 531.25 831.25 1168.75 1468.75 1793.75}
+
+test crossings-3.3 {single-ended clock at mid-supply matches} -body {
+    set data [load clock.txt]
+    ps [measure::crossings [dict get $data time] [dict get $data v(clk)] 0.6 fall]
+} -match numbers -result {231.25 531.25 831.25 1168.75 1468.75 1793.75}
+
+test crossings-3.4 {between keeps edges inside the window} -body {
+    measure::between {1 2 3 4 5} 2 4
+} -result {2 3 4}
+
+# PHASE ERROR
+
+test phase-1.1 {feedback 12 ps late} -body {
+    set pairs [measure::phase_error [grid 4 1250 0] [grid 4 1250 12]]
+    ps [measure::error_values $pairs]
+} -match numbers -result {12 12 12 12}
+
+test phase-1.2 {feedback 7 ps early} -body {
+    ps [measure::error_values [measure::phase_error [grid 4 1250 100] [grid 4 1250 93]]]
+} -match numbers -result {-7 -7 -7 -7}
+
+test phase-1.3 {pairs carry the reference edge time} -body {
+    set pairs [measure::phase_error [grid 3 1250 100] [grid 3 1250 112]]
+    ps [lmap pair $pairs {lindex $pair 0}]
+} -match numbers -result {100 1350 2600}
+
+test phase-1.4 {swapped arguments flip the sign} -body {
+    ps [measure::error_values [measure::phase_error [grid 4 1250 12] [grid 4 1250 0]]]
+} -match numbers -result {-12 -12 -12 -12}
+
+test phase-1.5 {feedback 0.6 period late pairs as 0.4 period early} -body {
+    set pairs [measure::phase_error [grid 4 1250 0] [grid 3 1250 750]]
+    ps [concat {*}$pairs]
+} -match numbers -result {1250 -500 2500 -500 3750 -500}
+
+test phase-1.6 {reference edge with no feedback edge near it is skipped} -body {
+    set feedback [seconds {12 1262 3762}]
+    ps [concat {*}[measure::phase_error [grid 4 1250 0] $feedback]]
+} -match numbers -result {0 12 1250 12 3750 12}
+
+test phase-1.7 {extra feedback edge does not move the pairing} -body {
+    set feedback [seconds {-640 12 1262 2512 3762 5012}]
+    ps [measure::error_values [measure::phase_error [grid 4 1250 0] $feedback]]
+} -match numbers -result {12 12 12 12}
+
+test phase-1.8 {integer edges divide as reals} -body {
+    concat {*}[measure::phase_error {0 3 6} {1 4 7}]
+} -match numbers -result {0 1 3 1 6 1}
+
+test phase-2.1 {differential waveforms 25 ps late, rising} -body {
+    set data [load phase.txt]
+    set pairs [measure::phase_error [wave_edges $data v(refp) v(refn) rise] \
+        [wave_edges $data v(fbp) v(fbn) rise]]
+    ps [concat {*}$pairs]
+} -match numbers -result {118.75 25 1368.75 25 2618.75 25 3868.75 25}
+
+test phase-2.2 {differential waveforms 25 ps late, falling} -body {
+    set data [load phase.txt]
+    set pairs [measure::phase_error [wave_edges $data v(refp) v(refn) fall] \
+        [wave_edges $data v(fbp) v(fbn) fall]]
+    ps [measure::error_values $pairs]
+} -match numbers -result {25 25 25 25}
+
+test phase-3.1 {one reference edge fails} -body {
+    measure::phase_error [grid 1 1250 0] [grid 4 1250 0]
+} -returnCodes error -match glob -result {phase error needs two*}
+
+test phase-3.2 {one feedback edge fails} -body {
+    measure::phase_error [grid 4 1250 0] [grid 1 1250 0]
+} -returnCodes error -match glob -result {phase error needs two*}
+
+test phase-3.3 {no feedback edge near any reference edge fails} -body {
+    measure::phase_error [grid 2 1250 0] [grid 2 1250 10000]
+} -returnCodes error -match glob -result {no feedback edge*}
+
+test phase-3.4 {edges out of order fail} -body {
+    measure::phase_error [seconds {0 2500 1250}] [grid 3 1250 0]
+} -returnCodes error -match glob -result {reference edges out of order*}
+
+# DETERMINISTIC JITTER
+
+test dj-1.1 {uniform grid} -body {
+    ps [measure::dj_pp [grid 9 312.5 40]]
+} -match numbers -result 0
+
+test dj-1.2 {uniform grid off the nominal period} -body {
+    ps [measure::dj_pp [grid 9 312.3 40]]
+} -match numbers -result 0
+
+test dj-1.3 {4 ps outlier at the centre} -body {
+    ps [measure::dj_pp [jittered {4 4}]]
+} -match numbers -result 4
+
+# An outlier a at edge 1 or 7 of nine tilts the fit, and the peak-to-peak is 21/20 a.
+test dj-1.4 {4 ps outlier early} -body {
+    ps [measure::dj_pp [jittered {1 4}]]
+} -match numbers -result 4.2
+
+test dj-1.5 {4 ps outlier late} -body {
+    ps [measure::dj_pp [jittered {7 4}]]
+} -match numbers -result 4.2
+
+test dj-1.6 {-4 ps outlier early} -body {
+    ps [measure::dj_pp [jittered {1 -4}]]
+} -match numbers -result 4.2
+
+# +5 and -2 ps at edges 2 and 6 give 91/15 ps in either order.
+test dj-1.7 {large outlier first} -body {
+    ps [measure::dj_pp [jittered {2 5 6 -2}]]
+} -match numbers -result 6.066666667
+
+test dj-1.8 {large outlier last} -body {
+    ps [measure::dj_pp [jittered {2 -2 6 5}]]
+} -match numbers -result 6.066666667
+
+test dj-1.9 {alternating 3 ps on a 1.6 GHz pattern} -body {
+    ps [measure::dj_pp [jittered {0 1.5 1 -1.5 2 1.5 3 -1.5 4 1.5 5 -1.5 6 1.5 7 -1.5 8 1.5}]]
+} -match numbers -result 3
+
+test dj-2.1 {rising edges of the file clock} -body {
+    ps [measure::dj_pp [wave_edges [load clock.txt] v(outp) v(outn) rise]]
+} -match numbers -result 0
+
+test dj-3.1 {two edges fail} -body {
+    measure::dj_pp [grid 2 312.5 0]
+} -returnCodes error -match glob -result {dj_pp needs three edges*}
+
+test dj-3.2 {edges out of order fail} -body {
+    measure::dj_pp [seconds {0 625 312.5 937.5}]
+} -returnCodes error -match glob -result {*out of order*}
+
+# DUTY CYCLE
+
+test duty-1.1 {per-cycle fractions} -body {
+    measure::duty {*}[clock_edges {0.44 0.57}]
+} -match numbers -result {0.44 0.57}
+
+test duty-1.2 {worst of 44 then 57} -body {
+    measure::duty_worst {*}[clock_edges {0.44 0.57}]
+} -match numbers -result 57
+
+test duty-1.3 {worst of 57 then 44} -body {
+    measure::duty_worst {*}[clock_edges {0.57 0.44}]
+} -match numbers -result 57
+
+test duty-1.4 {worst of 56 then 45} -body {
+    measure::duty_worst {*}[clock_edges {0.56 0.45 0.5}]
+} -match numbers -result 56
+
+test duty-1.5 {worst of 45 then 56} -body {
+    measure::duty_worst {*}[clock_edges {0.5 0.45 0.56}]
+} -match numbers -result 56
+
+test duty-1.6 {worst below 50 % is kept below} -body {
+    measure::duty_worst {*}[clock_edges {0.48 0.43 0.54}]
+} -match numbers -result 43
+
+test duty-1.7 {swapped edges read the complement} -body {
+    lassign [clock_edges {0.44 0.44 0.44}] rises falls
+    list [measure::duty_worst $rises $falls] [measure::duty_worst $falls $rises]
+} -match numbers -result {44 56}
+
+test duty-1.8 {partial cycles at both ends are ignored} -body {
+    lassign [clock_edges {0.47 0.47}] rises falls
+    measure::duty $rises [concat [seconds -100] $falls [seconds 800]]
+} -match numbers -result {0.47 0.47}
+
+test duty-2.1 {differential file clock} -body {
+    set data [load clock.txt]
+    set duties [measure::duty [wave_edges $data v(outp) v(outn) rise] \
+        [wave_edges $data v(outp) v(outn) fall]]
+    lmap value $duties {expr {100 * $value}}
+} -match numbers -result {52 48 44 52 48 52}
+
+test duty-2.2 {worst cycle of the file clock} -body {
+    set data [load clock.txt]
+    measure::duty_worst [wave_edges $data v(outp) v(outn) rise] [wave_edges $data v(outp) v(outn) fall]
+} -match numbers -result 44
+
+test duty-3.1 {missing fall fails} -body {
+    lassign [clock_edges {0.5 0.5 0.5}] rises falls
+    measure::duty $rises [lreplace $falls 1 1]
+} -returnCodes error -match glob -result {no falling edge between*}
+
+test duty-3.2 {missing rise fails} -body {
+    lassign [clock_edges {0.5 0.5 0.5}] rises falls
+    measure::duty [lreplace $rises 1 1] $falls
+} -returnCodes error -match glob -result {two falling edges between*}
+
+test duty-3.3 {falls out of order fail} -body {
+    lassign [clock_edges {0.5 0.5 0.5}] rises falls
+    measure::duty $rises [lreverse $falls]
+} -returnCodes error -match glob -result {falling edges out of order*}
+
+test duty-3.4 {rises out of order fail} -body {
+    lassign [clock_edges {0.5 0.5 0.5}] rises falls
+    measure::duty_worst [lreverse $rises] $falls
+} -returnCodes error -match glob -result {rising edges out of order*}
+
+test duty-3.5 {one rise fails} -body {
+    measure::duty [seconds 0] [seconds 150]
+} -returnCodes error -match glob -result {duty needs two rising edges*}
+
+test duty-1.9 {integer edges divide as reals} -body {
+    measure::duty {0 10 20} {4 15}
+} -match numbers -result {0.4 0.5}
+
+# FREQUENCY
+
+test frequency-1.1 {3.2 GHz from the file clock} -body {
+    expr {[measure::frequency [wave_edges [load clock.txt] v(outp) v(outn) rise]] / 1e9}
+} -match numbers -result 3.2
+
+test frequency-1.2 {800 MHz reference} -body {
+    expr {[measure::frequency [grid 5 1250 17]] / 1e6}
+} -match numbers -result 800
+
+test frequency-1.3 {integer edges divide as reals} -body {
+    measure::frequency {0 2 4 6}
+} -match numbers -result 0.5
+
+test frequency-2.1 {one edge fails} -body {
+    measure::frequency [seconds 10]
+} -returnCodes error -match glob -result {frequency needs two edges*}
+
+# SETTLING AND STATIC ERROR
+
+set settling [seconds {30 25 -22 15 -5 3 -2 1}]
+
+test settle-1.1 {trailing samples inside 20 ps} -body {
+    measure::settle $settling 20e-12
+} -result 5
+
+test settle-1.2 {pairs from phase_error are accepted} -body {
+    set pairs [lmap error $settling {list 0.0 $error}]
+    measure::settle $pairs 20e-12
+} -result 5
+
+test settle-1.3 {a late excursion resets the count} -body {
+    measure::settle [concat $settling [seconds 21]] 20e-12
+} -result 0
+
+test settle-1.4 {negative excursion counts by magnitude} -body {
+    measure::settle [concat [seconds -25] [lrange $settling 3 end]] 20e-12
+} -result 5
+
+test settle-2.1 {no errors fails} -body {
+    measure::settle {} 20e-12
+} -returnCodes error -match glob -result {settle: no errors*}
+
+test static-1.1 {mean of the last four, signed} -body {
+    ps [measure::static_error $settling 4]
+} -match numbers -result -0.75
+
+test static-1.2 {mean of the last two} -body {
+    ps [measure::static_error $settling 2]
+} -match numbers -result -0.5
+
+test static-2.1 {more samples than given fails} -body {
+    measure::static_error $settling 9
+} -returnCodes error -match glob -result {static_error: asked for 9 of 8*}
+
+test static-2.2 {zero samples fails} -body {
+    measure::static_error $settling 0
+} -returnCodes error -match glob -result {static_error: asked for 0*}
+
+cleanupTests
