@@ -75,17 +75,17 @@ co out gnd 20f
 * Digital flip-flops with a 100 ps reset delay. The enable is retimed on the falling reference edge.
 .subckt pfd_b ref fb h en up upb dn dnb el harm wa wb refclk vdd gnd
 aadc [ref fb h en] [dref dfb dh den] adcb
-.model adcb adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
+.model adcb adc_bridge(in_low=0.55 in_high=0.65 rise_delay=5p fall_delay=5p)
 ainv dref drefb invd
-.model invd d_inverter(rise_delay=1p fall_delay=1p)
+.model invd d_inverter(rise_delay=5p fall_delay=5p)
 aenr den drefb zero zero denr denrb dffd
 aup denr dref zero drst dup dupb dffd
 adn denr dfb zero drst ddn ddnb dffd
-.model dffd d_dff(clk_delay=20p set_delay=20p reset_delay=20p)
+.model dffd d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=5p fall_delay=5p)
 arst [dup ddn] drst0 andd
 .model andd d_and(rise_delay=100p fall_delay=10p)
 arsb drst0 drst bufd
-.model bufd d_buffer(rise_delay=1p fall_delay=1p)
+.model bufd d_buffer(rise_delay=5p fall_delay=5p)
 azero zero zerogen
 .model zerogen d_pulldown
 ael dfb dref zero zero del delb dffd
@@ -101,7 +101,7 @@ brc refclk gnd v=v(ref)
 .subckt pump_b up upb dn dnb hold vctrl vmid ibias vdd gnd
 .param ccp=3p
 vsense vdd ibias 0
-bcp gnd vctrl i=2*i(vsense)*((v(up)>0.6) - (v(dn)>0.6))*(v(hold)<0.6)
+bcp gnd vctrl i=i(vsense)*(tanh((v(up)-0.6)/0.05) - tanh((v(dn)-0.6)/0.05))*(0.5-0.5*tanh((v(hold)-0.6)/0.05))
 chold vctrl gnd {ccp}
 shold vctrl vmid hold gnd swhold
 .model swhold sw(vt=0.6 vh=0.01 ron=1k roff=1e12)

@@ -3,12 +3,14 @@
 set root [pwd]
 set benches [file dirname [file normalize [info script]]]
 source [file join $benches measure.tcl]
+source [file join $benches line.tcl]
 
 namespace eval loop {
     variable blocks {line c2c pfd pump wincomp combiner outbuf div8 div4}
     variable period 1.25e-9
     variable limit_ps 20.0
     variable tail_cycles 20
+    variable enable_cycles 4.5
 }
 
 proc loop::env {name} {
@@ -43,6 +45,7 @@ proc loop::top_text {behavioural} {
 # DECK
 proc loop::deck {dir code vctrl_start behavioural stop} {
     variable period
+    variable enable_cycles
     set vdd [env SIGNOFF_VDD]
     set vcc [env SIGNOFF_VCC]
     set top [file join $dir top.sp]
@@ -85,7 +88,7 @@ vband2 band2 0 [lindex $bits 2]
 vm0 m0 0 0
 vm1 m1 0 $vdd
 vhold hold 0 0
-ven en 0 $vdd
+ven en 0 pwl(0 0 [expr {$enable_cycles * $period}] 0 [expr {$enable_cycles * $period + 50e-12}] $vdd)
 vrst rst_n 0 $vdd
 xdut refp refn outp outn band0 band1 band2 m0 m1 hold en rst_n refclk el harm wa wb tlo thi mon_clk vctrl
 + vcc vdd 0 titdll_analog
@@ -114,18 +117,6 @@ wrdata [file join $dir loop.dat] v(xdut.t0p) v(xdut.t0n) v(xdut.t8p) v(xdut.t8n)
     return $deck
 }
 
-proc loop::simulate {deck} {
-    set dir [file dirname $deck]
-    if {[catch {exec ngspice -b $deck > [file join $dir loop.log] 2>@1} message]} {
-        error "loop: ngspice failed on $deck: $message"
-    }
-    set file [open [file join $dir loop.log]]
-    set log [read $file]
-    close $file
-    if {[regexp -line {^.*(Error|Timestep too small|aborted).*$} $log line]} {
-        error "loop: ngspice reported: $line"
-    }
-}
 
 # FIGURES
 proc loop::power {time current volts from} {
@@ -155,11 +146,13 @@ proc loop::figures {data stop} {
     set fbs [measure::diff_crossings $time [dict get $data v(xdut.t8p)] [dict get $data v(xdut.t8n)] rise]
     set errors [measure::phase_error $refs $fbs]
 
-    # the first error whose feedback edge comes from a reference edge of the run
+    # The detector is enabled once the line has run for a few cycles, as the sequencer does after the band
+    # search. The first error after that is the one the loop starts from.
+    variable enable_cycles
     set start ""
     foreach pair $errors {
         lassign $pair t e
-        if {$t > 1.5 * $period} {
+        if {$t > $enable_cycles * $period} {
             set start $e
             break
         }
@@ -194,9 +187,8 @@ proc loop::figures {data stop} {
 proc loop::preset {behavioural} {
     variable period
     if {"line" in $behavioural} {
-        return [dict create code 3 vctrl_lock 0.6 vctrl_start 0.475]
+        return [dict create code 3 vctrl_lock 0.6 vctrl_start 0.42]
     }
-    source [file join $::benches line.tcl]
     set point [line::lock_point [expr {1.0 / $period}]]
     set code [dict get $point code]
     set vlock [dict get $point vctrl]
@@ -235,7 +227,7 @@ proc loop::main {argv} {
     puts "lock_vctrl = [format %.4f [dict get $point vctrl_lock]]"
     puts "start_vctrl = [format %.4f [dict get $point vctrl_start]]"
     set deck [deck $dir [dict get $point code] [dict get $point vctrl_start] $behavioural $stop]
-    simulate $deck
+    line::simulate $deck
     set data [measure::read_wrdata [file join $dir loop.dat]]
     set result [figures $data $stop]
     set file [open [file join $dir errors.dat] w]

@@ -1,0 +1,65 @@
+comparator: window comparator trips on a slow control sweep up and back
+
+* THRESHOLDS FROM THE LINE BIAS
+* vwlo and vwhi come from linebias (0.6 V -+ 0.7 V_lin), fed by ireference and banddac at
+* code 3. vctrl also drives the v2i input of linebias, as in the line.
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 0
+vibp ibp 0 0.7
+xref pbias nbias vcc 0 ireference
+xdac ix iband band0 band1 band2 vdd 0 banddac
+xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+
+* CONTROL SWEEP
+* 35 mV/us, slow enough that the comparator delay moves a trip by well under 1 mV.
+vsweep sweep 0 pwl(0 0.6 1u 0.6 11u 0.95 31u 0.25 41u 0.6 42u 0.6)
+rsweep sweep vctrl 1k
+cloop vctrl 0 3p
+
+* DEVICE UNDER TEST, EACH OUTPUT LOADED BY A FLIP-FLOP D INPUT
+xdut vctrl vwlo vwhi tlo thi vdd 0 wincomp
+vclk clk 0 0
+xffhi qhi qhin clk thi vdd vdd 0 sg13g2_dfrbp_1
+xfflo qlo qlon clk tlo vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+tran 10n 42u
+let half = 0.5*v(vdd)[0]
+
+* EDGE COUNT
+let npts = length(time)
+let hi = v(thi) gt half
+let lo = v(tlo) gt half
+let hirise = hi[1,npts-1] gt hi[0,npts-2]
+let lorise = lo[1,npts-1] gt lo[0,npts-2]
+let trips = mean(hirise)*(npts-1) + mean(lorise)*(npts-1)
+echo "trips = $&trips"
+
+* TRIP VOLTAGES
+* A failed measure keeps its old value, so each starts at -1 and a miss prints -1.
+let vhi_rise = -1
+let vhi_fall = -1
+let vlo_fall = -1
+let vlo_rise = -1
+meas tran vhi_rise find v(vctrl) when v(thi)=half rise=1
+meas tran vhi_fall find v(vctrl) when v(thi)=half fall=1
+meas tran vlo_fall find v(vctrl) when v(tlo)=half rise=1
+meas tran vlo_rise find v(vctrl) when v(tlo)=half fall=1
+let vwhi_start = v(vwhi)[0]
+let vwlo_start = v(vwlo)[0]
+let hyst_hi_mv = 1000*(vhi_rise - vhi_fall)
+let hyst_lo_mv = 1000*(vlo_rise - vlo_fall)
+echo "vwhi = $&vwhi_start"
+echo "vwlo = $&vwlo_start"
+echo "vhi_rise = $&vhi_rise"
+echo "vhi_fall = $&vhi_fall"
+echo "vlo_fall = $&vlo_fall"
+echo "vlo_rise = $&vlo_rise"
+echo "hyst_hi_mv = $&hyst_hi_mv"
+echo "hyst_lo_mv = $&hyst_lo_mv"
+.endc
+.end

@@ -1,0 +1,463 @@
+#!/usr/bin/env tclsh
+
+namespace eval pfd {
+    variable root [pwd]
+
+    # reference: 840 MHz CML taps of the line, 250 mV a side, on the tap's own 1.67 kohm and 136 fF
+    variable period [expr {1.0 / 840e6}]
+    variable swing 0.25
+    variable edge 20e-12
+    variable tap_r 1.67e3
+    variable tap_c 136e-15
+    variable start 0.3e-9
+
+    # pump bias, and the window edges of vctrl at 27 and 125 C (0.6 V -+ 0.7 V_lin)
+    variable ibias 150e-6
+    variable vmid 0.6
+    variable half_window {27 0.175 125 0.23}
+
+    # phase errors of the sign run in periods. Each segment runs one cycle to settle and two to measure.
+    # The order never shortens an fb period by more than 0.2 T, so no fb edge overtakes the reset of
+    # the one before it.
+    variable warm {-0.05 -0.05}
+    variable segments {-0.05 0.05 0.1 0.4 {0.2 0 -0.2} -0.4 -0.1}
+    variable checked {-0.05 0.05 0.1 0.4 -0.4 -0.1}
+
+    # window search: bisection over 0 to 128 ps, 1 ps at the end
+    variable window_range 128e-12
+    variable window_steps 7
+
+    variable stand_ins {}
+}
+
+proc pfd::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "pfd: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc pfd::has_subckt {name} {
+    set file [open [env SIGNOFF_NETLIST]]
+    set text [read $file]
+    close $file
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text]
+}
+
+# ngspice runs in the run folder. Where nothing has put a .spiceinit there, the kit's compiled models are
+# loaded from one written here.
+proc pfd::simulate {deck} {
+    set dir [file dirname $deck]
+    set init [file join $dir .spiceinit]
+    if {![file exists $init]} {
+        set file [open $init w]
+        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+            puts $file "osdi '[file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi $model.osdi]'"
+        }
+        close $file
+    }
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "pfd: ngspice failed on $deck: $message"
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^.*(Error|error:|Timestep too small|aborted|could not be simulated|failed!).*$} $text line]} {
+        error "pfd: ngspice reported in $log: $line"
+    }
+    return $text
+}
+
+# A measure that found no window prints no value, so every name asked for must be in the log.
+proc pfd::value {text name} {
+    if {![regexp -line -nocase "^$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> number]} {
+        error "pfd: no value for $name"
+    }
+    return $number
+}
+
+proc pfd::write {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# CML SOURCES
+# The p side is a PWL square with 20 ps edges, driven into the tap's load resistance and node capacitance,
+# so the converter sees the rounded edge of a real line tap.
+proc pfd::pwl {edges high low invert} {
+    variable edge
+    set level [expr {[lindex $edges 1] ^ $invert ? 0 : 1}]
+    set points [list 0 [expr {$level ? $high : $low}]]
+    foreach {time rising} $edges {
+        set next [expr {$rising ^ $invert}]
+        lappend points [format %.6e $time] [expr {$level ? $high : $low}]
+        lappend points [format %.6e [expr {$time + $edge}]] [expr {$next ? $high : $low}]
+        set level $next
+    }
+    return $points
+}
+
+proc pfd::cml {name edges p n} {
+    variable swing
+    variable tap_r
+    variable tap_c
+    set vcc [env SIGNOFF_VCC]
+    set high $vcc
+    set low [expr {$vcc - $swing}]
+    set text ""
+    append text "v${name}p s${name}p 0 pwl([pwl $edges $high $low 0])\n"
+    append text "v${name}n s${name}n 0 pwl([pwl $edges $high $low 1])\n"
+    append text "r${name}p s${name}p $p $tap_r\nr${name}n s${name}n $n $tap_r\n"
+    append text "c${name}p $p 0 $tap_c\nc${name}n $n 0 $tap_c\n"
+    return $text
+}
+
+# rising and falling edges of a 50 % clock, one cycle for each phase error (in periods)
+proc pfd::clock_edges {errors {phase 0}} {
+    variable period
+    variable start
+    set edges {}
+    set k 0
+    foreach error $errors {
+        set time [expr {$start + ($k + $error + $phase) * $period}]
+        lappend edges $time 1 [expr {$time + $period / 2}] 0
+        incr k
+    }
+    return $edges
+}
+
+# ideal edge of cycle k of a clock with these errors
+proc pfd::edge_time {errors k} {
+    variable period
+    variable start
+    return [expr {$start + ($k + [lindex $errors $k]) * $period}]
+}
+
+# DECK
+# ref, fb and h (taps t0, t8 and t3) each go through a c2c, the pump with its capacitor loads vctrl, and the
+# pfd outputs carry their wires to the pump and the logic.
+proc pfd::deck {title errors enable control} {
+    variable root
+    variable period
+    variable ibias
+    variable vmid
+    variable stand_ins
+    set vdd [env SIGNOFF_VDD]
+    set vcc [env SIGNOFF_VCC]
+    set zero [lrepeat [llength $errors] 0]
+    set text "$title\n.include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
+    set stand_ins {}
+    if {![has_subckt sg13g2_inv_1]} {
+        append text ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    }
+    if {![has_subckt pump]} {
+        append text ".include [file join $root circuits pump.sp]\n"
+        lappend stand_ins pump
+    }
+    append text "vvcc vcc 0 $vcc\nvvdd vdd 0 $vdd\nvvddp vddp 0 $vdd\n"
+    append text [cml ref [clock_edges $zero] t0p t0n]
+    append text [cml fb [clock_edges $errors] t8p t8n]
+    append text [cml h [clock_edges $zero 0.375] t3p t3n]
+    append text "xref t0p t0n ref vcc vdd 0 c2c\nxfb t8p t8n fb vcc vdd 0 c2c\nxh t3p t3n h vcc vdd 0 c2c\n"
+    if {$enable eq ""} {
+        append text "ven en 0 0\nvhold hold 0 $vdd\n"
+    } else {
+        set after [expr {$enable + 50e-12}]
+        append text "ven en 0 pwl(0 0 $enable 0 $after $vdd)\n"
+        append text "vhold hold 0 pwl(0 $vdd $enable $vdd $after 0)\n"
+    }
+    append text "xp ref fb h en up upb dn dnb el harm wa wb refclk vddp 0 pfd
+xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
+vmid vmid 0 $vmid
+iibias ibias 0 $ibias
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+xlel lel el vdd 0 sg13g2_inv_1
+xlharm lharm harm vdd 0 sg13g2_inv_1
+xlwa lwa wa vdd 0 sg13g2_inv_1
+xlwb lwb wb vdd 0 sg13g2_inv_1
+xlclk lclk refclk vdd 0 sg13g2_inv_1
+cw_el el 0 5f
+cw_harm harm 0 5f
+cw_wa wa 0 5f
+cw_wb wb 0 5f
+cw_refclk refclk 0 10f
+"
+    append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
+    return $text
+}
+
+# operating point once, as node sets for every later deck of this corner
+proc pfd::operating_point {dir errors} {
+    set ic [file join $dir pfd_op.ic]
+    file delete $ic
+    set deck [file join $dir pfd_op.sp]
+    write $deck [deck "* pfd bench: operating point" $errors "" "op\nwrnodev pfd_op.ic"]
+    simulate $deck
+    if {![file exists $ic]} {
+        error "pfd: the operating point wrote no node voltages"
+    }
+    set file [open $ic]
+    set text [read $file]
+    close $file
+    set nodeset [file join $dir pfd_nodeset.inc]
+    write $nodeset [regsub -all -line {^\.ic } $text {.nodeset }]
+    return $nodeset
+}
+
+proc pfd::with_nodeset {text nodeset} {
+    return [string map [list ".control\n" ".include $nodeset\n.control\n"] $text]
+}
+
+# SIGN AND RESET LOOP
+proc pfd::sign_errors_list {} {
+    variable warm
+    variable segments
+    set errors $warm
+    foreach segment $segments {
+        if {[llength $segment] > 1} {
+            lappend errors {*}$segment
+        } else {
+            lappend errors $segment $segment $segment
+        }
+    }
+    lappend errors [lindex $errors end]
+    return $errors
+}
+
+proc pfd::sign_run {dir nodeset} {
+    variable period
+    variable start
+    variable warm
+    variable segments
+    set vdd [env SIGNOFF_VDD]
+    set errors [sign_errors_list]
+    set stop [expr {$start + [llength $errors] * $period}]
+    set step [expr {$period / 50}]
+    set control "tran $step $stop\n"
+    set cycles {}
+    set k [llength $warm]
+    set index 0
+    foreach segment $segments {
+        if {[llength $segment] > 1} {
+            incr k [llength $segment]
+            continue
+        }
+        # vctrl a little before the ideal ref edges that open and close the two measured cycles
+        set from [expr {$start + ($k + 1 - 0.45) * $period}]
+        set to [expr {$from + 2 * $period}]
+        append control "meas tran vstart$index find v(vctrl) at=$from\nmeas tran vend$index find v(vctrl) at=$to\n"
+        foreach cycle {1 2} {
+            set n [expr {$k + $cycle}]
+            set name ${index}_$cycle
+            set tref [expr {[edge_time [lrepeat [llength $errors] 0] $n] - 0.2 * $period}]
+            set tfb [expr {[edge_time $errors $n] - 0.2 * $period}]
+            append control "meas tran tref$name when v(ref)=[expr {$vdd / 2}] rise=1 td=$tref
+meas tran tfb$name when v(fb)=[expr {$vdd / 2}] rise=1 td=$tfb
+let late$name = (tref$name + tfb$name + abs(tref$name - tfb$name)) / 2
+meas tran trst$name when v(xp.rb)=[expr {$vdd / 2}] rise=1 td=\$&late$name
+meas tran tup$name when v(up)=[expr {$vdd / 2}] fall=1 td=\$&late$name
+meas tran tdn$name when v(dn)=[expr {$vdd / 2}] fall=1 td=\$&late$name
+print late$name
+"
+            lappend cycles $name
+        }
+        lappend cycles {}
+        incr k 3
+        incr index
+    }
+    set first [expr {$start + 3 * $period}]
+    append control "meas tran ipfd avg i(vvddp) from=$first to=[expr {$first + 6 * $period}]\n"
+    set deck [file join $dir pfd_sign.sp]
+    write $deck [with_nodeset [deck "* pfd bench: sign of the charge and reset loop" $errors \
+        [expr {$start + 0.7 * $period}] $control] $nodeset]
+    set text [simulate $deck]
+
+    set result [dict create]
+    set loop 0
+    foreach name $cycles {
+        if {$name eq ""} {
+            continue
+        }
+        set late [value $text late$name]
+        set done [expr {max([value $text trst$name], [value $text tup$name], [value $text tdn$name])}]
+        set loop [expr {max($loop, $done - $late)}]
+    }
+    dict set result loop $loop
+    set deltas {}
+    for {set i 0} {$i < $index} {incr i} {
+        lappend deltas [expr {[value $text vend$i] - [value $text vstart$i]}]
+    }
+    dict set result deltas $deltas
+    dict set result current [expr {-[value $text ipfd]}]
+    return $result
+}
+
+# sign errors: fb late (positive error) must raise vctrl
+proc pfd::count_sign_errors {errors deltas} {
+    if {[llength $errors] != [llength $deltas]} {
+        error "pfd: [llength $errors] phase errors against [llength $deltas] charges"
+    }
+    set wrong 0
+    foreach error $errors delta $deltas {
+        if {$error == 0 || $error * $delta <= 0} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# WINDOW
+# Three cycles with fb late by ea, then three with fb early by eb. wa is read after the third cycle and
+# wb after the sixth, each well after its sampler's clock.
+proc pfd::window_probe {dir nodeset index ea eb} {
+    variable period
+    variable start
+    set errors [list $ea $ea $ea -$eb -$eb -$eb]
+    set errors [lmap e $errors {expr {$e / $period}}]
+    set stop [expr {$start + 6 * $period}]
+    set step [expr {$period / 50}]
+    set control "tran $step $stop
+meas tran va find v(wa) at=[expr {$start + 2.6 * $period}]
+meas tran vb find v(wb) at=[expr {$start + 5.6 * $period}]"
+    set deck [file join $dir pfd_window$index.sp]
+    write $deck [with_nodeset [deck "* pfd bench: window probe" $errors "" $control] $nodeset]
+    set text [simulate $deck]
+    set vdd [env SIGNOFF_VDD]
+    return [list [expr {[value $text va] > $vdd / 2}] [expr {[value $text vb] > $vdd / 2}]]
+}
+
+# wa is 1 while fb is less late than the window edge, wb while fb is less early. Both searches share the runs.
+proc pfd::window {dir nodeset} {
+    variable window_range
+    variable window_steps
+    set a [list 0 $window_range]
+    set b [list 0 $window_range]
+    for {set i 0} {$i < $window_steps} {incr i} {
+        set ea [expr {([lindex $a 0] + [lindex $a 1]) / 2}]
+        set eb [expr {([lindex $b 0] + [lindex $b 1]) / 2}]
+        lassign [window_probe $dir $nodeset $i $ea $eb] inside_a inside_b
+        set a [expr {$inside_a ? [list $ea [lindex $a 1]] : [list [lindex $a 0] $ea]}]
+        set b [expr {$inside_b ? [list $eb [lindex $b 1]] : [list [lindex $b 0] $eb]}]
+    }
+    foreach side {a b} {
+        lassign [set $side] low high
+        if {$low == 0 || $high == $window_range} {
+            error "pfd: window edge $side not inside 0 to [expr {$window_range * 1e12}] ps"
+        }
+    }
+    return [list [expr {([lindex $a 0] + [lindex $a 1]) / 2}] [expr {([lindex $b 0] + [lindex $b 1]) / 2}]]
+}
+
+# UP AND DN MATCH
+# The window edges of vctrl scale with absolute temperature, through the 27 and 125 C values.
+proc pfd::window_voltages {temp} {
+    variable half_window
+    variable vmid
+    lassign $half_window t0 d0 t1 d1
+    set half [expr {$d0 + ($d1 - $d0) * ($temp - $t0) / ($t1 - $t0)}]
+    return [list [expr {$vmid - $half}] [expr {$vmid + $half}]]
+}
+
+proc pfd::mismatch {dir} {
+    variable root
+    variable ibias
+    variable vmid
+    set vdd [env SIGNOFF_VDD]
+    set text "* pfd bench: pump up and dn currents at the window edges\n"
+    append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
+    if {![has_subckt sg13g2_inv_1]} {
+        append text ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    }
+    if {![has_subckt pump]} {
+        append text ".include [file join $root circuits pump.sp]\n"
+    }
+    append text "vvdd vdd 0 $vdd
+vup up 0 0
+vupb upb 0 $vdd
+vdn dn 0 0
+vdnb dnb 0 $vdd
+vhold hold 0 0
+vforce vctrl 0 $vmid
+vmid vmid 0 $vmid
+iibias ibias 0 $ibias
+xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
+.control
+set num_threads=1
+"
+    set index 0
+    foreach volts [window_voltages [env SIGNOFF_TEMP]] {
+        append text "alter vforce dc = $volts
+alter vup dc = $vdd
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $vdd
+op
+let iup$index = i(vforce)
+print iup$index
+alter vup dc = 0
+alter vupb dc = $vdd
+alter vdn dc = $vdd
+alter vdnb dc = 0
+op
+let idn$index = -i(vforce)
+print idn$index
+"
+        incr index
+    }
+    append text ".endc\n.end\n"
+    set deck [file join $dir pfd_updn.sp]
+    write $deck $text
+    set log [simulate $deck]
+    set worst 0
+    for {set i 0} {$i < $index} {incr i} {
+        set up [value $log iup$i]
+        set dn [value $log idn$i]
+        if {$up <= 0 || $dn <= 0} {
+            error "pfd: pump current of the wrong sign at window edge $i (up $up, dn $dn)"
+        }
+        set worst [expr {max($worst, 200.0 * abs($up - $dn) / ($up + $dn))}]
+    }
+    return $worst
+}
+
+proc pfd::main {} {
+    variable checked
+    variable stand_ins
+    set dir [file normalize [env SIGNOFF_DIR]]
+    file mkdir $dir
+    set begin [clock milliseconds]
+
+    set nodeset [operating_point $dir [sign_errors_list]]
+    set sign [sign_run $dir $nodeset]
+    lassign [window $dir $nodeset] early late
+    set mismatch [mismatch $dir]
+
+    foreach cell $stand_ins {
+        puts "note: $cell is not in the netlist; circuits/$cell.sp was included"
+    }
+    puts "note: pfd supply current [format %.0f [expr {[dict get $sign current] * 1e6}]] uA at 840 MHz"
+    puts "note: vctrl change over two cycles, mV: [join [lmap e $checked d [dict get $sign deltas] {
+        format {%+.2f T %+.1f} $e [expr {$d * 1e3}]}] {, }]"
+    puts "note: [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s of simulation"
+    puts "reset_loop_ns = [format %.4f [expr {[dict get $sign loop] * 1e9}]]"
+    puts "window_early_ps = [format %.1f [expr {$early * 1e12}]]"
+    puts "window_late_ps = [format %.1f [expr {$late * 1e12}]]"
+    puts "sign_errors = [count_sign_errors $checked [dict get $sign deltas]]"
+    puts "updn_mismatch_pct = [format %.3f $mismatch]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {pfd::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

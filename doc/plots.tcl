@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# Makes doc/plots/lock_tt.png and doc/plots/tuning_tt.png from the tt runs of benches loop and line
+# (make loop line, then make plots). Both plots come from schematic simulations.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set runs [file join $root build signoff]
+set loop [file join $runs titdll.sim.loop spec loop tt errors.dat]
+set line [file join $runs titdll.sim.line spec line tt curves.dat]
+set out [file join $root doc plots]
+
+proc need {path} {
+    if {![file exists $path] || [file size $path] == 0} {
+        puts stderr "plots: $path is missing; run the tt bench first"
+        exit 1
+    }
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        puts stderr "plots: gnuplot failed: $message"
+        exit 1
+    }
+}
+
+need $loop
+need $line
+file mkdir $out
+
+# LOCK TRANSIENT
+gnuplot "
+set terminal pngcairo size 640,400 font ',10'
+set output '[file join $out lock_tt.png]'
+set title 'Transistor loop at tt, 800 MHz, 4x mode (schematic)'
+set xlabel 'time (ns)'
+set ylabel 'phase error t8 - t0 (ps)'
+set grid
+set yrange \[-40:160\]
+plot '$loop' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 title 'error at each reference edge', \\
+     20 with lines dt 2 lc rgb 'gray' title '+-20 ps', -20 with lines dt 2 lc rgb 'gray' notitle
+"
+
+# TUNING CURVES
+gnuplot "
+set terminal pngcairo size 640,400 font ',10'
+set output '[file join $out tuning_tt.png]'
+set title 'Line delay against vctrl for each band at tt (schematic)'
+set xlabel 'vctrl (V)'
+set ylabel 'line delay t8 - t0 (ns)'
+set grid
+set key outside right
+plot for \[code=0:7\] '$line' using (\$1==code ? \$2 : 1/0):(\$3*1e9) with lines lw 2 title sprintf('band %d', code), \\
+     1.25 with lines dt 2 lc rgb 'black' title '800 MHz'
+"
+puts "plots: wrote lock_tt.png and tuning_tt.png in $out"
