@@ -2,7 +2,9 @@ comparator: window comparator trips on a slow control sweep up and back
 
 * THRESHOLDS FROM THE LINE BIAS
 * vwlo and vwhi come from linebias (0.6 V -+ 0.7 V_lin), fed by ireference and banddac at
-* code 3. vctrl also drives the v2i input of linebias, as in the line.
+* code 3. vctrl also drives the v2i input of linebias, as in the line. The ten stages of the
+* line load vpg and vtb, because the linebias replica loop is compensated by that load. They
+* sit static, each with one input at vcc and the other one swing below.
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vband0 band0 0 {vdd}
@@ -12,6 +14,17 @@ vibp ibp 0 0.7
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
 xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+vstagelo stagelo 0 {vcc-0.25}
+xst0 vcc stagelo st0p st0n vpg vtb vcc 0 stage
+xst1 vcc stagelo st1p st1n vpg vtb vcc 0 stage
+xst2 vcc stagelo st2p st2n vpg vtb vcc 0 stage
+xst3 vcc stagelo st3p st3n vpg vtb vcc 0 stage
+xst4 vcc stagelo st4p st4n vpg vtb vcc 0 stage
+xst5 vcc stagelo st5p st5n vpg vtb vcc 0 stage
+xst6 vcc stagelo st6p st6n vpg vtb vcc 0 stage
+xst7 vcc stagelo st7p st7n vpg vtb vcc 0 stage
+xst8 vcc stagelo st8p st8n vpg vtb vcc 0 stage
+xst9 vcc stagelo st9p st9n vpg vtb vcc 0 stage
 
 * CONTROL SWEEP
 * 35 mV/us, slow enough that the comparator delay moves a trip by well under 1 mV.
@@ -27,16 +40,25 @@ xfflo qlo qlon clk tlo vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
+* The shunt and the KLU solver keep the HBT thermal nodes of the bias cells from stalling the
+* transient when cold, as in the line benches.
+option rshunt=1e12
+option klu
 tran 10n 42u
 let half = 0.5*v(vdd)[0]
 
 * EDGE COUNT
+* A transient that stops before the end of the sweep prints trips = -1.
 let npts = length(time)
 let hi = v(thi) gt half
 let lo = v(tlo) gt half
 let hirise = hi[1,npts-1] gt hi[0,npts-2]
 let lorise = lo[1,npts-1] gt lo[0,npts-2]
 let trips = mean(hirise)*(npts-1) + mean(lorise)*(npts-1)
+let tend = time[npts-1]
+if tend lt 41.9e-6
+  let trips = -1
+end
 echo "trips = $&trips"
 
 * TRIP VOLTAGES

@@ -14,8 +14,12 @@ namespace eval line {
     # band and vctrl of the bandwidth runs; over all 24 points the lowest was band 0 at vwlo at every corner
     variable bandwidth_points {0 vwlo 0 vmid 0 vwhi 3 vmid 7 vwlo 7 vmid 7 vwhi}
 
-    # loads that stand in for blocks not yet in the netlist
+    # load cells taken from circuits/ or stood in for, when the netlist lacks them
+    variable included {}
     variable stand_ins {}
+
+    # bands that characterize measures; the loop bench narrows it to the bands near lock
+    variable codes {0 1 2 3 4 5 6 7}
 
     # results of this run, filled by characterize
     variable curves {}
@@ -64,27 +68,50 @@ proc line::simulate {deck} {
 }
 
 # TAP LOADS
-# Every tap carries one combiner input and one converter input. Until a block is in the netlist, an npn pair of
-# the same size stands in for it, and the bench says so.
-proc line::has_subckt {name} {
-    set file [open [env SIGNOFF_NETLIST]]
+# Every tap carries one combiner input and one converter input. A load cell comes from the netlist, or else
+# from its own file in circuits/ when none of that file's subcircuits is in the netlist. Failing both, an npn
+# pair of about the same size stands in for it, and the bench says so.
+proc line::subckts {path} {
+    set file [open $path]
     set text [read $file]
     close $file
-    return [regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text]
+    return [lmap name [regexp -all -inline -line -nocase {^\s*\.subckt\s+\S+} $text] {
+        string tolower [lindex $name 1]
+    }]
 }
 
-proc line::loads {} {
+proc line::load_cells {} {
+    variable root
     variable stand_ins
+    variable included
     set stand_ins {}
-    set text ""
+    set included {}
+    set includes {}
     set cells {}
-    foreach cell {combiner_load c2c_load} {
-        if {[has_subckt $cell]} {
+    set netlist [subckts [env SIGNOFF_NETLIST]]
+    foreach {cell source} {combiner_load combiner.sp c2c_load c2c.sp} {
+        set path [file join $root circuits $source]
+        if {$cell in $netlist} {
             lappend cells $cell
+        } elseif {[file exists $path] && $cell in [subckts $path]
+                  && ![llength [lmap name [subckts $path] {expr {$name in $netlist ? $name : [continue]}}]]} {
+            lappend cells $cell
+            lappend includes $path
+            lappend included $cell $source
         } else {
             lappend cells ${cell}_estimate
             lappend stand_ins $cell
         }
+    }
+    return [list $cells $includes]
+}
+
+proc line::loads {} {
+    variable stand_ins
+    lassign [load_cells] cells includes
+    set text ""
+    foreach path $includes {
+        append text ".include $path\n"
     }
     if {[llength $stand_ins]} {
         append text "
@@ -423,11 +450,12 @@ proc line::interpolate {curve volts} {
 
 # CHARACTERISATION
 proc line::characterize {} {
+    variable codes
     variable curves
     variable shifts
     variable levels
     variable bandwidths
-    variable stand_ins
+    variable startup
     set dir [env SIGNOFF_DIR]
     file mkdir $dir
 
@@ -447,7 +475,6 @@ proc line::characterize {} {
     }
 
     # start-up
-    variable startup
     set text [simulate [startup_deck $dir]]
     set startup [dict create vsw [log_value $text startup_vsw] time [log_value $text startup_time]]
     if {[dict get $startup vsw] < 0.1} {
@@ -456,7 +483,7 @@ proc line::characterize {} {
 
     # one ramp a band
     set curves [dict create]
-    for {set code 0} {$code < 8} {incr code} {
+    foreach code $codes {
         simulate [ramp_deck $dir $code]
         set data [measure::read_wrdata [file join $dir ramp$code.dat]]
         set four {}
@@ -572,10 +599,11 @@ proc line::gain {code volts} {
 # Lock point at a reference frequency: of the bands that reach one period inside the comparator window, the one
 # that does it closest to vmid.
 proc line::lock_point {frequency} {
+    variable codes
     set period [expr {1.0 / $frequency}]
     set vmid [level vmid]
     set best {}
-    for {set code 0} {$code < 8} {incr code} {
+    foreach code $codes {
         set volts [vctrl_for_delay $code $period]
         if {$volts eq "" || $volts < [level vwlo] || $volts > [level vwhi]} continue
         if {$best eq {} || abs($volts - $vmid) < abs([dict get $best vctrl] - $vmid)} {
@@ -591,6 +619,8 @@ proc line::lock_point {frequency} {
 # FIGURES
 proc line::figures {} {
     variable bandwidths
+    variable startup
+    variable period
     ready
     set vdd [env SIGNOFF_VDD]
     set vwlo [level vwlo]
@@ -621,7 +651,7 @@ proc line::figures {} {
     dict for {point value} $bandwidths {
         set bandwidth [expr {min($bandwidth, $value)}]
     }
-    set lock [lock_point [expr {1.0 / 1.25e-9}]]
+    set lock [lock_point [expr {1.0 / $period}]]
     return [dict create \
         f_low_mhz [expr {1e-6 / $slowest}] \
         f_high_mhz [expr {1e-6 / $fastest}] \
@@ -632,8 +662,8 @@ proc line::figures {} {
         lock_vctrl [dict get $lock vctrl] \
         k_ns_per_v [expr {1e9 * [dict get $lock gain]}] \
         vmid $vmid vwlo $vwlo vwhi $vwhi supply_ma [level supply_ma] \
-        startup_vsw_mv [expr {1e3 * [dict get $line::startup vsw]}] \
-        startup_us [expr {1e6 * [dict get $line::startup time]}]]
+        startup_vsw_mv [expr {1e3 * [dict get $startup vsw]}] \
+        startup_us [expr {1e6 * [dict get $startup time]}]]
 }
 
 # SELF-TEST
@@ -770,6 +800,7 @@ proc line::selftest {} {
 
 proc line::main {argv} {
     variable stand_ins
+    variable included
     variable ramp_periods
     if {$argv eq "-selftest"} {
         if {![selftest]} {
@@ -787,6 +818,9 @@ proc line::main {argv} {
     foreach name {f_low_mhz f_high_mhz overlap_frac tuning_pct vctrl_bw_mhz lock_code lock_vctrl k_ns_per_v
                   vmid vwlo vwhi supply_ma startup_vsw_mv startup_us} {
         puts "$name = [format %.6g [dict get $result $name]]"
+    }
+    foreach {cell source} $included {
+        puts "note: $cell is not in the netlist, taken from circuits/$source"
     }
     foreach cell $stand_ins {
         puts "note: $cell is not in the netlist yet, an npn pair input of the same size stands in for it"

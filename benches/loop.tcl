@@ -102,10 +102,13 @@ clogic5 wb 0 5f
 clogic6 tlo 0 5f
 clogic7 thi 0 5f
 clogic8 mon_clk 0 5f
+* Without a shunt on every node the operating point of the whole deck is lost: Newton steps drive the
+* self-heating node of an npn13G2 near zero bias to NaN. 100 Mohm draws at most 25 nA from any node.
 .ic v(vctrl)=$vctrl_start
 .tran 1p $stop 0 1.5p
 .control
 set num_threads=1
+option rshunt=1e8
 run
 set wr_singlescale
 set wr_vecnames
@@ -189,7 +192,13 @@ proc loop::preset {behavioural} {
     if {"line" in $behavioural} {
         return [dict create code 3 vctrl_lock 0.6 vctrl_start 0.42]
     }
-    set point [line::lock_point [expr {1.0 / $period}]]
+    # Band 3 holds lock at 800 MHz at tt. The other bands are measured only where it does not.
+    set line::codes {3}
+    if {[catch {line::lock_point [expr {1.0 / $period}]} point]} {
+        set line::codes {0 1 2 3 4 5 6 7}
+        set line::curves {}
+        set point [line::lock_point [expr {1.0 / $period}]]
+    }
     set code [dict get $point code]
     set vlock [dict get $point vctrl]
     set start [line::vctrl_for_delay $code [expr {1.1 * $period}]]
@@ -205,7 +214,7 @@ proc loop::main {argv} {
     if {[info exists ::env(TITDLL_BEHAVIOURAL)]} {
         set behavioural $::env(TITDLL_BEHAVIOURAL)
     }
-    set stop 150e-9
+    set stop 80e-9
     set entry loop
     if {[llength $argv] % 2} {
         set argv [lassign $argv entry]

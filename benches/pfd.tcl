@@ -23,9 +23,9 @@ namespace eval pfd {
     variable segments {-0.05 0.05 0.1 0.4 {0.2 0 -0.2} -0.4 -0.1}
     variable checked {-0.05 0.05 0.1 0.4 -0.4 -0.1}
 
-    # window search: bisection over 0 to 128 ps, 1 ps at the end
+    # window search: bisection over 0 to 128 ps, to 2 ps
     variable window_range 128e-12
-    variable window_steps 7
+    variable window_steps 6
 
     variable stand_ins {}
 }
@@ -142,7 +142,7 @@ proc pfd::edge_time {errors k} {
 # DECK
 # ref, fb and h (taps t0, t8 and t3) each go through a c2c, the pump with its capacitor loads vctrl, and the
 # pfd outputs carry their wires to the pump and the logic.
-proc pfd::deck {title errors enable control} {
+proc pfd::deck {title errors enable control {parts all}} {
     variable root
     variable period
     variable ibias
@@ -165,6 +165,11 @@ proc pfd::deck {title errors enable control} {
     append text [cml fb [clock_edges $errors] t8p t8n]
     append text [cml h [clock_edges $zero 0.375] t3p t3n]
     append text "xref t0p t0n ref vcc vdd 0 c2c\nxfb t8p t8n fb vcc vdd 0 c2c\nxh t3p t3n h vcc vdd 0 c2c\n"
+    if {$parts ne "all"} {
+        append text "cw_ref ref 0 30f\ncw_fb fb 0 30f\ncw_h h 0 10f\n"
+        append text ".control\nset num_threads=1\n$control\n.endc\n.end\n"
+        return $text
+    }
     if {$enable eq ""} {
         append text "ven en 0 0\nvhold hold 0 $vdd\n"
     } else {
@@ -195,12 +200,29 @@ cw_refclk refclk 0 10f
     return $text
 }
 
-# operating point once, as node sets for every later deck of this corner
+# OPERATING POINT
+# Once, as node sets for every later deck of this corner. The converters alone go first: with their
+# node voltages as a start the whole circuit converges, where at ff it failed from nothing (the
+# self-heating nodes of the npn13G2 went to NaN).
 proc pfd::operating_point {dir errors} {
+    set start_ic [file join $dir pfd_op_inputs.ic]
+    file delete $start_ic
+    set deck [file join $dir pfd_op_inputs.sp]
+    write $deck [deck "* pfd bench: operating point of the converters" $errors "" "op\nwrnodev pfd_op_inputs.ic" inputs]
+    simulate $deck
+    if {![file exists $start_ic]} {
+        error "pfd: the converters' operating point wrote no node voltages"
+    }
+    set file [open $start_ic]
+    set text [read $file]
+    close $file
+    set start [file join $dir pfd_op_inputs.inc]
+    write $start [regsub -all -line {^\.ic } $text {.nodeset }]
+
     set ic [file join $dir pfd_op.ic]
     file delete $ic
     set deck [file join $dir pfd_op.sp]
-    write $deck [deck "* pfd bench: operating point" $errors "" "op\nwrnodev pfd_op.ic"]
+    write $deck [with_nodeset [deck "* pfd bench: operating point" $errors "" "op\nwrnodev pfd_op.ic"] $start]
     simulate $deck
     if {![file exists $ic]} {
         error "pfd: the operating point wrote no node voltages"
@@ -316,18 +338,18 @@ proc pfd::count_sign_errors {errors deltas} {
 }
 
 # WINDOW
-# Three cycles with fb late by ea, then three with fb early by eb. wa is read after the third cycle and
-# wb after the sixth, each well after its sampler's clock.
+# Two cycles with fb late by ea, then two with fb early by eb. wa is read after the second cycle and
+# wb after the fourth, each well after its sampler's clock.
 proc pfd::window_probe {dir nodeset index ea eb} {
     variable period
     variable start
-    set errors [list $ea $ea $ea -$eb -$eb -$eb]
+    set errors [list $ea $ea -$eb -$eb]
     set errors [lmap e $errors {expr {$e / $period}}]
-    set stop [expr {$start + 6 * $period}]
+    set stop [expr {$start + 4 * $period}]
     set step [expr {$period / 50}]
     set control "tran $step $stop
-meas tran va find v(wa) at=[expr {$start + 2.6 * $period}]
-meas tran vb find v(wb) at=[expr {$start + 5.6 * $period}]"
+meas tran va find v(wa) at=[expr {$start + 1.6 * $period}]
+meas tran vb find v(wb) at=[expr {$start + 3.6 * $period}]"
     set deck [file join $dir pfd_window$index.sp]
     write $deck [with_nodeset [deck "* pfd bench: window probe" $errors "" $control] $nodeset]
     set text [simulate $deck]

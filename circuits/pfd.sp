@@ -23,9 +23,9 @@ xp y gnd a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ; width set by the instance
 * evaluate stack. x arms again only while the clock is low, so a flop reset with its clock
 * still high cannot fire twice on one edge.
 .subckt pfd_flop c rb en enb y yi ys vdd gnd
-xpe xa enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; arming, needs en; wide, arming sets the enable margin
-xpi xb yi xa vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; arming, blocked while fired
-xpc x c xb vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; arming, clock low only
+xpe xa enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; arming, needs en; its speed sets the enable margin
+xpi xb yi xa vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; arming, blocked while fired
+xpc x c xb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; arming, clock low only
 xni x yi gnd gnd sg13_lv_nmos w=0.8u l=0.13u ng=1 ; self-clear after firing
 xne x enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 ; held clear while disabled, static
 xnx y x ym gnd sg13_lv_nmos w=2u l=0.13u ng=1 ; evaluate, 55 ps from the clock edge at tt
@@ -34,24 +34,20 @@ xpr y rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; reset pull-up, y rises as fast
 xpd y en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; clears a pending pulse on disable, static
 xkp y yi vdd vdd sg13_lv_pmos w=0.2u l=0.5u ng=1 ; keeper, weak
 xkn y yi gnd gnd sg13_lv_nmos w=0.2u l=0.5u ng=1 ; keeper, weak
-xi y yi vdd gnd pfd_inv wn=0.8u wp=1.6u ; drives the keepers and the clear of x
+xi y yi vdd gnd pfd_inv wn=0.8u wp=1.6u ; drives the keepers, the clear of x and the pb output
 * The sense inverter keeps the reset gate's Miller charge off y, which would otherwise slow only
 * the later flop. Its weak pull-up is the dead-zone delay: slow to assert, fast to release.
 xsn ys y gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 ; sense, fast release
-xsp ys y vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; sense, slow assertion, 150 ps of dead-zone delay at tt
+xsp ys y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; sense, slow assertion, both pulses at least 180 ps wide at ff
 .ends pfd_flop
 
 * PUMP DRIVE
-* A shared first inverter, then an inverter or a transmission gate, then the output inverters
-* for the pump switch gates. The weak latch makes p and pb cross together.
-.subckt pfd_out y p pb vdd gnd
-x1 y a1 vdd gnd pfd_inv wn=0.8u wp=1.6u ; light load on y
-xa2 a1 a2 vdd gnd pfd_inv wn=1u wp=2u ; taper
-xb2 a1 b2 vdd gnd pfd_tg wn=1.5u wp=3u ; matches xa2 in delay at tt
-xla a2 b2 vdd gnd pfd_inv wn=0.15u wp=0.3u ; latch, weak
-xlb b2 a2 vdd gnd pfd_inv wn=0.15u wp=0.3u ; latch, weak
-xa3 a2 p vdd gnd pfd_inv wn=2u wp=4u ; drives a 16 um switch gate of the pump, about 30 fF
-xb3 b2 pb vdd gnd pfd_inv wn=2u wp=4u ; same as xa3
+* p comes from y through a transmission gate, pb from the flop's own inverter yi, so both are two
+* stages from y. The gate is sized so that a pulse keeps its width on either path.
+.subckt pfd_out y yi p pb vdd gnd
+xt y b vdd gnd pfd_tg wn=0.3u wp=0.6u ; width-matched to the yi path at tt, ss and ff
+xo1 b p vdd gnd pfd_inv wn=0.7u wp=1.4u ; drives a pump input and 5 fF
+xo2 yi pb vdd gnd pfd_inv wn=0.7u wp=1.4u ; same as xo1
 .ends pfd_out
 
 * TRUE SINGLE-PHASE SAMPLER
@@ -88,13 +84,13 @@ xo qb q vdd gnd pfd_inv wn=0.3u wp=0.6u ; only the disable pull-ups
 * The clock of a window sampler goes through pfd_delay and its data through pfd_dbuf, so the
 * window edge is the difference of the two plus the sampler aperture (about 50 ps at tt).
 .subckt pfd_delay a y vdd gnd
-x1 a m vdd gnd pfd_inv wn=0.2u wp=0.4u ; slow stage
-x2 m y vdd gnd pfd_inv wn=0.3u wp=0.6u ; slow stage
+x1 a m vdd gnd pfd_inv wn=0.15u wp=0.3u ; slow stage
+x2 m y vdd gnd pfd_inv wn=0.2u wp=0.4u ; slow stage
 .ends pfd_delay
 
 .subckt pfd_dbuf a y vdd gnd
-x1 a m vdd gnd pfd_inv wn=0.5u wp=1u ; fast stage
-x2 m y vdd gnd pfd_inv wn=0.5u wp=1u ; fast stage
+x1 a m vdd gnd pfd_inv wn=0.3u wp=0.6u ; fast stage
+x2 m y vdd gnd pfd_inv wn=0.4u wp=0.8u ; fast stage
 .ends pfd_dbuf
 
 .subckt pfd ref fb h en up upb dn dnb el harm wa wb refclk vdd gnd
@@ -103,8 +99,8 @@ x2 m y vdd gnd pfd_inv wn=0.5u wp=1u ; fast stage
 xfu ref rb enr enb yu yui ysu vdd gnd pfd_flop
 xfd fb rb enr enb yd ydi ysd vdd gnd pfd_flop
 xrst ysu ysd rb vdd gnd pfd_nand2 wn=2u wp=1.5u ; reset, low while both fired
-xou yu up upb vdd gnd pfd_out
-xod yd dn dnb vdd gnd pfd_out
+xou yu yui up upb vdd gnd pfd_out
+xod yd ydi dn dnb vdd gnd pfd_out
 
 * SAMPLERS
 * Each sampler clocked by ref has a twin clocked by fb, so ref and fb carry equal loads.
@@ -144,6 +140,5 @@ cw_refd refd gnd 5f
 cw_fbd fbd gnd 5f
 cw_refw refw gnd 5f
 cw_fbw fbw gnd 5f
-cw_fbclk fbclk gnd 5f
 
 .ends pfd

@@ -1,11 +1,10 @@
 #!/usr/bin/env tclsh
-# Makes doc/plots/lock_tt.png and doc/plots/tuning_tt.png from the tt runs of benches loop and line
-# (make loop line, then make plots). Both plots come from schematic simulations.
+# Generates doc/plots/lock_tt.png and tuning_tt.png from the tt runs of make loop and make line.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build signoff]
 set loop [file join $runs titdll.sim.loop spec loop tt errors.dat]
-set line [file join $runs titdll.sim.line spec line tt curves.dat]
+set line [file join $runs titdll.sim.line spec line tt delays.txt]
 set out [file join $root doc plots]
 
 proc need {path} {
@@ -48,7 +47,7 @@ set xlabel 'vctrl (V)'
 set ylabel 'line delay t8 - t0 (ns)'
 set grid
 set key outside right
-plot for \[code=0:7\] '$line' using (\$1==code ? \$2 : 1/0):(\$3*1e9) with lines lw 2 title sprintf('band %d', code), \\
+plot for \[code=0:7\] '$line' using 1:(column(code+2)) with lines lw 2 title sprintf('band %d', code), \\
      1.25 with lines dt 2 lc rgb 'black' title '800 MHz'
 "
 puts "plots: wrote lock_tt.png and tuning_tt.png in $out"

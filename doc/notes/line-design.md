@@ -2,7 +2,7 @@
 
 The line is a reference buffer and eight CML stages on npn13G2, with a dummy stage on t8, all of one cell. Every stage is an npn pair with an rppd load and an hv PMOS in parallel on each output, an 83 fF cap_cmim on each output, and an npn tail with rppd degeneration. The tail current sets the delay, because a replica holds the low level of every output V_sw below vcc through the PMOS gates, so the load resistance is V_sw over the tail current.
 
-The load rppd is a quarter of R_sw. At the lowest tail (band 0, x = 0.72) the PMOS then still carries about 7 % of the current, so the replica loop never loses its control device, where the plan had the rppd alone carry that current. The MIM is 83 fF, trimmed from the planned 85 fF so that band 3 at vmid gives 1259 ps at 800 MHz with the real tap loads. That is 0.7 % longer than the period, so a search that holds vctrl at vmid settles on band 3 and the loop locks just above vmid.
+The load rppd is a quarter of R_sw. At the lowest tail (band 0, x = 0.72) the PMOS then still carries about 7 % of the current, so the replica loop never loses its control device, where the plan had the rppd alone carry that current. The MIM is 83 fF, trimmed from the planned 85 fF so that band 3 at vmid gives about 1260 ps at 800 MHz with the real tap loads. That is under 1 % longer than the period, so a search that holds vctrl at vmid settles on band 3 and the loop locks just above vmid.
 
 All levels come from one PTAT unit current I_u (16.3 uA at tt) through matched rppd:
 
@@ -37,40 +37,39 @@ t0 is the refbuf output. Each tap carries its own cap_cmim and a 20 fF wire load
 
 ## Bench
 
-`benches/line.tcl` runs one transient a band. vctrl starts at vdd, falls to 0 over 13 reference periods, rests for 2 ns, rises back to vdd at the same rate and rests again, while a reference through 50 ohm with 20 ps edges runs at the band's own frequency. Band 3 runs at 800 MHz and the others at a period scaled by (6 + code) to the power -0.65, from 615 MHz in band 0 to 1016 MHz in band 7 (see line-slow-bands.md). The line delay is taken from t0 to t8 over four quarter-line steps, for rising and falling edges. The two halves of the ramp are laid on each other by the shift that best matches them, which removes the lag of the bias path (see line-ramp-lag.md), and the four curves are averaged. The bench stops with an error when a curve has a gap, so a band that stops passing its reference is never measured by interpolation.
+`benches/line.tcl` runs one transient a band. vctrl rests at vdd for four reference periods, falls to 0 over 13 periods, rests for three, rises back to vdd at the same rate and rests for three more, while a reference through 50 ohm with 20 ps edges runs at the band's own frequency. Band 3 runs at 800 MHz and the others at a period scaled by (6 + code) to the power -0.65, from 615 MHz in band 0 to 1016 MHz in band 7 (see line-slow-bands.md). The line delay is taken from t0 to t8 over four quarter-line steps, for rising and falling edges. The two halves of the ramp are laid on each other by the shift that best matches them, which removes the lag of the bias path (see line-ramp-lag.md), and the four curves are averaged. The bench stops with an error when a curve has a gap, so a band that stops passing its reference is never measured by interpolation.
 
-The bandwidth from vctrl to vpg comes from .ac with the line at rest, at vwlo, vmid and vwhi of bands 0 and 7 and at vmid of band 3. A run over all 24 points at each corner showed the lowest value at band 0 and vwlo, with band 7 next. A supply ramp from 0 in 1 us with the line at rest checks that the reference leaves its zero state at every corner.
+The bandwidth from vctrl to vpg comes from .ac with the line at rest, at vwlo, vmid and vwhi of bands 0 and 7 and at vmid of band 3. A run over all 24 points of the eight bands at each corner showed the lowest value at band 0 and vwlo, and every band lowest at vwlo. A supply ramp from 0 in 1 us with the line at rest checks that the reference leaves its zero state at every corner.
 
-The decks use KLU, `option rshunt=1e12` (see line-operating-point.md), a step of a fiftieth of the reference period, and `set num_threads=1`. Every tap carries combiner_load and c2c_load from the netlist. Where one of them is missing, an npn pair on 1 kohm loads with a 200 uA tail stands in for it and the bench prints a note saying so.
+The decks use KLU, `option rshunt=1e12` (see line-operating-point.md), a step of a fiftieth of the reference period, and `set num_threads=1`. Every tap carries combiner_load and c2c_load. A load cell missing from the netlist is taken from its own file in circuits/, provided none of that file's subcircuits is in the netlist already. Failing that, an npn pair on 1 kohm loads with a 200 uA tail stands in for it. The bench prints a note in either case.
 
 `tclsh benches/line.tcl -selftest` checks the measurement procedures against known answers with no simulation: interpolation, the lag fit, edge pairing over 1.6 periods, the figures of eight synthetic bands worked out directly, and inputs that must fail. The loop bench sources the file and calls `line::lock_point` and `line::vctrl_for_delay`.
 
 ### Step against .ac
 
-The bandwidth figure is the .ac one. A 40 mV step of vctrl at vwlo in band 0, with the line running, was compared once at tt and once at ss. The mean change of the stage delays over all stages and edges, fitted with one time constant, gave 135 MHz at tt and 177 MHz at ss, against 167 and 139 MHz from .ac at the same points. The delay starts to move about 0.5 ns after the step and overshoots by about 10 %, so a single pole describes it only roughly, and the two methods agree to within about 25 %.
+The bandwidth figure is the .ac one. A 40 mV step of vctrl at vwlo in band 0, with the line running (and the c2c_load stand-in), was compared once at tt and once at ss. The mean change of the stage delays over all stages and edges, fitted with one time constant, gave 135 MHz at tt and 177 MHz at ss, against 167 and 139 MHz from .ac at the same points. The delay starts to move about 0.5 ns after the step and overshoots by about 10 %, so a single pole describes it only roughly, and the two methods agree to within about 25 %.
 
 ## Results
 
-Figures of `benches/line.tcl`, schematic with wire-load estimates, c2c_load stand-in.
+Figures of `benches/line.tcl`, schematic with wire-load estimates and the real combiner_load and c2c_load, run in /work/runs/line/bench_tt, bench_ss and bench_ff.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| f_low_mhz | at most 760 | 494.6 | | |
-| f_high_mhz | at least 840 | 1222.8 | | |
-| overlap_frac | at least 0.3333 | 0.502 | | |
-| tuning_pct | at most 30 | 21.8 | | |
-| vctrl_bw_mhz | at least 60 | 167.5 | | |
-| lock_code | | 3 | | |
-| lock_vctrl (V) | | 0.601 | | |
-| k_ns_per_v | | 1.01 | | |
-| supply_ma, band 3 at vmid | about 2.5 | 2.10 | | |
-| startup_vsw_mv | | 249.6 | | |
-| CPU time (s) | about 300 | 270 | | |
+| f_low_mhz | at most 760 | 490.8 | 441.1 | 555.8 |
+| f_high_mhz | at least 840 | 1207.3 | 1024.9 | 1394.8 |
+| overlap_frac | at least 0.3333 | 0.507 | 0.434 | 0.523 |
+| tuning_pct | at most 30 | 21.5 | 18.1 | 23.5 |
+| vctrl_bw_mhz | at least 60 | 167.5 | 139.4 | 186.7 |
+| lock_code at 800 MHz | | 3 | 5 | 2 |
+| lock_vctrl (V) | | 0.611 | 0.588 | 0.564 |
+| k_ns_per_v | | 1.01 | 0.66 | 1.38 |
+| supply_ma, band 3 at vmid | about 2.5 | 2.10 | 2.37 | 1.90 |
+| startup_vsw_mv | | 249.6 | 330.8 | 195.2 |
+| CPU time (s) | about 300 | 301 | 307 | 337 |
 
-K falls at the hot corner because V_lin rises with I_u, while the pump current rises with I_u as well, so their product holds.
+K is lowest at the hot corner because V_lin rises with I_u, while the pump current rises with I_u and with the lock band, so their product moves far less than K. With only the four line cells in the netlist, as signoff lists them now, the bench takes the two load cells from circuits/ and gave the same tt figures.
 
 ## Not run
 
 - Mismatch, extraction and layout. Extracted delay cells here run at 0.45 to 0.8 of the schematic speed, so the band span should be checked again from the extracted line.
-- The real c2c_load, which was not in the tree when these runs were made.
 - The temperature crossings (ss cold, ff hot) and supply extremes other than the corner headers.
