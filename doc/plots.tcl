@@ -5,6 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build signoff]
 set loop [file join $runs titdll.sim.loop spec loop tt errors.dat]
 set line [file join $runs titdll.sim.line spec line tt delays.txt]
+
+# the tt runs of a whole sign-off instead: tclsh doc/plots.tcl build/signoff/titdll/spec
+if {[llength $argv] == 1} {
+    set loop [file join [lindex $argv 0] loop tt errors.dat]
+    set line [file join [lindex $argv 0] line tt delays.txt]
+}
 set out [file join $root doc plots]
 
 proc need {path} {

@@ -22,7 +22,39 @@ t0..t3 ─► combiner (mode) ─► outbuf ─► outp/n
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic, in the whole `signoff run` of CI on this commit (runs in
+`build/signoff/titdll/spec/BENCH/CORNER`). tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with
+the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lowest reference in the window (MHz) | ≤ 760 | 490.8 | 441.1 | 555.8 | line |
+| highest reference in the window (MHz) | ≥ 840 | 1207 | 1025 | 1395 | line |
+| overlap of adjacent bands | ≥ 0.333 | 0.507 | 0.434 | 0.523 | line |
+| tuning within a band (%) | ≤ 30 | 21.5 | 18.1 | 23.5 | line |
+| vctrl-to-delay bandwidth (MHz) | ≥ 60 | 167 | 139 | 187 | line (own row) |
+| band and vctrl of lock at 800 MHz | | 3, 0.611 V | 5, 0.588 V | 2, 0.564 V | line |
+| line gain at lock (ns/V) | | 1.01 | 0.66 | 1.38 | line |
+| loop: reference cycles in lock at the end (±20 ps) | ≥ 20 | 39 | no run | no run | loop |
+| loop: phase error it starts from (ps) | ≥ 100 | 126.9 | no run | no run | loop |
+| loop: static phase error (ps) | ≤ 20 | 3.6 | no run | no run | loop |
+| loop: 3.2 GHz deterministic jitter, peak to peak (ps) | ≤ 25 | 11.5 | no run | no run | loop |
+| loop: power in 4x mode, monitor included (mW) | ≤ 60 | 39.2 | | | loop |
+| 3.2 GHz duty, no mismatch (%) | | 52.1 | 52.1 | 52.0 | combiner |
+| 3.2 GHz duty, worst cycle over six mismatch seeds (%) | 45 to 55 | 39.5 to 66.2 | 38.2 to 68.3 | 39.9 to 64.9 | combiner, unmet |
+| output in 1x, 2x, 4x at 800 MHz (GHz) | ±0.5 % | 0.800, 1.600, 3.200 | 0.800, 1.600, 3.200 | 0.800, 1.600, 3.200 | combiner |
+| PFD reset loop at 840 MHz (ns) | < 0.6 | 0.402 | 0.555 | 0.293 | pfd (own row) |
+| lock window edges, early and late (ps) | 30 to 100 | 51, 55 | 65, 71 | 33, 39 | pfd (own rows) |
+| wrong-sign net charge at ±0.05, 0.1, 0.4 T | 0 | 0 | 0 | 0 | pfd (own row) |
+| UP and DN mismatch at the window edges (%) | ≤ 1 | 0.04 | 0.14 | 0.04 | pfd (own row) |
+| monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | see below | see below | divider |
+| comparator trips, sweep up and back, at −40 and 125 °C | 2 | 2, 2 | see below | see below | comparator |
+
+The loop finds no operating point at ss and ff yet, so its rows there stand in `signoff/pending`. In the CI
+run of this commit the divider and comparator benches stopped at the netlist, because the kit cells they place
+were looked for in `circuits/`. The configuration was mended after that run, and the two benches were run once
+more alone with `signoff sim` at tt, ss and ff (figures above at tt).
+
 
 Figures marked schematic come from transistor-level ngspice runs of the hand-written netlists in `circuits/`,
 with junction areas and estimated wire loads. Nothing is extracted yet, and the behavioural model is not built,
@@ -54,7 +86,21 @@ installs or checks.
 
 ## Run time
 
-CPU_TABLE
+CPU time of one run of each bench, from the CI run of this commit on eight cores shared by all benches (the
+loop ran beside the other benches, so alone it is faster):
+
+| Bench | CPU a run at tt |
+|---|---|
+| line | about 5 min (301 s alone) |
+| loop | about 42 min, of which the transient of 80 ns at 1.5 ps is about 40 min |
+| combiner | 2 to 5 min a sample |
+| pfd | about 2 min |
+| divider | under 1 min |
+| comparator | under 1 min a temperature |
+
+The whole CI run took 44 minutes of wall time on eight cores. The loop run exceeds the 30 minutes a corner
+for which the specification allows a single transistor run; the split into a behavioural settling run and
+ten transistor cycles needs the model, which is not built yet.
 
 ## Files
 

@@ -9,8 +9,8 @@ The pump runs from vdd = 1.14 V at ss and must keep its current sources in satur
 
 ## Fix
 
-- The ibias diode is 96 µm / 0.5 µm. The ibias pin now sits at 0.60 V at ss with 250 µA and at 0.65 V with 150 µA.
-- The PMOS switches sit in their own n-well, tied to srcp. The main switches are 16 µm (PMOS) and 8 µm (NMOS), with the replica switches at a quarter. The main PMOS source is 96 µm / 0.5 µm, so the replica loop still has gate drive left when the source nears triode.
+- The ibias diode is 96 µm / 0.5 µm. The ibias pin now sits at 0.60 V at ss with 250 µA and at 0.65 V with 150 µA. At ss and −40 °C it sits at 0.55 V with 250 µA.
+- The PMOS switches sit in their own n-well, tied to srcp. The main switches are 16 µm (PMOS) and 8 µm (NMOS), with the replica switches at an eighth. The main PMOS source is 96 µm / 0.5 µm, so the replica loop still has gate drive left when the source nears triode.
 
 ## Result
 

@@ -18,4 +18,4 @@ The replica amplifier holds the replica node at vctrl, so that the main UP and D
 
 ## Result
 
-DC runs at tt, ss and ff, with ibias at 90, 150 and 250 µA and vctrl at 0.37, 0.6 and 0.83 V (run folder runs/pump, deck updn_*.sp), put the replica node within 0.8 to 2.7 mV of vctrl. UP and DN then match within 0.32 % (ss, 250 µA, 0.83 V), against 1.25 % with the second amplifier.
+DC runs at tt, ss and ff, with ibias at 90, 150 and 250 µA and vctrl at 0.37, 0.6 and 0.83 V, put the replica node within 0.8 to 3.3 mV of vctrl. UP and DN then match within 0.26 % (ss, 250 µA, 0.83 V), against 1.25 % with the second amplifier. The slow-and-cold crossing (ss at −40 °C) gives 0.03 %, and the fast-and-hot crossing at 1.14 V gives 0.52 %, where off-switch leakage enters the DC method.

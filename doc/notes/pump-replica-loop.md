@@ -8,8 +8,8 @@ The first compensation was a lead-lag network from the amplifier output to groun
 
 ## Fix
 
-The capacitor on the replica node and the lead-lag network were removed. A 0.5 pF Miller capacitor now sits across the replica source (gate to replica node), with about 1 kohm in series to cancel the right half-plane zero. This splits the poles, with the amplifier output dominant. The main source gate stays outside the loop, behind a 25 kohm and 0.15 pF filter.
+The capacitor on the replica node and the lead-lag network were removed. A 0.5 pF Miller capacitor now sits across the replica source (gate to replica node), with about 2 kohm in series (1/gm of the eighth-scale replica source) to cancel the right half-plane zero. This splits the poles, with the amplifier output dominant. The main source gate stays outside the loop, behind a 25 kohm and 0.15 pF filter.
 
 ## Result
 
-The same broken-loop AC run (deck loop_*.sp in runs/pump) at tt, ss and ff, with ibias at 90, 150 and 250 µA and vctrl at 0.37, 0.6 and 0.83 V, gives a crossover of 12 to 73 MHz and a phase margin of 66 to 86 °. The DC loop gain is 48 to 89 dB.
+The same broken-loop AC run at tt, ss and ff, with ibias at 90, 150 and 250 µA and vctrl at 0.37, 0.6 and 0.83 V, gives a crossover of 9 to 60 MHz and a phase margin of 67 to 83 °. The DC loop gain is 51 to 86 dB. At the two crossings (ss at −40 °C, ff at 125 °C with 1.14 V) the phase margin is 73 to 80 ° and 64 to 72 °.

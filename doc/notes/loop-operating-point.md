@@ -1,0 +1,14 @@
+# Lost operating point of the whole loop deck
+
+The first deck of the whole transistor loop at tt found no operating point. Gmin stepping, source stepping and
+the transient operating point all failed, and every node of the refbuf read NaN. The same deck with only the
+combiner behavioural converged in about 10 s, and so did decks in which the detector, the divider or the
+output buffer alone were transistors. The cause is the one met in the line and combiner benches: Newton steps
+drive the self-heating node of an npn13G2 near zero bias to NaN, and the combiner holds many such devices.
+
+KLU with shunts of 1 Tohm or 10 Gohm and Sparse with 10 Gohm or 1 Gohm still failed or had not converged
+after 4 minutes. Sparse with `option rshunt=1e8` converged in 70 s. The loop deck now sets it. A 100 Mohm
+shunt draws at most 25 nA from any node, and on vctrl it leaks 4 nA, which the pump replaces in 0.02 ps of
+on-time a cycle.
+
+Runs: /work/runs/loop/t3 (op decks with each aid), /work/runs/loop/t3/v_* (one transistor block at a time).
