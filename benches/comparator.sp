@@ -2,18 +2,20 @@ comparator: window comparator trips on a slow control sweep up and back
 
 * THRESHOLDS FROM THE LINE BIAS
 * vwlo and vwhi come from linebias (0.6 V -+ 0.7 V_lin), fed by ireference and banddac at
-* code 3. vctrl also drives the v2i input of linebias, as in the line. The ten stages of the
-* line load vpg and vtb, because the linebias replica loop is compensated by that load. They
-* sit static, each with one input at vcc and the other one swing below.
+* code 3. The ten stages of the line load vpg and vtb, because the linebias replica loop is
+* compensated by that load. They sit static, each with one input at vcc and the other one
+* swing below. The v2i input of linebias is held at the lock value: the thresholds do not
+* depend on it, and a swept v2i moved every bias HBT, which stalled the transient at -40 C.
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 0
 vibp ibp 0 0.7
+vlock vlock 0 0.6
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vlock vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 vstagelo stagelo 0 {vcc-0.25}
 xst0 vcc stagelo st0p st0n vpg vtb vcc 0 stage
 xst1 vcc stagelo st1p st1n vpg vtb vcc 0 stage
@@ -40,10 +42,9 @@ xfflo qlo qlon clk tlo vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-* The shunt and the KLU solver keep the HBT thermal nodes of the bias cells from stalling the
+* A shunt on every node keeps the HBT thermal nodes of the bias cells from stalling the
 * transient when cold, as in the line benches.
 option rshunt=1e12
-option klu
 tran 10n 42u
 let half = 0.5*v(vdd)[0]
 
@@ -75,6 +76,18 @@ let vwhi_start = v(vwhi)[0]
 let vwlo_start = v(vwlo)[0]
 let hyst_hi_mv = 1000*(vhi_rise - vhi_fall)
 let hyst_lo_mv = 1000*(vlo_rise - vlo_fall)
+if vhi_rise lt 0
+  let hyst_hi_mv = -1
+end
+if vhi_fall lt 0
+  let hyst_hi_mv = -1
+end
+if vlo_rise lt 0
+  let hyst_lo_mv = -1
+end
+if vlo_fall lt 0
+  let hyst_lo_mv = -1
+end
 echo "vwhi = $&vwhi_start"
 echo "vwlo = $&vwlo_start"
 echo "vhi_rise = $&vhi_rise"

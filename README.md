@@ -47,13 +47,14 @@ the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V wi
 | lock window edges, early and late (ps) | 30 to 100 | 51, 55 | 65, 71 | 33, 39 | pfd (own rows) |
 | wrong-sign net charge at ±0.05, 0.1, 0.4 T | 0 | 0 | 0 | 0 | pfd (own row) |
 | UP and DN mismatch at the window edges (%) | ≤ 1 | 0.04 | 0.14 | 0.04 | pfd (own row) |
-| monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | see below | see below | divider |
-| comparator trips, sweep up and back, at −40 and 125 °C | 2 | 2, 2 | see below | see below | comparator |
+| monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | 31.9992 | 31.9993 | divider |
+| comparator trips, sweep up and back, at −40 and 125 °C | 2 | 2, 2 | 2, 2 | 2, 2 | comparator |
 
-The loop finds no operating point at ss and ff yet, so its rows there stand in `signoff/pending`. In the CI
-run of this commit the divider and comparator benches stopped at the netlist, because the kit cells they place
-were looked for in `circuits/`. The configuration was mended after that run, and the two benches were run once
-more alone with `signoff sim` at tt, ss and ff (figures above at tt).
+The loop finds no operating point at ss and ff yet, so its rows there stand in `signoff/pending`. In the whole
+CI run the divider and comparator benches stopped at the netlist, because the kit cells they place were looked
+for in `circuits/`. The configuration was mended after that run. The comparator bench now also holds the v2i
+input of linebias at its lock value, since a swept v2i stalled the transient at ss and −40 °C. Both benches
+were then run alone with `signoff sim` at tt, ss and ff, and their figures above come from those runs.
 
 
 Figures marked schematic come from transistor-level ngspice runs of the hand-written netlists in `circuits/`,
