@@ -22,8 +22,8 @@ t0..t3 ─► combiner (mode) ─► outbuf ─► outp/n
 
 ## Results
 
-All figures below are from the schematic, in the whole `signoff run` of CI on this commit (runs in
-`build/signoff/titdll/spec/BENCH/CORNER`). tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with
+All figures below are from the schematic. Unless a note below says otherwise they come from one whole
+`signoff run` (the CI script, on commit 62132ab, runs in `build/signoff/titdll/spec/BENCH/CORNER`). tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with
 the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -87,7 +87,7 @@ installs or checks.
 
 ## Run time
 
-CPU time of one run of each bench, from the CI run of this commit on eight cores shared by all benches (the
+CPU time of one run of each bench, from that whole run on eight cores shared by all benches (the
 loop ran beside the other benches, so alone it is faster):
 
 | Bench | CPU a run at tt |
