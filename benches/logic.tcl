@@ -11,7 +11,7 @@ namespace eval logic {
         dr13_770_rc_low inward_code0_locked inward_code7_locked range_alarm_code7
         drift_up drift_down_blanking holdoff_spacing loss_of_lock harm_after_lock
         monitor_modes mode_change_count dead_output fast_output
-        reset_in_lock band_override
+        reset_in_lock band_override override_skips_search
     }
 }
 

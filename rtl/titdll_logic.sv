@@ -1,6 +1,8 @@
 // Digital part of titdll: logic clock, sampler capture, sequencer, monitor and registers.
 `timescale 1ns/1ps
-module titdll_logic (
+module titdll_logic #(
+  parameter int BIAS_CYCLES = 100     // clk_div8 cycles of the bias wait, 1 us
+) (
   input  logic       clk_ref,
   input  logic       rst_n,
   output logic       clk_div8,
@@ -116,7 +118,9 @@ module titdll_logic (
   // SEQUENCER
   logic cal_fail, range_alarm;
 
-  titdll_sequencer sequencer (
+  titdll_sequencer #(
+    .BIAS_CYCLES(BIAS_CYCLES)
+  ) sequencer (
     .clk(clk_div8),
     .rst_n(div_rst_n),
     .el(held[3]),

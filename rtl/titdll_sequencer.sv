@@ -1,6 +1,8 @@
 // Start-up sequencer with band search, lock detection and drift tracking, clocked by clk_div8.
 `timescale 1ns/1ps
-module titdll_sequencer (
+module titdll_sequencer #(
+  parameter int BIAS_CYCLES = 100     // 1 us for the bias
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       el,             // one reference-edge sample a cycle
@@ -19,7 +21,6 @@ module titdll_sequencer (
   output logic       range_alarm
 );
   // TIMING IN CLK_DIV8 CYCLES
-  localparam int BIAS_CYCLES = 100;     // 1 us for the bias
   localparam int SETTLE_CYCLES = 16;    // 160 ns after each trial code
   localparam int SAMPLE_COUNT = 16;
   localparam int LOCK_COUNT = 16;
@@ -120,10 +121,14 @@ module titdll_sequencer (
       case (state)
 
         // BIAS WAIT
+        // An override band needs no search, so the loop closes right after the bias wait.
         BIAS: begin
           timer <= timer + 8'd1;
           if (timer == 8'(BIAS_CYCLES - 1)) begin
-            state <= SETTLE;
+            if (override)
+              state <= TRACK;
+            else
+              state <= SETTLE;
             timer <= '0;
           end
         end
@@ -131,7 +136,10 @@ module titdll_sequencer (
         // BAND SEARCH
         SETTLE: begin
           timer <= timer + 8'd1;
-          if (timer == 8'(SETTLE_CYCLES - 1)) begin
+          if (override) begin
+            state <= TRACK;
+            timer <= '0;
+          end else if (timer == 8'(SETTLE_CYCLES - 1)) begin
             state <= SAMPLE;
             timer <= '0;
             el_count <= '0;

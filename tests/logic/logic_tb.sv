@@ -158,7 +158,7 @@ module logic_tb;
   int      lock_rises = 0, lock_falls = 0, steps = 0, cycles = 0, last_step_cycle = -1000;
   int      closest_steps = 1000, outside_run = 0, blanked_outside = 0;
   int      step_from[$], step_to[$];
-  bit      lock_before = 1'b0, fail_before = 1'b0, en_before = 1'b0;
+  bit      lock_before = 1'b0, fail_before = 1'b0, en_before = 1'b0, searched = 1'b0;
   logic [2:0] band_before = 3'd4;
   logic [2:0] close_band = 3'd0;
 
@@ -178,6 +178,8 @@ module logic_tb;
       end
       if (dut.cal_fail && !fail_before)
         fail_time = $realtime;
+      if (dut.sequencer.state == 3'd1 || dut.sequencer.state == 3'd2)
+        searched = 1'b1;
       if (pfd_en && en_before && band != band_before) begin
         steps++;
         step_from.push_back(int'(band_before));
@@ -616,6 +618,22 @@ module logic_tb;
         write_register(4'd0, 8'h03);
         read_register(4'd0, data);
         check(data == 8'h02, $sformatf("CTRL reads %02h after a write of mode 3", data));
+      end
+
+      // An override written in the bias wait closes the loop on the override band without a search.
+      "override_skips_search": begin
+        start(800.0, 1.0);
+        repeat (4) @(negedge clk_div8);
+        write_register(4'd1, 8'hb0);
+        wait_lock(5.0);
+        @(negedge clk_div8);
+        check(lock === 1'b1 && lock_rises == 1, "no lock on the override band");
+        check(!searched, "the band search ran with the override on");
+        check(close_band == 3'd3, $sformatf("loop closed on band %0d with override 3", close_band));
+        check(us(close_time - release_time) < 1.1,
+              $sformatf("loop closed %.2f us after release", us(close_time - release_time)));
+        check(us(lock_time - release_time) < 1.6,
+              $sformatf("lock %.2f us after release", us(lock_time - release_time)));
       end
 
       default: known = 1'b0;

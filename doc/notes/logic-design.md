@@ -104,7 +104,7 @@ The expected count is 64, 128 or 256 for 1x, 2x and 4x, and the flag is set when
 | COUNT | 3 | monitor count 7:0 (read only) |
 | COUNT | 4 | 0 monitor count bit 8 (read only) |
 
-Other bits and addresses read 0. Every field resets to 0 except the mode, which resets to 4x, and the band in use, which reads 4 until the search moves it. With the override on, the band register takes the override band, the search and drift steps no longer move it, and the code under tracking follows the override, so tracking continues from it once the override is released.
+Other bits and addresses read 0. Every field resets to 0 except the mode, which resets to 4x, and the band in use, which reads 4 until the search moves it. With the override on, the band register takes the override band, the search and drift steps no longer move it, and the code under tracking follows the override, so tracking continues from it once the override is released. An override written before the bias wait ends, or during the search, skips the rest of the search, and the loop closes on the override band right after the bias wait (logic-band-override.md).
 
 ## Testbench
 
@@ -138,6 +138,7 @@ tests/logic/logic_tb.sv closes the loop around a plant of the line, detector, pu
 | fast_output | 2.5 times too fast saturates at 511, 4 % fast in 1x flags |
 | reset_in_lock | reset during lock returns every output to its reset value, and the loop locks again |
 | band_override | the override band is driven and read back, spare addresses read 0, mode 3 is ignored |
+| override_skips_search | an override written in the bias wait: no search state, the loop closes on the override band within 1.1 µs of release and locks within 1.6 µs |
 
 benches/logic.tcl lints the RTL with Verilator -Wall (a warning stops the bench), builds the bench with Verilator and runs each case as its own simulation in $SIGNOFF_DIR (build/logic without it). It prints `failures` and `cases`, lists the failed cases by name, and exits non-zero when the build fails or a case gives no verdict. A case that fails stays in the list.
 
