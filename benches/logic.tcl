@@ -15,12 +15,13 @@ namespace eval logic {
     }
 }
 
-proc logic::folder {} {
+# The run folder: the signoff run's, or build/<bench> without one. benches/reset.tcl shares these procedures.
+proc logic::folder {{bench logic}} {
     variable root
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set dir [file normalize $::env(SIGNOFF_DIR)]
     } else {
-        set dir [file join $root build logic]
+        set dir [file join $root build $bench]
     }
     file mkdir $dir
     return $dir

@@ -1,37 +1,20 @@
 #!/usr/bin/env tclsh
 
-namespace eval reset {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-}
+source [file join [file dirname [file normalize [info script]]] logic.tcl]
 
-proc reset::folder {} {
-    variable root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set dir [file normalize $::env(SIGNOFF_DIR)]
-    } else {
-        set dir [file join $root build reset]
-    }
-    file mkdir $dir
-    return $dir
+namespace eval reset {
+    variable root $logic::root
 }
 
 # Icarus, zero delay. The figure is taken from the simulation's own line, so a run that stops early gives none.
 proc reset::main {} {
     variable root
-    set dir [folder]
-    set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
-    if {[llength $rtl] == 0} {
-        error "reset: no RTL in [file join $root rtl]"
-    }
+    set dir [logic::folder reset]
     set image [file join $dir reset_tb.vvp]
     set log [file join $dir reset.log]
-    if {[catch {exec iverilog -g2012 -s reset_tb -o $image [file join $root tests logic reset_tb.sv] {*}$rtl \
-            > [file join $dir build.log] 2>@1} message]} {
-        error "reset: iverilog failed, see [file join $dir build.log]: $message"
-    }
-    if {[catch {exec vvp -n $image > $log 2>@1} message]} {
-        error "reset: vvp failed, see $log: $message"
-    }
+    logic::run [file join $dir build.log] iverilog -g2012 -s reset_tb -o $image \
+        [file join $root tests logic reset_tb.sv] {*}[logic::sources]
+    logic::run $log vvp -n $image
     set file [open $log]
     set text [read $file]
     close $file
