@@ -20,9 +20,16 @@ namespace eval combiner {
     variable code_steps 4
     variable vctrl_steps 6
 
+    # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the lock points of the
+    # runs without mismatch in the whole CI run of these circuits, with the gain from their 4x runs at
+    # T - 8 ps and T + 8 ps. A corner not listed starts from band 5 at 0.65 V. The search runs in full from
+    # there, so a start only saves search runs.
+    variable starts {tt {5 0.4768 -1.02e-9} ss {5 0.6994 -0.64e-9} ff {2 0.5658 -1.36e-9}}
+
     # The tap loads of the search deck differ from the combiner's by their mismatch, so the 4x deck at the
-    # lock point may read up to a few ps off. It is moved once along the secant when it misses by more than this.
+    # lock point may read up to a few ps off. It is moved along the secant until it lands within this.
     variable lock_tolerance 3e-12
+    variable lock_steps 4
 
     # one run a mode: time step, stop time and start of the measured window, which holds whole reference periods
     variable runs {4x {10e-12 7.9e-9 5e-9} 2x {10e-12 6.9e-9 5e-9} 1x {10e-12 6.9e-9 5e-9}}
@@ -30,15 +37,24 @@ namespace eval combiner {
     # 4x runs with the line off lock by the static error held by design, and how near to it they must land
     variable static_error 8e-12
     variable offset_tolerance 1.5e-12
+    variable offset_steps 3
 
-    # runs repeated at half the time step
+    # runs repeated at half the time step, and runs of each deck
     variable step_retries 0
+    variable run_counts {search 0 final 0}
 
-    # convergence aids, tried in turn when ngspice loses the operating point. The first takes the end state of
-    # the last good run as a nodeset and is skipped before there is one, because the whole deck often loses
-    # its operating point from a zero start.
-    variable aids {{.option klu rshunt=1e10 @NODESET@} {.option klu rshunt=1e10} {.option klu rshunt=1e9}
+    # convergence aids, tried in turn when ngspice loses the operating point. @NODESET@ takes the end state
+    # of the last good run as a nodeset and is skipped before there is one. A nodeset costs about 30 s of gmin
+    # stepping, where the balanced start takes about 6 s, so it comes after the shunts that can serve alone.
+    variable aids {{.option klu rshunt=1e10} {.option klu rshunt=1e9} {.option klu rshunt=1e10 @NODESET@}
         {.option klu rshunt=1e8} {.option rshunt=1e10}}
+
+    # Each kind of deck first tries the aid that served its last run. In some samples the balanced start fails
+    # in about 11 s on a NaN in the self-heating of an HBT, so the later runs go straight to the aid that served. The
+    # 2x and 1x decks find no operating point from the balanced start at 1e10 (the 1x deck at no shunt of the
+    # list), so they begin with the nodeset.
+    variable served {search {.option klu rshunt=1e10} 4x {.option klu rshunt=1e10}
+        other {.option klu rshunt=1e10 @NODESET@}}
 }
 source [file join $combiner::benches line.tcl]
 namespace eval combiner {
@@ -184,19 +200,29 @@ proc combiner::line_delay {data from} {
 }
 
 # LOCK SEARCH
-# Secant steps on vctrl within one band. When a step leaves the comparator window, the search moves one band
-# the same way (a higher code gives more current and a shorter line) and starts again.
+# Secant steps on vctrl within one band, from the corner's start. When a step leaves the comparator window,
+# the search moves one band the same way (a higher code gives more current and a shorter line) and starts
+# again from 0.65 V.
 proc combiner::lock {} {
     variable start_code
     variable start_vctrl
     variable gain_guess
+    variable starts
     variable tolerance
     variable period
     variable code_steps
     variable vctrl_steps
-    set code $start_code
+    set start [list $start_code $start_vctrl [expr {-$gain_guess}]]
+    set corner [env SIGNOFF_CORNER]
+    if {[dict exists $starts $corner]} {
+        set start [dict get $starts $corner]
+    }
+    lassign $start code vctrl gain
     for {set band_try 0} {$band_try <= $code_steps} {incr band_try} {
-        set vctrl $start_vctrl
+        if {$band_try > 0} {
+            set vctrl $start_vctrl
+            set gain [expr {-$gain_guess}]
+        }
         set run [run search $code $vctrl 4x]
         set delay [dict get $run delay]
         set vwlo [dict get $run vwlo]
@@ -208,12 +234,9 @@ proc combiner::lock {} {
                 set moved 1
                 break
             }
-            set slope [expr {-$gain_guess}]
-            if {$previous ne {} && [lindex $previous 0] != $vctrl} {
-                set secant [expr {($delay - [lindex $previous 1]) / ($vctrl - [lindex $previous 0])}]
-                if {$secant < 0} {
-                    set slope $secant
-                }
+            set slope $gain
+            if {$previous ne {}} {
+                set slope [secant $previous [list $vctrl $delay] $gain]
             }
             if {abs($delay - $period) < $tolerance} {
                 return [list $code $vctrl $delay $slope]
@@ -246,8 +269,14 @@ proc combiner::lock {} {
 proc combiner::run {name code vctrl mode} {
     variable runs
     variable aids
+    variable served
     variable step_retries
     variable search_run
+    variable run_counts
+    dict incr run_counts [expr {$name eq "search" ? "search" : "final"}]
+    set kind [expr {$name eq "search" ? "search" : $mode eq "4x" ? "4x" : "other"}]
+    set first [dict get $served $kind]
+    set attempts [concat [list $first] [lsearch -all -inline -exact -not $aids $first]]
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set saves "v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)"
@@ -259,14 +288,15 @@ proc combiner::run {name code vctrl mode} {
     }
 
     # A transient that stalls on a time step too small is run once more at half the step.
-    if {[catch {spice::simulate $deck [deck_body $name $code $vctrl $mode $step $stop $saves] $aids} text]} {
+    if {[catch {spice::simulate $deck [deck_body $name $code $vctrl $mode $step $stop $saves] $attempts} text]} {
         set log [file rootname $deck].log
         if {![file exists $log] || ![regexp {Timestep too small} [read [set file [open $log]]][close $file]]} {
             error $text
         }
         incr step_retries
-        set text [spice::simulate $deck [deck_body $name $code $vctrl $mode [expr {$step / 2}] $stop $saves] $aids]
+        set text [spice::simulate $deck [deck_body $name $code $vctrl $mode [expr {$step / 2}] $stop $saves] $attempts]
     }
+    dict set served $kind [serving_aid $deck $attempts $first]
     set data [measure::read_wrdata [file join $dir $name.dat]]
 
     # A search step in a band too slow to pass the reference finds no delay, and the search moves up a band.
@@ -276,7 +306,7 @@ proc combiner::run {name code vctrl mode} {
         }
         set delay {}
     }
-    return [dict create data $data mode $mode from $from stop $stop delay $delay \
+    return [dict create data $data mode $mode vctrl $vctrl from $from stop $stop delay $delay \
         vwlo [spice::value $text level_vwlo] vwhi [spice::value $text level_vwhi]]
 }
 
@@ -295,40 +325,86 @@ proc combiner::output {result} {
     }
 }
 
-# The line is moved off lock along the secant of the search, and once more along the secant through the
-# first try when that misses the target by more than the tolerance of the offset.
-proc combiner::offset_run {name code vctrl delay slope target} {
-    variable offset_tolerance
-    set next [expr {$vctrl + ($target - $delay) / $slope}]
-    set result [run $name $code $next 4x]
-    set reached [dict get $result delay]
-    if {abs($reached - $target) > $offset_tolerance && $reached != $delay} {
-        set slope [expr {($reached - $delay) / ($next - $vctrl)}]
-        if {$slope < 0} {
-            set next [expr {$vctrl + ($target - $delay) / $slope}]
-            set result [run $name $code $next 4x]
+# The aid that the deck was last written with, which is the one that served it.
+proc combiner::serving_aid {deck attempts fallback} {
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    set nodeset "\n.include [file join [file dirname $deck] nodeset.inc]"
+    foreach aid $attempts {
+        if {[string first "\n[string map [list @NODESET@ $nodeset] $aid]\n" $text] >= 0} {
+            return $aid
         }
     }
-    return $result
+    return $fallback
+}
+
+# Slope of the delay over vctrl through two points {vctrl delay}, or the fallback where they give none that
+# falls.
+proc combiner::secant {first second fallback} {
+    lassign $first vctrl delay
+    lassign $second next reached
+    if {$next == $vctrl} {
+        return $fallback
+    }
+    set slope [expr {($reached - $delay) / ($next - $vctrl)}]
+    return [expr {$slope < 0 ? $slope : $fallback}]
+}
+
+# The line is moved off lock along the secant, and again along the secant through the last two tries until
+# it lands within the tolerance of the offset.
+proc combiner::offset_run {name code vctrl delay slope target} {
+    variable offset_tolerance
+    variable offset_steps
+    set last [list $vctrl $delay]
+    for {set i 0} {$i < $offset_steps} {incr i} {
+        set next [expr {[lindex $last 0] + ($target - [lindex $last 1]) / $slope}]
+        set result [run $name $code $next 4x]
+        set reached [dict get $result delay]
+        if {abs($reached - $target) <= $offset_tolerance} {
+            return $result
+        }
+        set slope [secant $last [list $next $reached] $slope]
+        set last [list $next $reached]
+    }
+    error "combiner: $name missed [format %.1f [expr {$target * 1e12}]] ps by more than\
+        [format %.1f [expr {$offset_tolerance * 1e12}]] ps in $offset_steps runs"
+}
+
+# The 4x deck at the lock point of the search, moved along the secant until it reads one period.
+proc combiner::lock_run {code vctrl slope} {
+    variable period
+    variable lock_tolerance
+    variable lock_steps
+    set last {}
+    for {set i 0} {$i < $lock_steps} {incr i} {
+        set lock [run final4x $code $vctrl 4x]
+        set delay [dict get $lock delay]
+        if {abs($delay - $period) <= $lock_tolerance} {
+            return [list $lock $vctrl $slope]
+        }
+        if {$last ne {}} {
+            set slope [secant $last [list $vctrl $delay] $slope]
+        }
+        set last [list $vctrl $delay]
+        set vctrl [expr {$vctrl + ($period - $delay) / $slope}]
+    }
+    error "combiner: the 4x run missed one period by more than [format %.1f [expr {$lock_tolerance * 1e12}]] ps\
+        in $lock_steps runs"
 }
 
 proc combiner::figures {} {
     variable period
     variable static_error
-    set dir [env SIGNOFF_DIR]
-    file mkdir $dir
-    variable lock_tolerance
+    file mkdir [env SIGNOFF_DIR]
     lassign [lock] code vctrl delay slope
-    set lock [run final4x $code $vctrl 4x]
+    lassign [lock_run $code $vctrl $slope] lock vctrl slope
     set delay [dict get $lock delay]
-    if {abs($delay - $period) > $lock_tolerance} {
-        set vctrl [expr {$vctrl + ($period - $delay) / $slope}]
-        set lock [run final4x $code $vctrl 4x]
-        set delay [dict get $lock delay]
-    }
     set result [dict create lock_code $code lock_vctrl $vctrl]
 
+    # The long run takes the secant through the lock and short runs.
     set short [offset_run final4x_short $code $vctrl $delay $slope [expr {$period - $static_error}]]
+    set slope [secant [list $vctrl $delay] [list [dict get $short vctrl] [dict get $short delay]] $slope]
     set long [offset_run final4x_long $code $vctrl $delay $slope [expr {$period + $static_error}]]
     set worst {}
     foreach {name run} [list lock $lock short $short long $long] {
@@ -367,6 +443,8 @@ proc combiner::main {argv} {
             puts "$name = [format %.6g [dict get $result $name]]"
         }
     }
+    puts "search_runs = [dict get $combiner::run_counts search]"
+    puts "final_runs = [dict get $combiner::run_counts final]"
     puts "op_retries = $spice::retries"
     puts "step_retries = $combiner::step_retries"
 }

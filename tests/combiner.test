@@ -66,4 +66,127 @@ test delay-2.2 {missing tap column fails} -body {
     combiner::line_delay [dict remove [taps {310 625 935 1250}] v(t4p)] 2e-9
 } -returnCodes error -match glob -result {no column v(t4p)*}
 
+# LOCK AND OFFSET STEPS
+# A stand-in for the 4x run: a line whose delay falls 0.9 ns/V, bent a little, through 1250 ps at 0.47 V.
+proc line_at {vctrl} {
+    set x [expr {$vctrl - 0.47}]
+    return [expr {1250e-12 - 0.9e-9 * $x + 2e-9 * $x * $x}]
+}
+proc stand_in {} {
+    rename combiner::run combiner::spice_run
+    proc combiner::run {name code vctrl mode} {
+        lappend ::runs $name
+        return [dict create vctrl $vctrl delay [line_at $vctrl]]
+    }
+}
+proc restore {} {
+    rename combiner::run {}
+    rename combiner::spice_run combiner::run
+}
+
+test secant-1.1 {falling delay gives its slope} -body {
+    combiner::secant {0.5 1250e-12} {0.51 1241e-12} -1e-9
+} -match numbers -result -0.9e-9
+
+test secant-1.2 {rising delay or one point gives the fallback} -body {
+    list [combiner::secant {0.5 1250e-12} {0.51 1251e-12} -1e-9] [combiner::secant {0.5 1250e-12} {0.5 1240e-12} -1e-9]
+} -match numbers -result {-1e-9 -1e-9}
+
+test lock-1.1 {the 4x run is moved until it reads one period} -setup {
+    stand_in
+    set ::runs {}
+} -body {
+    lassign [combiner::lock_run 5 0.50 -1.5e-9] lock vctrl
+    list [expr {abs([dict get $lock delay] - 1250e-12) <= 3e-12}] [expr {[llength $::runs] > 1}]
+} -cleanup {
+    restore
+} -result {1 1}
+
+test lock-1.2 {a line that does not move fails} -setup {
+    rename combiner::run combiner::spice_run
+    proc combiner::run {name code vctrl mode} {
+        return [dict create vctrl $vctrl delay 1300e-12]
+    }
+} -body {
+    combiner::lock_run 5 0.50 -1e-9
+} -cleanup {
+    restore
+} -returnCodes error -match glob -result {combiner: the 4x run missed one period*}
+
+test offset-1.1 {an offset run lands within 1.5 ps of its target} -setup {
+    stand_in
+} -body {
+    set short [combiner::offset_run final4x_short 5 0.47 1250e-12 -1.4e-9 1242e-12]
+    expr {abs([dict get $short delay] - 1242e-12) <= 1.5e-12}
+} -cleanup {
+    restore
+} -result 1
+
+test offset-1.2 {an offset run that cannot land fails} -setup {
+    rename combiner::run combiner::spice_run
+    proc combiner::run {name code vctrl mode} {
+        return [dict create vctrl $vctrl delay 1250e-12]
+    }
+} -body {
+    combiner::offset_run final4x_long 5 0.47 1250e-12 -1e-9 1258e-12
+} -cleanup {
+    restore
+} -returnCodes error -match glob -result {combiner: final4x_long missed 1258.0 ps*}
+
+# AIDS
+proc deck_with {aid} {
+    set dir [makeDirectory combiner-aids]
+    set path [file join $dir final4x.sp]
+    set text [string map [list @NODESET@ "\n.include [file join $dir nodeset.inc]"] $aid]
+    set file [open $path w]
+    puts $file "combiner bench: final4x\n.include line.sp\n$text\nvvcc vcc 0 2.5\n.end"
+    close $file
+    return $path
+}
+
+test aid-1.1 {the nodeset aid is told from the plain one} -body {
+    set plain {.option klu rshunt=1e10}
+    set nodeset {.option klu rshunt=1e10 @NODESET@}
+    list [combiner::serving_aid [deck_with $nodeset] $combiner::aids none] \
+        [combiner::serving_aid [deck_with $plain] $combiner::aids none]
+} -result {{.option klu rshunt=1e10 @NODESET@} {.option klu rshunt=1e10}}
+
+test aid-1.2 {a deck with no aid of the list keeps the fallback} -body {
+    combiner::serving_aid [deck_with {.option gmin=1e-12}] $combiner::aids none
+} -result none
+
+# SEARCH START
+proc search_stand_in {delay} {
+    rename combiner::run combiner::spice_run
+    proc combiner::run [list name code vctrl mode] [string map [list @DELAY@ $delay] {
+        lappend ::runs [list $code $vctrl]
+        return [dict create vctrl $vctrl delay @DELAY@ vwlo 0.43 vwhi 0.78]
+    }]
+}
+
+test start-1.1 {a listed corner starts from its lock point, another from band 5 at 0.65 V} -setup {
+    search_stand_in 1250.2e-12
+    set ::runs {}
+} -body {
+    set ::env(SIGNOFF_CORNER) tt
+    combiner::lock
+    set ::env(SIGNOFF_CORNER) sf
+    combiner::lock
+    set ::runs
+} -cleanup {
+    restore
+    unset ::env(SIGNOFF_CORNER)
+} -result {{5 0.4768} {5 0.65}}
+
+test start-1.2 {a line too slow in every band fails the search} -setup {
+    search_stand_in {{}}
+    set ::runs {}
+} -body {
+    set ::env(SIGNOFF_CORNER) tt
+    combiner::lock
+} -cleanup {
+    restore
+    unset ::env(SIGNOFF_CORNER)
+} -returnCodes error -result {combiner: no band reaches one period inside the window}
+
 cleanupTests
