@@ -43,6 +43,7 @@ proc spice::init {dir} {
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         puts $file "osdi '[file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi $model.osdi]'"
     }
+    puts $file "set norefvalue"
     close $file
 }
 
