@@ -24,10 +24,14 @@ namespace eval loop {
     # settling run: behavioural line, combiner, outbuf and dividers
     variable start_delay 1.1
     variable min_start_ps 100.0
-    variable settle_stop 70e-9
     variable settle_step 4e-12
     variable enable_cycles 4.5
     variable rest 100e-12
+
+    # The logic's pfd_en rises about 48 ns into the settling run, after its reset synchronisers, the reference
+    # divider, a bias wait of one clk_div8 cycle and the override. The run holds at least settle_cycles after it.
+    variable settle_stop 115e-9
+    variable settle_cycles 50
 
     # state runs: supply ramp, stop and step. At ss a step of 0.5 ns loses HBTs of the combiner and the output
     # buffer to a NaN in their self-heating nodes while the supplies rise.
@@ -35,16 +39,19 @@ namespace eval loop {
 
     # The output path's own ramps (ramp, stop, step), tried in turn. Its monitor converter is lost at ss with a
     # step of 0.1 ns in a 0.2 us ramp, and at ff at 0.02 ns in a 50 ns ramp and at 0.1 ns in a 1 us ramp.
-    variable output_ramps {{200n 300n 0.02n} {50n 100n 0.02n}}
+    variable output_ramps {{200n 230n 0.02n} {50n 100n 0.02n}}
 
-    # transistor cycles from the lock point with the line 10 ps long. The whole deck's line still moves by a
-    # few ps a cycle over the first four cycles from its state (5.6 ps in the fourth at tt), about the size of
-    # the step, so the detector is enabled after eight.
+    # Transistor cycles from the lock point with the line 10 ps short on the lock band's curve. The whole deck's
+    # line runs a few ps shorter than that curve (1 to 18 ps over the corner runs), and its static error has
+    # been positive, so both add to the step. With the line set long they cancelled it at ff. The line still
+    # moves over its first four reference edges from the state (2 ps into the fourth at ss, under 0.1 ps a
+    # cycle after), so the detector is enabled at the fourth, three cycles before the fit starts.
     variable offset 10e-12
     variable cycles 10
-    variable cycle_enable 8
+    variable cycle_enable 4
     variable latency 3
     variable cycle_step 1.5e-12
+    variable min_step 6e-12
 
     # whole transistor loop
     variable whole_stop 100e-9
@@ -103,7 +110,7 @@ proc loop::top_text {behavioural {line_parameters ""}} {
         if {[regexp {^x\S+} $line]} {
             set model [lindex $line end]
             set base [regsub {_load$} $model ""]
-            if {$base in $behavioural} {
+            if {$model in $behavioural || $base in $behavioural} {
                 set line "[lrange $line 0 end-1] ${model}_b"
                 if {$model eq "line"} {
                     append line " $line_parameters"
@@ -649,26 +656,35 @@ proc loop::run_deck {dir name code vctrl state stop step enable behavioural mode
     variable rest
     set vdd [env SIGNOFF_VDD]
     set vcc [env SIGNOFF_VCC]
-    lassign [line::bits $code] b0 b1 b2
-    set on [expr {$rest + $enable * $period}]
     set ic ""
     foreach {node value} $state {
         append ic ".ic v($node)=$value\n"
     }
-    set deck [file join $dir $name.sp]
-    write $deck "loop bench: $name, band $code, vctrl preset $vctrl V
-[netlist $dir $name $behavioural $model]
-vvcc vcc 0 $vcc
-vvdd vdd 0 $vdd
-[reference $rest]
-vband0 band0 0 $b0
+    set netlist [netlist $dir $name $behavioural $model]
+    set probes [probes]
+    if {$enable eq "logic"} {
+        append netlist "\n.include [file join $::root model logic.sp]"
+        set control [logic_lines $code $vctrl]
+        lappend probes v(en) v(hold) v(lock)
+    } else {
+        lassign [line::bits $code] b0 b1 b2
+        set on [expr {$rest + $enable * $period}]
+        set control "vband0 band0 0 $b0
 vband1 band1 0 $b1
 vband2 band2 0 $b2
 vm0 m0 0 0
 vm1 m1 0 $vdd
 vhold hold 0 0
 ven en 0 pwl(0 0 [format %.6g $on] 0 [format %.6g [expr {$on + 50e-12}]] $vdd)
-vrst rst_n 0 $vdd
+vrst rst_n 0 $vdd"
+    }
+    set deck [file join $dir $name.sp]
+    write $deck "loop bench: $name, band $code, vctrl preset $vctrl V
+$netlist
+vvcc vcc 0 $vcc
+vvdd vdd 0 $vdd
+[reference $rest]
+$control
 [instance]
 $ic.ic v(vctrl)=$vctrl
 .control
@@ -679,10 +695,71 @@ tran 1p $stop 0 $step
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata [file join $dir $name.dat] [probes]
+wrdata [file join $dir $name.dat] $probes
 .endc
 .end"
     return $deck
+}
+
+# LOGIC IN THE SETTLING RUN
+# The settling run starts from preset voltages with its bias already settled, so the logic is built with a
+# bias wait of one clk_div8 cycle rather than 1 us. Verilator builds it into the run folder, where d_cosim
+# of model/logic.sp loads it.
+proc loop::logic_library {dir} {
+    variable cpu
+    set sources [lsort [glob -nocomplain [file join $::root rtl *.sv]]]
+    if {![llength $sources]} {
+        error "loop: no logic in rtl/"
+    }
+    set before [child_cpu]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice vlnggen -- -Wno-fatal -GBIAS_CYCLES=1 --top-module titdll_logic_vector \
+        [file join $::root model titdll_logic_vector.v] {*}$sources > vlnggen.log 2>@1} message]
+    cd $here
+    dict set cpu logic_build [expr {[child_cpu] - $before}]
+    if {$failed || ![file exists [file join $dir titdll_logic_vector.so]]} {
+        error "loop: the logic did not build (see [file join $dir vlnggen.log]): $message"
+    }
+}
+
+# The logic drives band, hold and the detector enable. Its reset falls and rises within the reference's rest,
+# and the band override (register 1, bit 7 and the code in bits 6 to 4) is written at every clk_div8 edge from
+# then on. A bench switch holds vctrl at its preset until pfd_en rises, because the pump's hold follower would
+# pull it to vmid while the sequencer waits.
+# The analog blocks keep rst_n and the 4x mode from sources, as in the state run. With the logic's reset pulse
+# and its mode, which is 0 until the reset, on them, ngspice lost an HBT of the monitor converter at ss.
+proc loop::logic_lines {code vctrl} {
+    set vdd [env SIGNOFF_VDD]
+    set data [expr {0x80 | ($code << 4)}]
+    set lines "vrst rst_n 0 $vdd
+vlogic_reset logic_reset 0 pwl(0 $vdd 20p $vdd 30p 0 70p 0 80p $vdd)
+vm0 m0 0 0
+vm1 m1 0 $vdd
+vwe we 0 $vdd\n"
+    foreach bit {0 1 2 3} {
+        append lines "vaddr$bit addr$bit 0 [expr {$bit == 0 ? $vdd : 0}]\n"
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        append lines "vdata$bit data$bit 0 [expr {($data >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    append lines "xlogic refclk logic_reset clk_div8 el harm wa wb tlo thi mon_clk addr0 addr1 addr2 addr3
++ data0 data1 data2 data3 data4 data5 data6 data7 we
++ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 lock band0 band1 band2 logic_mode0 logic_mode1 hold en
++ vdd 0 titdll_logic
+vpreset preset 0 $vctrl
+spreset preset vctrl 0 en preset_switch
+.model preset_switch sw(vt=-0.6 vh=0.05 ron=10 roff=1e12)"
+    return $lines
+}
+
+# Time at which the logic's pfd_en rises, from the settling run's own data.
+proc loop::logic_enable {data} {
+    set rises [measure::crossings [dict get $data time] [dict get $data v(en)] [expr {0.5 * [env SIGNOFF_VDD]}] rise]
+    if {![llength $rises]} {
+        error "loop: the logic's pfd_en never rose in the settling run"
+    }
+    return [lindex $rises 0]
 }
 
 # OUTPUT PATH STATE
@@ -884,8 +961,12 @@ proc loop::settling {data stop enable} {
 # one cycle earlier, down to the first.
 proc loop::step {data enable count} {
     variable period
+    return [fit_errors [errors $data [expr {$enable * $period}]] $count]
+}
+
+proc loop::fit_errors {errors count} {
     variable latency
-    set errors [lrange [errors $data [expr {$enable * $period}]] 0 $count]
+    set errors [lrange $errors 0 $count]
     if {[llength $errors] < $count + 1} {
         error "loop: [llength $errors] phase errors after enable, [expr {$count + 1}] needed"
     }
@@ -896,7 +977,16 @@ proc loop::step {data enable count} {
             return $fit
         }
     }
-    error "loop: no fit of the transistor cycles from cycle $latency down to 0: $fit"
+    error "loop: no fit of the phase errors from cycle $latency down to 0: $fit"
+}
+
+# A step that does not land leaves the fit nothing to read, so it fails the bench.
+proc loop::check_step {landed latency} {
+    variable min_step
+    if {abs($landed) < 1e12 * $min_step} {
+        error "loop: the transistor cycles start [format %.2f $landed] ps from their fitted static error at cycle\
+               $latency, under [format %.0f [expr {1e12 * $min_step}]] ps, so their fit reads no correction"
+    }
 }
 
 # 4x output edges over the ten cycles. The window starts half a 4x period before the mean output phase, so an
@@ -974,9 +1064,12 @@ proc loop::prepare {dir} {
 
     set vlock [vctrl_for $code $period]
     set vstart [vctrl_for $code [expr {$start_delay * $period}]]
-    set voffset [vctrl_for $code [expr {$period + $offset}]]
+    set voffset [vctrl_for $code [expr {$period - $offset}]]
     if {$vlock eq ""} {
         error "loop: band $code does not reach one period at the loop's reference"
+    }
+    if {$voffset eq ""} {
+        error "loop: band $code does not reach [format %.0f [expr {1e12 * $offset}]] ps under one period"
     }
     if {$vstart eq ""} {
         error "loop: band $code does not reach $start_delay periods, so the loop cannot start 0.1 period off"
@@ -1019,14 +1112,14 @@ proc loop::prepare {dir} {
 # loop: the split of the specification for a loop run over 30 minutes a corner. The settling run (behavioural
 # line, combiner, outbuf and dividers; transistor converters, detector, pump and comparator) gives lock and
 # the start error. Ten reference cycles of the whole transistor deck from the lock point with the line 10 ps
-# long give the count, the sign of the correction, the static error, DJ and power. The model's side of the
-# agreement is a run of the settling deck from that same start.
+# short give the count, the sign of the correction, the static error, DJ and power. The model's side of the
+# agreement starts from that same vctrl.
 proc loop::two_runs {dir} {
     variable period
     variable rest
     variable settle_stop
     variable settle_step
-    variable enable_cycles
+    variable settle_cycles
     variable cycles
     variable cycle_enable
     variable cycle_step
@@ -1035,74 +1128,78 @@ proc loop::two_runs {dir} {
     set code [dict get $point code]
     set model [dict get $point model]
     set behavioural {line combiner outbuf div8 div4}
-    set enable [expr {$enable_cycles + $rest / $period}]
-    puts "note: the logic is not in the deck; band, hold and enable come from sources as the sequencer drives them"
 
     # settling run
-    set data [run $dir settle $code [dict get $point vstart] $settle_stop $settle_step $enable_cycles $behavioural \
-        $model]
-    set settle [settling $data $settle_stop $enable]
+    logic_library $dir
+    set data [run $dir settle $code [dict get $point vstart] $settle_stop $settle_step logic $behavioural $model]
+    set enabled [logic_enable $data]
+    set settle [settling $data $settle_stop [expr {$enabled / $period}]]
     save_errors [file join $dir settle_errors.dat] [dict get $settle errors]
-
-    # model side of the agreement
-    set stop [expr {($enable_cycles + $cycles + 1.5) * $period}]
-    set data [run $dir model $code [dict get $point voffset] $stop $settle_step $enable_cycles $behavioural $model]
-    set fitted [step $data $enable $cycles]
-    save_errors [file join $dir model_errors.dat] [dict get $fitted errors]
-
+    if {[llength [dict get $settle errors]] < $settle_cycles} {
+        error "loop: the settling run holds [llength [dict get $settle errors]] reference cycles after the logic's\
+               enable, under $settle_cycles"
+    }
     puts "note: lock_cycles and start_error_ps come from the settling run (behavioural line fitted to the\
-          transistor line, behavioural combiner, outbuf and dividers; transistor c2c, pfd, pump and wincomp)"
+          transistor line, behavioural combiner, outbuf and dividers; transistor c2c, pfd, pump and wincomp;\
+          the logic in d_cosim with the band override) and count from the logic's pfd_en"
+    puts "logic_enable_ns = [format %.2f [expr {1e9 * $enabled}]]"
     foreach name {lock_cycles start_error_ps tail_error_ps vctrl_end} {
         puts "$name = [format %.4g [dict get $settle $name]]"
     }
-    puts "model_correction_pct = [format %.4g [expr {100 * (1 - [dict get $fitted a])}]]"
+    puts "logic_lock_end = [expr {[lindex [dict get $data v(lock)] end] > 0.5 * [env SIGNOFF_VDD]}]"
 
     # ten transistor cycles
-    # The whole deck's line differs from the lock band's curve by a few ps, about the step itself, so a first
-    # run with the detector disabled reads the error at the first edge after the enable time, and vctrl is
-    # moved by the line gain until that error is the offset.
     set state [state_for $dir cycles $code [dict get $point voffset] {} $model]
     set enable [expr {$cycle_enable + $rest / $period}]
-    set stop [expr {($cycle_enable + 1.2) * $period}]
-    set data [run_from $dir offset $code [dict get $point voffset] $state $stop $cycle_step 1e3 {} $model]
-    set open [lindex [errors $data [expr {$enable * $period}]] 0 1]
-    set volts [expr {[dict get $point voffset] + ($open - $offset) / [gain $code [dict get $point voffset]]}]
-    puts "offset_open_ps = [format %.2f [expr {1e12 * $open}]]"
-    puts "offset_vctrl_run = [format %.4f $volts]"
-
-    set stop [expr {($cycle_enable + $cycles + 1.5) * $period}]
-    set data [run_from $dir cycles $code $volts $state $stop $cycle_step $cycle_enable {} $model]
+    set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
+    set data [run_from $dir cycles $code [dict get $point voffset] $state $stop $cycle_step $cycle_enable {} $model]
     puts "note: count_4x_edges, correction_sign, static_error_ps, correction_pct, dj_pp_ps and power_mw come from\
           $cycles reference cycles of the whole transistor deck from the lock point with the line\
-          [format %.0f [expr {1e12 * $offset}]] ps long"
+          [format %.0f [expr {1e12 * $offset}]] ps short on the lock band's curve"
     set errors [lrange [errors $data [expr {$enable * $period}]] 0 $cycles]
     save_errors [file join $dir cycles_errors.dat] $errors
     puts "cycle_errors_ps = [join [lmap pair $errors {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
-    if {[catch {step $data $enable $cycles} fit]} {
-        puts "note: no fit of the transistor cycles: $fit"
-        set fit [dict create errors $errors a linear e_s {}]
-    }
+    set fit [step $data $enable $cycles]
     set result [cycle_figures $data $fit]
+    set landed [expr {[dict get $result e0_ps] - [dict get $result es_ps]}]
+    puts "step_ps = [format %.4g $landed]"
+    check_step $landed [dict get $fit latency]
     foreach name {count_4x_edges correction_sign static_error_ps correction_pct dj_pp_ps power_mw e0_ps e1_ps
                   es_ps a fit_rms_ps fit_start} {
-        if {[dict exists $result $name]} {
-            puts "$name = [format %.4g [dict get $result $name]]"
-        }
+        puts "$name = [format %.4g [dict get $result $name]]"
     }
-    if {[dict get $fit a] ne "linear"} {
-        set transistor [expr {1 - [dict get $fit a]}]
-        set agreement [expr {100 * abs((1 - [dict get $fitted a]) - $transistor) / $transistor}]
-        puts "note: the model side of step_agreement_pct is the settling run's deck (fitted behavioural line)\
-              from the same start, not the Verilog-A model"
-        puts "step_agreement_pct = [format %.4g $agreement]"
-    }
+
+    # model side of the agreement
+    set model_fit [model_side $dir $point]
+    set transistor [expr {1 - [dict get $fit a]}]
+    set modelled [expr {1 - [dict get $model_fit a]}]
+    puts "note: model_correction_pct comes from the behavioural model of bench model (Verilog-A line, XSPICE\
+          detector, pump and comparator) from the cycles' vctrl, and step_agreement_pct compares its 1 - a with\
+          that of the transistor cycles"
+    puts "model_fit_start = [dict get $model_fit latency]"
+    puts "model_correction_pct = [format %.4g [expr {100 * $modelled}]]"
+    puts "step_agreement_pct = [format %.4g [expr {100 * abs($modelled - $transistor) / $transistor}]]"
 }
 
-# Line gain of the lock band's rising curve at a bias, in s/V, from 20 mV either side.
-proc loop::gain {code volts} {
-    set low [expr {max(0.0, $volts - 0.02)}]
-    set high [expr {min([env SIGNOFF_VDD], $volts + 0.02)}]
-    return [expr {([rise_delay $code $low] - [rise_delay $code $high]) / ($high - $low)}]
+# The behavioural model of bench model (Verilog-A line card of the lock band at the corner's temperature,
+# XSPICE detector, pump and comparator) from the cycles' vctrl, with the detector enabled half a period before
+# the same reference edge as in the transistor cycles, fitted by the same rule.
+proc loop::model_side {dir point} {
+    variable cpu
+    variable period
+    variable cycles
+    variable cycle_enable
+    source [file join $::benches model.tcl]
+    set enable [expr {($cycle_enable - 0.5) * $period}]
+    set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
+    set before [child_cpu]
+    set errors [model::step_response [file join $dir model_step] [dict get $point code] [dict get $point voffset] \
+        $enable $stop]
+    dict set cpu model_step [expr {[child_cpu] - $before}]
+    set fit [fit_errors $errors $cycles]
+    save_errors [file join $dir model_errors.dat] [dict get $fit errors]
+    puts "model_errors_ps = [join [lmap pair [dict get $fit errors] {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
+    return $fit
 }
 
 # whole: the whole transistor loop settling from the start error, a long run kept out of CI.

@@ -148,4 +148,35 @@ test cycles-2.3 {missing supply column fails} -body {
     loop::cycle_figures [dict remove $data i(vvdd)] [loop::step $data 4.5 10]
 } -returnCodes error -match glob -result {*}
 
+# STEP OF THE TRANSISTOR CYCLES
+# At ff the cycles once started 5.79 ps against a fitted static error of 5.05 ps.
+
+test landed-1.1 {a step of 13 ps from the fit start passes} -body {
+    loop::check_step -13.03 3
+} -result {}
+
+test landed-2.1 {a step of under a picosecond fails} -body {
+    loop::check_step 0.74 3
+} -returnCodes error -match glob -result {loop: the transistor cycles start 0.74 ps from their fitted static error at cycle 3, under 6 ps*}
+
+# LOGIC IN THE SETTLING RUN
+
+test logic-1.1 {the band override of band 3 goes to register 1} -body {
+    set lines [split [loop::logic_lines 3 0.55] \n]
+    list [lsearch -inline $lines {vaddr0 *}] [lsearch -inline $lines {vaddr1 *}] [lsearch -inline $lines {vdata7 *}] \
+        [lsearch -inline $lines {vdata5 *}] [lsearch -inline $lines {vdata4 *}] [lsearch -inline $lines {vdata6 *}]
+} -result {{vaddr0 addr0 0 1.2} {vaddr1 addr1 0 0} {vdata7 data7 0 1.2} {vdata5 data5 0 1.2} {vdata4 data4 0 1.2} {vdata6 data6 0 0}}
+
+test logic-1.2 {the preset holds vctrl until pfd_en rises} -body {
+    regexp {vpreset preset 0 0.55\nspreset preset vctrl 0 en preset_switch} [loop::logic_lines 3 0.55]
+} -result 1
+
+test logic-2.1 {pfd_en rising at 47.6 ns} -body {
+    loop::logic_enable [dict create time {0 47.5e-9 47.7e-9 50e-9} v(en) {0 0 1.2 1.2}]
+} -match numbers -result 47.6e-9
+
+test logic-2.2 {a pfd_en that never rises fails} -body {
+    loop::logic_enable [dict create time {0 50e-9} v(en) {0 0}]
+} -returnCodes error -match glob -result {loop: the logic's pfd_en never rose*}
+
 cleanupTests

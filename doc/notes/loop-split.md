@@ -8,13 +8,26 @@ bench loop (`tclsh benches/loop.tcl loop`) is the split that the specification a
 |---|---|---|
 | band search | transistor line with its loads, one short run a trial band at vmid | lock_code |
 | lock band | transistor line, vctrl ramped rail to rail at the loop's 800 MHz reference | lock, start and offset vctrl, start_error_expected_ps |
-| settling run | line_b fitted to the lock band, behavioural combiner, outbuf and dividers, transistor c2c, pfd, pump and wincomp, from 0.1 period off lock | lock_cycles, start_error_ps |
-| model side | the settling run's deck from the line 10 ps long | model_correction_pct |
-| transistor cycles | the whole transistor deck from the line 10 ps long, ten reference cycles | count_4x_edges, correction_sign, static_error_ps, correction_pct, dj_pp_ps, power_mw |
+| settling run | line_b fitted to the lock band, behavioural combiner, outbuf and dividers, transistor c2c, pfd, pump and wincomp, the logic in d_cosim, from 0.1 period off lock | lock_cycles, start_error_ps, logic_enable_ns, logic_lock_end |
+| transistor cycles | the whole transistor deck from the line 10 ps short, ten reference cycles | count_4x_edges, correction_sign, static_error_ps, correction_pct, dj_pp_ps, power_mw, step_ps |
+| model side | the behavioural model of bench model (Verilog-A line card of the lock band, XSPICE detector, pump and comparator) from the same vctrl | model_correction_pct, step_agreement_pct |
 
-The logic is not in these decks. Its sequencer waits 1 us for the bias and runs the band search before it
-closes the loop, which the settling run cannot afford at a step of picoseconds, so band, hold and enable come
-from sources as the sequencer drives them after the search.
+## Logic in the settling run
+
+The settling run carries the logic as model/logic.sp, built by Verilator through ngspice vlnggen into the run
+folder with BIAS_CYCLES = 1. The run starts from preset voltages whose bias has already settled, so the 1 us
+bias wait would only cost time. The logic is reset within the reference's first 100 ps, and the band override
+of the searched band is written through the register port at every clk_div8 edge from then on, so the
+sequencer skips the search and closes the loop after its bias wait. Its band, hold and pfd_en drive the deck. A bench switch holds vctrl at the start voltage until pfd_en rises, because the pump's hold follower
+would otherwise pull vctrl to vmid while the sequencer waits. pfd_en rose 46.9 ns into the run at tt, and the
+settling figures count from there. The lock flag needs 16 clk_div8 cycles in the window, more than the run
+holds, so logic_lock_end is printed and not judged.
+
+The analog blocks keep rst_n and the 4x mode from sources, as in the state run, and the logic has its own reset
+source. With the logic's reset pulse and its mode outputs (0 until the reset) on the analog blocks, ngspice lost
+an HBT of the monitor converter 40.7 ns into the settling run at ss, with a NaN in its self-heating node. The
+same deck with rst_n and the mode from sources ran to its end. Reproduce with
+`signoff sim signoff/titdll.toml loop --corner ss`.
 
 ## Band and start points
 
@@ -23,7 +36,7 @@ a short run of the transistor line with its loads at the loop's reference (800 M
 with vctrl held at vmid, and the early/late flop reads too fast when the rising-edge delay from t0 to t8 is
 below one period, which clears the bit. Of the result and the next faster band, the one nearer to one period
 at vmid is kept. The lock band is then ramped at the same reference, and its rising-edge curve gives three
-control voltages: lock (delay T), start (1.1 T, about 125 ps of error) and offset (T + 10 ps). The bench stops
+control voltages: lock (delay T), start (1.1 T, about 125 ps of error) and offset (T - 10 ps). The bench stops
 before any loop run when the band cannot reach 1.1 T or when the curve puts the start error under 100 ps.
 
 At ff the line with its loads finds no operating point for a trial band from scratch, with any shunt or node
@@ -71,12 +84,14 @@ The output path's HBTs start away from their running temperatures. Their thermal
 
 ## Ten transistor cycles
 
-The whole deck's line does not sit exactly on the lock band's curve: at the offset vctrl it ran 7 ps short of
-the intended 10 ps at tt and 18 ps at ss. A first run of the whole deck with the detector disabled therefore
-reads the error at the first edge after the enable time, and vctrl is moved by the curve's gain until that
-error is the offset. The line also still moves by a few ps a cycle over its first cycles from the state (5.6 ps
-in the fourth cycle at tt), which is as large as the step, so the detector is enabled after eight reference
-cycles.
+The cycles start with vctrl where the lock band's curve puts the line 10 ps short. The whole deck's line does
+not sit exactly on that curve (it ran 7 ps short at tt and 18 ps at ss in the first CI run), and the static
+error has been positive, so both add to the step. With the line set long they cancelled it at ff
+(doc/notes/loop-step.md). step_ps is the error at the fit's first cycle minus the fitted static error, and the
+bench fails when it is under 6 ps. The line still moves over its first four reference edges from the state
+(2 ps into the fourth at ss, under 0.1 ps a cycle after), so the detector is enabled at the fourth reference
+edge, three cycles before the fit starts. At tt this read a static error of 1.77 ps and a correction of 13.3 %
+a cycle, against 1.45 ps and 13.7 % with the detector enabled at the fifth edge, for one cycle less.
 
 The phase errors e_n of the eleven reference edges from enable on are fitted to
 e_n = e_s + (e_L - e_s) a^(n - L) for n from L on, by measure::step_fit. static_error_ps is |e_s|, correction_pct is 100 (1 - a),
@@ -85,15 +100,27 @@ over ten reference periods from the first error, with the window placed half a 4
 output phase. dj_pp_ps comes from measure::dj_detrended with the exponential trend a^(1/4) an edge. Power is
 the mean of both supplies over the same window.
 
-step_agreement_pct compares 1 - a of the transistor cycles with 1 - a of the settling run's deck started from
-the same 10 ps offset. That deck carries the fitted line, not the Verilog-A model, and the bench says so in
-its output.
+step_agreement_pct compares 1 - a of the transistor cycles with 1 - a of the behavioural model of bench model
+(model::step_response in benches/model.tcl) started from the same vctrl, with its detector enabled half a
+period before the same reference edge and its errors fitted by the same rule. At the same vctrl the model's
+line card is not the transistor deck's line, and the model side's first errors were +10.9, -66.1 and +32.7 ps
+at tt, ss and ff against -11.2, -11.1 and -15.9 ps of the transistor cycles.
 
 ## Results
 
 The figures at each corner are in doc/results/loop-split.md, and the whole transistor loop at ss, kept as a
 long run, in doc/results/loop-whole-ss.md. Runs: `signoff sim signoff/titdll.toml loop --corner ss` and
 `TITDLL_LOOP=whole signoff sim signoff/titdll.toml loop --corner ss`.
+
+## Run time
+
+The bench took 20.5, 22.0 and 20.4 CPU minutes at tt, ss and ff, with the three corners and other benches
+sharing the machine (doc/results/loop-split.md). Against the first CI run, the open-loop run before the cycles
+is gone (3 to 4.5 minutes), the cycles run 14.5 reference periods rather than 19.5, the output path's state
+run stops 30 ns after its ramp rather than 100 ns, and the settling run's converter tap loads go behavioural
+with the line, as the netlist swap always meant. The logic adds 45 ns to the settling run and a Verilator
+build (about 2.5 minutes together), and the model side runs its own line card and block figures (2.2 to 2.8
+minutes) where the settling deck took about 1.
 
 ## Latency of the correction
 
