@@ -592,81 +592,259 @@ proc fit::band_tables {codes sweeps} {
     return [list $tables $worst]
 }
 
-# Every band at the corner's own temperature, where the cold starts search them all, and the band of lock at
-# 800 MHz with its two neighbours at the other two temperatures, which the ramp passes through. A band that is
-# not measured at a temperature takes its curve at the corner's temperature scaled by the ratio that the
-# nearest measured band shows at vmid, since the line is ratio-set and every band moves alike with
-# temperature. This keeps the card at 14 ramps instead of 24.
-proc fit::line_card {dir corner} {
+# CARD OF THE MODEL'S RUNS
+# The card holds measured curves only for the bands that the model's runs can visit, and each band at each
+# temperature costs one ramp. The band search of the logic is emulated on the curves measured so far: a trial
+# band is too fast when its delay at vmid is short of the period. The model's detector times its edges to
+# 0.5 ps on the same curves, so its decisions follow this rule closely, and a decision within search_margin of
+# the period follows both ways to allow for the samplers' own timing. After the search, a lock point
+# within lock_margin of a window edge, or beyond it, brings in the neighbour that drift tracking would step to.
+# runs: a list of {frequency temperatures} for the searches of the runs (temperature names), and ramp, a
+# frequency whose search runs at the corner's temperature and whose bands are then needed at every
+# temperature.
+namespace eval fit {
+    variable search_margin 0.01
+    variable lock_margin 0.03
+
+    # measured line of each temperature of the card: name to line state, and name to the bands measured
+    variable states {}
+    variable measured {}
+}
+
+# Runs script with the line state and the header of one temperature of the card.
+proc fit::at_temperature {dir name script} {
     variable temperatures
+    variable states
+    variable measured
+    set celsius [dict get $temperatures $name]
+    set sub [file join $dir card_$name]
+    file mkdir $sub
+    if {[dict exists $states $name]} {
+        dict for {variable value} [dict get $states $name] {
+            if {$variable eq "ranges"} {
+                set fit::ranges $value
+            } else {
+                set line::$variable $value
+            }
+        }
+    } else {
+        clear_line
+        dict set measured $name {}
+    }
+    with_temperature $sub $celsius {
+        if {![dict exists $states $name]} {
+            set window [dict remove [bias_run $sub {} {}] sweeps points]
+            set_cover $window
+            set line::levels [dict merge $window {supply_ma 0}]
+        } else {
+            set_cover $line::levels
+        }
+        catch {uplevel 1 $script} message options
+    }
+    set state [dict create ranges $fit::ranges]
+    foreach variable {codes curves shifts levels} {
+        dict set state $variable [set line::$variable]
+    }
+    dict set states $name $state
+    dict set measured $name $line::codes
+    return -options $options $message
+}
+
+# Measures a band at the temperature in use unless it is measured already.
+proc fit::ensure_band {dir name code} {
+    if {$code ni $line::codes} {
+        measure_band [file join $dir card_$name] $code
+    }
+}
+
+# Bands at which the search at a frequency can end, measuring each trial band on the way.
+proc fit::search_ends {dir name frequency} {
+    variable search_margin
+    set period [expr {1.0 / $frequency}]
+    set vmid [dict get $line::levels vmid]
+    set trials [list {4 2}]
+    set ends {}
+    while {[llength $trials]} {
+        set trials [lassign $trials trial]
+        lassign $trial code bit
+        ensure_band $dir $name $code
+        set ratio [expr {[line::delay $code $vmid] / $period}]
+        set codes {}
+        if {$ratio < 1 + $search_margin} {
+            lappend codes [expr {$code & ~(1 << $bit)}]
+        }
+        if {$ratio > 1 - $search_margin} {
+            lappend codes $code
+        }
+        foreach next $codes {
+            if {$bit == 0} {
+                if {$next ni $ends} {
+                    lappend ends $next
+                }
+            } else {
+                lappend trials [list [expr {$next | (1 << ($bit - 1))}] [expr {$bit - 1}]]
+            }
+        }
+    }
+    return $ends
+}
+
+# Neighbours that drift tracking steps to from a band at a frequency, at the temperature in use. A band that
+# cannot reach the period drives vctrl to the rail on the side of the faster or the slower band.
+proc fit::tracking_steps {dir name code frequency} {
+    variable lock_margin
+    ensure_band $dir $name $code
+    set period [expr {1.0 / $frequency}]
+    set volts [line::vctrl_for_delay $code $period]
+    if {$volts eq ""} {
+        set volts [expr {[line::delay $code [env SIGNOFF_VDD]] > $period ? Inf : -Inf}]
+    }
+    set steps {}
+    if {$code > 0 && $volts < [dict get $line::levels vwlo] + $lock_margin} {
+        lappend steps [expr {$code - 1}]
+    }
+    if {$code < 7 && $volts > [dict get $line::levels vwhi] - $lock_margin} {
+        lappend steps [expr {$code + 1}]
+    }
+    return $steps
+}
+
+# Every band that the search at a frequency and the tracking after it can visit at one temperature.
+proc fit::search_bands {dir name frequency} {
+    set ends [search_ends $dir $name $frequency]
+    set queue $ends
+    while {[llength $queue]} {
+        set queue [lassign $queue code]
+        foreach step [tracking_steps $dir $name $code $frequency] {
+            if {$step ni $ends} {
+                lappend ends $step
+                lappend queue $step
+            }
+        }
+    }
+    return [list $ends $line::codes]
+}
+
+# A band not measured at a temperature takes the tables of the nearest measured band there, the delay scaled
+# by the measured delay law D ~ (6 + code)^-0.65 and the pump bias by the band current, which goes as
+# (6 + code). The model's runs check that they never visit such a band.
+proc fit::fill_bands {bands} {
+    set measured [dict keys $bands]
+    foreach code {0 1 2 3 4 5 6 7} {
+        if {$code in $measured} continue
+        set nearest [lindex [lsort -integer -command [list apply {{code a b} {
+            expr {abs($a - $code) - abs($b - $code)}
+        }} $code] $measured] 0]
+        set units [expr {(6.0 + $code) / (6.0 + $nearest)}]
+        lassign [dict get $bands $nearest] delay bias
+        dict set bands $code [list [lmap c $delay {expr {$c * pow($units, -$line::exponent)}}] \
+            [lmap c $bias {expr {$c * $units}}]]
+    }
+    return $bands
+}
+
+proc fit::line_card {dir corner runs ramp} {
+    variable temperatures
+    variable states
+    variable measured
+    set states {}
+    set measured {}
+    set own [temperature_name [env SIGNOFF_TEMP]]
+    if {$own eq ""} {
+        error "fit: the corner's temperature [env SIGNOFF_TEMP] is none of the card's"
+    }
+
+    # searches of the runs at their temperatures
+    foreach run $runs {
+        lassign $run frequency names
+        foreach name $names {
+            at_temperature $dir $name {search_bands $dir $name $frequency}
+        }
+    }
+
+    # The ramp locks at the corner's temperature and then passes every temperature, so each band that it can
+    # lock in, or step to, is measured at all three.
+    set ramp_bands [lindex [at_temperature $dir $own {search_bands $dir $own $ramp}] 0]
+    set queue $ramp_bands
+    while {[llength $queue]} {
+        set queue [lassign $queue code]
+        foreach {name celsius} $temperatures {
+            foreach step [at_temperature $dir $name {tracking_steps $dir $name $code $ramp}] {
+                if {$step ni $ramp_bands} {
+                    lappend ramp_bands $step
+                    lappend queue $step
+                }
+            }
+        }
+    }
+
+    # bias sweeps and tables of the measured bands, at each temperature
     set tables [dict create]
     set levels [dict create]
     set poles {}
     set worst 0.0
-    set own [env SIGNOFF_TEMP]
-    set order [list [temperature_name $own] $own]
+    set notes {}
     foreach {name celsius} $temperatures {
-        if {$celsius != $own} {
-            lappend order $name $celsius
-        }
-    }
-    if {[lindex $order 0] eq ""} {
-        error "fit: the corner's temperature $own is none of the card's"
-    }
-
-    set all {0 1 2 3 4 5 6 7}
-    set near {}
-    foreach {name celsius} $order {
-        set sub [file join $dir card_$name]
-        file mkdir $sub
-        with_temperature $sub $celsius {
-            set window [dict remove [bias_run $sub {} {}] sweeps points]
-            set_cover $window
-            clear_line
-            set line::levels [dict merge $window {supply_ma 0}]
-            set codes [expr {$celsius == $own ? $all : $near}]
-            foreach code $codes {
-                measure_band $sub $code
-            }
-            if {$celsius == $own} {
-                set lock [dict get [line::lock_point 800e6] code]
-                set near [lmap code [list [expr {$lock - 1}] $lock [expr {$lock + 1}]] {
-                    expr {$code >= 0 && $code <= 7 ? $code : [continue]}
-                }]
-            }
-            set bias [bias_run $sub $all {3 0.6}]
+        at_temperature $dir $name {
+            set codes [lsort -integer $line::codes]
+            set bias [bias_run [file join $dir card_$name] $codes {3 0.6}]
             lassign [band_tables $codes [dict get $bias sweeps]] bands error
-            set vmid [dict get $bias vmid]
-            set mid [dict create]
-            foreach code $codes {
-                dict set mid $code [evaluate [lindex [dict get $bands $code] 0] $vmid]
-            }
         }
-        if {$celsius == $own} {
-            set reference $bands
-            set reference_mid $mid
-        } else {
-            foreach code $all {
-                if {$code in $codes} continue
-                set nearest [lindex [lsort -integer -command [list apply {{code a b} {
-                    expr {abs($a - $code) - abs($b - $code)}
-                }} $code] $codes] 0]
-                set ratio [expr {[dict get $mid $nearest] / [dict get $reference_mid $nearest]}]
-                set delay [lmap c [lindex [dict get $reference $code] 0] {expr {$c * $ratio}}]
-                set sweep [polynomial [dict get [dict get $bias sweeps] $code]]
-                dict set bands $code [list $delay $sweep]
-            }
-        }
-        dict set tables $name $bands
+        dict set tables $name [fill_bands $bands]
         dict set levels $name [dict filter $bias key vmid vwlo vwhi]
         lappend poles [lindex [dict get $bias points] 0 1]
         set worst [expr {max($worst, $error)}]
+        lappend notes "[lsort -integer [dict get $measured $name]] at $celsius C"
     }
     clear_line
     set pole [tcl::mathfunc::min {*}$poles]
     set path [file join $dir line_$corner.mod]
     write_card $path line_$corner $tables $levels $pole \
-        "line at corner $corner, every band at $own C and bands $near at the other temperatures (others scaled), written by benches/fit.tcl (largest delay fit error [format %.2f [expr {100 * $worst}]] %)"
+        "line at corner $corner, bands [join $notes {, }] (others scaled), written by benches/fit.tcl (largest delay fit error [format %.2f [expr {100 * $worst}]] %)"
+    puts "note: line card with bands [join $notes {, }], [llength [concat {*}[dict values $measured]]] ramps; the ramp can visit bands [lsort -integer $ramp_bands]"
+    return $path
+}
+
+# One band at the corner's own temperature, for a run that stays in that band: one ramp and the bias run, with
+# the pole at the band's own point. The line bench's state is kept for a caller that has measured bands of its
+# own, and each band takes the reference of its own period as in line_card.
+proc fit::band_card {dir corner code volts} {
+    variable cover
+    variable ranges
+    set name [temperature_name [env SIGNOFF_TEMP]]
+    if {$name eq ""} {
+        error "fit: the corner's temperature [env SIGNOFF_TEMP] is none of the card's"
+    }
+    set kept {}
+    foreach variable {codes curves shifts levels fixed_period reference} {
+        lappend kept $variable [set line::$variable]
+    }
+    set kept_cover $cover
+    set kept_ranges $ranges
+    set line::fixed_period ""
+    set line::reference ""
+    set failed [catch {
+        set window [dict remove [bias_run $dir {} {}] sweeps points]
+        set_cover $window
+        clear_line
+        set line::levels [dict merge $window {supply_ma 0}]
+        measure_band $dir $code
+        set bias [bias_run $dir [list $code] [list $code $volts]]
+        lassign [band_tables [list $code] [dict get $bias sweeps]] bands error
+        set path [file join $dir line_$corner.mod]
+        write_card $path line_$corner [dict create $name $bands] \
+            [dict create $name [dict filter $bias key vmid vwlo vwhi]] [lindex [dict get $bias points] 0 1] \
+            "line at corner $corner, band $code at [env SIGNOFF_TEMP] C only, written by benches/fit.tcl\
+            (delay fit error [format %.2f [expr {100 * $error}]] %)"
+    } message options]
+    foreach {variable value} $kept {
+        set line::$variable $value
+    }
+    set cover $kept_cover
+    set ranges $kept_ranges
+    if {$failed} {
+        return -options $options $message
+    }
     return $path
 }
 
@@ -1056,10 +1234,31 @@ proc fit::selftest {} {
     }
     clear_line
     fails lock-band-none {measure_band . 3; lock_band . 2e9}
+
+    # search of the logic on the synthetic line, where band 3 holds 1.25 ns at vmid: at 800 MHz band 4 is too
+    # fast, 2 too slow and 3 within the margin, at 1.4 GHz every band is too slow and band 7 steps nowhere
+    clear_line
+    check search-800 [expr {[lsort -integer [search_ends . room 800e6]] eq {2 3}}] 1 0
+    check search-800-trials [expr {[lsort -integer $line::codes] eq {2 3 4}}] 1 0
+    clear_line
+    check search-1400 [search_ends . room 1.4e9] 7 0
+    check tracking-1400 [llength [tracking_steps . room 7 1.4e9]] 0 0
+    check tracking-1400-band-6 [tracking_steps . room 6 1.4e9] 7 0
+    check tracking-600-band-0 [llength [tracking_steps . room 0 600e6]] 0 0
+    check tracking-600-band-1 [tracking_steps . room 1 600e6] 0 0
     proc measure_band {dir code} $saved
     clear_line
     set levels {}
     set line::levels {}
+
+    # fill of band 5 from band 3: delay by (11/9)^-0.65, bias by 11/9
+    set filled [fill_bands [dict create 3 {{1.0 2.0 0 0 0} {9.0 0 0 0 0}} 7 {{0.5 0 0 0 0} {13.0 0 0 0 0}}]]
+    check fill-delay [lindex [dict get $filled 4] 0 0] [expr {pow(10.0 / 9, -0.65)}] 1e-12
+    check fill-slope [lindex [dict get $filled 4] 0 1] [expr {2.0 * pow(10.0 / 9, -0.65)}] 1e-12
+    check fill-bias [lindex [dict get $filled 4] 1 0] 10.0 1e-12
+    check fill-upper [lindex [dict get $filled 6] 1 0] 12.0 1e-12
+    check fill-count [dict size $filled] 8 0
+    check fill-kept [lindex [dict get $filled 7] 0 0] 0.5 0
 
     # garbled logs
     fails value-missing {value "iup_0 = \n" iup_0}

@@ -11,10 +11,14 @@ namespace eval model {
     variable root [pwd]
     variable benches [file dirname [file normalize [info script]]]
 
-    # Time steps. The adc bridges time each tap edge to the step, so the detector resolves phase to one step:
-    # 20 ps where phase error and lock are judged, 40 ps where only the output edges are counted.
-    variable fine_step 20e-12
-    variable coarse_step 40e-12
+    # Time steps. A converter times a tap's crossing to the first time point after it. In the runs of the loop
+    # alone the line ends a step resolution after each rising crossing of t0 and t8, so that the detector times
+    # them to 0.5 ps, and the longest step applies between crossings. The monitor runs take fixed steps of
+    # 40 ps instead, because the combiner times both crossings of every tap, and bounded steps there cost more
+    # in rejected time points than they save.
+    variable resolution 0.5e-12
+    variable loop_step 200e-12
+    variable monitor_step 40e-12
     variable sample 1e-9
 
     # run plan
@@ -28,7 +32,11 @@ namespace eval model {
     variable out_of_range_stop 7e-6
     variable slot 3e-6
     variable ramp_time 100e-6
+    variable cool_rate 6.6e6 ;# C/s, four times the ramp's rate
     variable blank_time 200e-9
+
+    # The band register holds no code before the first clk_div8 edge after reset, so bands are checked from here.
+    variable band_start 100e-9
 
     # c2c delay, which is common to every tap
     variable converter_delay 30e-12
@@ -151,19 +159,35 @@ proc model::row {time names state} {
 }
 
 # DECK
-# options: frequency, duty, stop, temp (a source), operations, forces
+# options: frequency, duty, stop, temp (a source), operations, forces, step, and parts, a list of the optional
+# parts: monitor (the combiner, its forces and the dividers), bus (the host's register bus) and error (the
+# phase error probe). A run without the monitor has the line compute only t0, t3 and t8, which the detector
+# reads, and the logic's bus and monitor clock are tied low.
 proc model::deck {dir run options} {
     variable root
     variable figures
     variable sample
+    variable resolution
     set frequency [dict get $options frequency]
     set stop [dict get $options stop]
+    set parts [dict get $options parts]
+    set monitor [expr {"monitor" in $parts}]
+    set bus [expr {$monitor || "bus" in $parts}]
     set vcc [env SIGNOFF_VCC]
     set vdd [env SIGNOFF_VDD]
     set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
+    set converted [expr {$monitor ? {0 1 2 3 4 5 6 7 8} : {0 3 8}}]
+    set mask 0
+    foreach tap $converted {
+        set mask [expr {$mask | (1 << $tap)}]
+    }
 
     set text "titdll behavioural model, $run\n"
-    foreach block {converter detector pump wincomp combiner divider logic} {
+    set blocks {converter detector pump wincomp logic}
+    if {$monitor} {
+        lappend blocks combiner divider
+    }
+    foreach block $blocks {
         append text ".include [file join $root model $block.sp]\n"
     }
     append text ".param [join [lmap key {converter_delay filter_delay gate_delay flop_delay reset_delay window_early
@@ -178,11 +202,11 @@ vtemp temp 0 [dict get $options temp]
 
 * LINE
 nline phase vctrl band0 band1 band2 temp ibp $taps vmid vwlo vwhi vcc 0 line_fitted
-[line_card [dict get $options duty]]
+[line_card [dict get $options duty] $mask [expr {$monitor ? 0 : $resolution}]]
 
 * CONVERTERS
 "
-    for {set tap 0} {$tap <= 8} {incr tap} {
+    foreach tap $converted {
         append text "xconvert$tap t${tap}p t${tap}n d$tap converter_model\n"
     }
     append text "
@@ -191,50 +215,70 @@ xdetector d0 d8 d3 pfd_en up dn el harm wa wb refclk detector_model
 xpump up dn hold vctrl vmid ibp vdd pump_model
 xwincomp vctrl vwlo vwhi tlo thi wincomp_model
 
-* COMBINER AND MONITOR
-* The combiner reads its own copy of each tap, which the forces can hold high or low.
+* BENCH INPUTS
 ainputs \[[join [input_names]]\] bench_inputs
 .model bench_inputs d_source(input_file=\"$run.vec\")
 "
-    for {set tap 0} {$tap < 8} {incr tap} {
-        append text "aheld$tap \[d$tap ~low_$tap\] kept$tap bench_and\n"
-        append text "aforce$tap \[kept$tap high_$tap\] c$tap bench_or\n"
-    }
-    append text "xcombiner c0 c1 c2 c3 c4 c5 c6 c7 mode1 mode0 combined combiner_model
+    if {$monitor} {
+        append text "
+* COMBINER AND MONITOR
+* The combiner reads its own copy of each tap, which the forces can hold high or low.
+"
+        for {set tap 0} {$tap < 8} {incr tap} {
+            append text "aheld$tap \[d$tap ~low_$tap\] kept$tap bench_and\n"
+            append text "aforce$tap \[kept$tap high_$tap\] c$tap bench_or\n"
+        }
+        append text "xcombiner c0 c1 c2 c3 c4 c5 c6 c7 mode1 mode0 combined combiner_model
 aoutput \[combined ~dead\] output bench_and
 xdivider output mon_clk divider_model
-
+"
+    }
+    set ports {}
+    foreach name {addr3 addr2 addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0 we} {
+        lappend ports [expr {$bus ? [string map {addr reg_addr data reg_wdata we reg_we} $name] : "zero"}]
+    }
+    append text "
 * LOGIC
 arst raw_reset rst_n bench_buffer
-* The bus is retimed on the falling clk_div8 edge, half a cycle away from the logic's own edge.
+"
+    if {$bus} {
+        append text "* The bus is retimed on the falling clk_div8 edge, half a cycle away from the logic's own edge.
 abusclock clk_div8 bus_clock bench_inverter
 "
-    foreach name {addr3 addr2 addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0} {
-        set port [string map {addr reg_addr data reg_wdata} $name]
-        append text "aretime_$name raw_$name bus_clock zero zero $port ${port}_b bench_flop\n"
-    }
-    append text "aretime_we1 raw_we bus_clock zero zero we1 we1_b bench_flop
+        foreach name {addr3 addr2 addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0} {
+            set port [string map {addr reg_addr data reg_wdata} $name]
+            append text "aretime_$name raw_$name bus_clock zero zero $port ${port}_b bench_flop\n"
+        }
+        append text "aretime_we1 raw_we bus_clock zero zero we1 we1_b bench_flop
 aretime_we2 we1 bus_clock zero zero we2 we2_b bench_flop
 awe \[we1 we2_b\] reg_we bench_and
-azero zero bench_low
-xlogic refclk rst_n clk_div8 el harm wa wb tlo thi mon_clk reg_addr3 reg_addr2 reg_addr1 reg_addr0
-+ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0 reg_we
+"
+    }
+    append text "azero zero bench_low
+xlogic refclk rst_n clk_div8 el harm wa wb tlo thi [expr {$monitor ? "mon_clk" : "zero"}] [join [lrange $ports 0 3]]
++ [join [lrange $ports 4 end]]
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 lock dband2 dband1 dband0 mode1 mode0 hold pfd_en
 + titdll_logic_core
 aband \[dband0 dband1 dband2\] \[band0 band1 band2\] bench_output
-
-* PROBES
-aprobe \[lock dband0 dband1 dband2 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7\]
-+ \[lock_v code0_v code1_v code2_v rdata0_v rdata1_v rdata2_v rdata3_v rdata4_v rdata5_v rdata6_v rdata7_v\]
-+ bench_probe
+"
+    set analog {v(vctrl)}
+    if {"error" in $parts} {
+        append text "
+* PHASE ERROR
 * The phase error as the detector sees it: the difference of the pump pulses averaged over a few periods.
 eerror error_drive 0 xpump.upa xpump.dna [format %.6g [expr {1e12 / $frequency}]]
 rerror error_drive error_ps 1k
 cerror error_ps 0 [format %.6g [expr {4.0 / $frequency / 1e3}]]
+"
+        lappend analog v(error_ps)
+    }
 
+    # The logic's outputs are printed from their events, since a bridge to an analog probe is evaluated at every
+    # iteration.
+    set events [concat {lock dband0 dband1 dband2} [expr {$bus ? {rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7} : {}}]]
+    append text "
 .model bench_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)
 .model bench_output dac_bridge(out_low=0 out_high=[format %.6g $vdd] t_rise=50e-12 t_fall=50e-12)
-.model bench_probe dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
 .model bench_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model bench_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model bench_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -247,11 +291,14 @@ cerror error_ps 0 [format %.6g [expr {4.0 / $frequency / 1e3}]]
 .control
 set num_threads=1
 pre_osdi [file join $dir line.osdi]
+save [join $analog]
+esave [join $events]
 tran [format %.6g $sample] [format %.9g $stop] 0 [format %.6g [dict get $options step]]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata [file join $dir $run.dat] v(lock_v) v(code0_v) v(code1_v) v(code2_v) v(rdata0_v) v(rdata1_v) v(rdata2_v) v(rdata3_v) v(rdata4_v) v(rdata5_v) v(rdata6_v) v(rdata7_v) v(error_ps) v(vctrl)
+wrdata [file join $dir $run.dat] [join $analog]
+eprint [join $events] > [file join $dir $run.events]
 .endc
 .end
 "
@@ -262,12 +309,12 @@ wrdata [file join $dir $run.dat] v(lock_v) v(code0_v) v(code1_v) v(code2_v) v(rd
 }
 
 # The fitted card of this run under the deck's own name, with the reference duty of the run.
-proc model::line_card {duty} {
+proc model::line_card {duty mask resolution} {
     variable card
     if {![regsub -line {^\.model\s+\S+\s+line\s*$} $card ".model line_fitted line" text]} {
         error "model: the line card has no .model line"
     }
-    return "$text\n+ duty = $duty"
+    return "$text\n+ duty = $duty\n+ tap_mask = $mask\n+ resolution = $resolution"
 }
 
 # CHARACTERISATION
@@ -275,16 +322,24 @@ proc model::line_card {duty} {
 # benches/fit.tcl, the pump gain and the vctrl node from its pump deck at the corner's bias range, the window and
 # the reset loop from the pfd bench's decks.
 proc model::characterize {dir} {
-    variable figures
     variable card
-    variable converter_delay
-
-    # line
+    variable cold_frequencies
+    variable out_of_range
+    variable frequency
     set sub [file join $dir line]
     file mkdir $sub
-    set file [open [fit::line_card $sub [env SIGNOFF_CORNER]]]
+    set own [fit::temperature_name [env SIGNOFF_TEMP]]
+    set runs [lmap reference [concat $cold_frequencies $out_of_range] {list $reference $own}]
+    set file [open [fit::line_card $sub [env SIGNOFF_CORNER] $runs $frequency]]
     set card [read $file]
     close $file
+    block_figures $dir
+}
+
+# Pump gain, vctrl node, detector window and reset loop of the corner.
+proc model::block_figures {dir} {
+    variable figures
+    variable converter_delay
 
     # bias range of the corner, as the pfd bench takes it
     set sub [file normalize [file join $dir pfd]]
@@ -337,9 +392,88 @@ proc model::simulate_run {dir run options} {
     set deck [deck $dir $run $options]
     simulate $deck
     set data [measure::read_wrdata [file join $dir $run.dat]]
+    set data [sample_events $data [read_events [file join $dir $run.events]]]
     puts "note: run $run, [format %.1f [expr {[dict get $options stop] * 1e6}]] us at\
         [format %.0f [expr {[dict get $options step] * 1e12}]] ps steps,\
         [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s"
+    return $data
+}
+
+# EVENTS
+# eprint lists the node names under "Results Data" and then a row for each time at which one of them changed,
+# with a level and a strength for each node (1s). Returns the names and the rows as {time levels}, with 0 and
+# 1 as read and 0.5 for an unknown level.
+proc model::read_events {path} {
+    if {![file exists $path]} {
+        error "model: ngspice wrote no $path"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set start [lsearch -glob $lines {*Results Data*}]
+    if {$start < 0} {
+        error "model: no event results in $path"
+    }
+    set names {}
+    set rows {}
+    foreach line [lrange $lines $start+1 end] {
+        set line [string trim $line]
+        if {$line eq "" || $line eq "Time or Step"} continue
+        if {[string match {\*\*\*\**} $line]} break
+        if {![string is double -strict [lindex $line 0]]} {
+            if {[llength $rows]} {
+                error "model: node name $line after the event rows in $path"
+            }
+            lappend names $line
+            continue
+        }
+        if {[llength $line] != [llength $names] + 1} {
+            error "model: event row \"$line\" in $path has [expr {[llength $line] - 1}] levels for [llength $names] nodes"
+        }
+        set levels [lmap value [lrange $line 1 end] {
+            switch -- [string index $value 0] {
+                0 {expr 0.0}
+                1 {expr 1.0}
+                default {expr 0.5}
+            }
+        }]
+        lappend rows [list [lindex $line 0] $levels]
+    }
+    if {![llength $names] || ![llength $rows]} {
+        error "model: no event rows in $path"
+    }
+    return [list $names $rows]
+}
+
+# Event levels sampled at the times of the analog samples, as columns v(NAME_v); the band code's nodes are
+# dband0 to dband2 and their columns code0_v to code2_v.
+proc model::sample_events {data events} {
+    lassign $events names rows
+    set times [measure::column $data time]
+    if {[lindex $rows 0 0] > [lindex $times 0]} {
+        error "model: the first event comes after the first sample"
+    }
+    set count [llength $names]
+    for {set k 0} {$k < $count} {incr k} {
+        set column($k) {}
+    }
+    set index 0
+    set last [expr {[llength $rows] - 1}]
+    foreach t $times {
+        while {$index < $last && [lindex $rows $index+1 0] <= $t} {
+            incr index
+        }
+        set k 0
+        foreach level [lindex $rows $index 1] {
+            lappend column($k) $level
+            incr k
+        }
+    }
+    set k 0
+    foreach name $names {
+        dict set data v([string map {dband code} $name]_v) $column($k)
+        incr k
+    }
     return $data
 }
 
@@ -379,6 +513,28 @@ proc model::first_lock {data} {
     return ""
 }
 
+# Bands that a run visits between two times must hold measured curves at each named temperature of the card,
+# since the card fills the others from their neighbours.
+proc model::check_bands {data run from to names} {
+    set visited {}
+    foreach t [measure::column $data time] bit0 [measure::column $data v(code0_v)] \
+            bit1 [measure::column $data v(code1_v)] bit2 [measure::column $data v(code2_v)] {
+        if {$t < $from || $t > $to} continue
+        set code [expr {[level $bit0] + 2 * [level $bit1] + 4 * [level $bit2]}]
+        if {$code ni $visited} {
+            lappend visited $code
+        }
+    }
+    foreach name $names {
+        foreach code $visited {
+            if {$code ni [dict get $fit::measured $name]} {
+                error "model: run $run visits band $code, which the line card holds only scaled at $name"
+            }
+        }
+    }
+    return [lsort -integer $visited]
+}
+
 # Register reads: STATUS, COUNT low and COUNT high at the end of each slot.
 proc model::read_operations {start} {
     set operations {}
@@ -404,10 +560,11 @@ proc model::read_slot {data start} {
 # Monitor run: lock at the reference duty, then one window a case. A case is {mode force}, where force is
 # "", dead, high_k or low_k.
 proc model::monitor_run {dir duty cases} {
+    variable band_start
     variable frequency
     variable lock_wait
     variable slot
-    variable coarse_step
+    variable monitor_step
     set operations {}
     set forces {}
     set start $lock_wait
@@ -422,7 +579,8 @@ proc model::monitor_run {dir duty cases} {
     }
     set run monitor[expr {round($duty * 1000)}]
     set data [simulate_run $dir $run [dict create frequency $frequency duty $duty stop $start \
-        temp [env SIGNOFF_TEMP] operations $operations forces $forces step $coarse_step]]
+        temp [env SIGNOFF_TEMP] operations $operations forces $forces step $monitor_step parts monitor]]
+    check_bands $data $run $band_start $start [list [fit::temperature_name [env SIGNOFF_TEMP]]]
     set results {}
     set start $lock_wait
     foreach case $cases {
@@ -436,12 +594,14 @@ proc model::monitor_run {dir duty cases} {
 }
 
 proc model::cold_run {dir frequency} {
+    variable band_start
     variable cold_stop
-    variable fine_step
+    variable loop_step
     variable release
     set run cold[expr {round($frequency * 1e-6)}]
     set data [simulate_run $dir $run [dict create frequency $frequency duty 0.505 stop $cold_stop \
-        temp [env SIGNOFF_TEMP] operations {} forces {} step $fine_step]]
+        temp [env SIGNOFF_TEMP] operations {} forces {} step $loop_step parts {}]]
+    check_bands $data $run $band_start $cold_stop [list [fit::temperature_name [env SIGNOFF_TEMP]]]
     set first [first_lock $data]
     if {$first eq ""} {
         puts "note: no lock within [format %.1f [expr {$cold_stop * 1e6}]] us at [format %.0f [expr {$frequency * 1e-6}]] MHz"
@@ -450,24 +610,34 @@ proc model::cold_run {dir frequency} {
     return [expr {($first - $release) * 1e6}]
 }
 
-# Ramp from -40 to 125 C and back, started once the loop has locked at -40 C. The phase error counts from
-# the start of the ramp, except within the blanking time after each band step. The detector sees phase only
-# to one time step, so the figure adds the step to the largest error it saw.
+# Ramp from -40 to 125 C and back. The loop locks at the corner's temperature, as in the cold starts, and is
+# then cooled to -40 C at four times the ramp's rate, so that the card needs no other band at -40 C than those
+# of the ramp. Lock drops count from the first lock, and the phase error from the start of the ramp, except
+# within the blanking time after each band step. The detector sees phase only to the resolution of the time
+# steps at the crossings, so the figure adds it to the largest error it saw.
 proc model::ramp_run {dir} {
+    variable band_start
+    variable resolution
     variable frequency
     variable lock_wait
     variable ramp_time
-    variable fine_step
-    set start $lock_wait
+    variable cool_rate
+    variable loop_step
+    set own [env SIGNOFF_TEMP]
+    set cooled [expr {$lock_wait + abs($own + 40.0) / $cool_rate}]
+    set start [expr {$cooled + 0.5e-6}]
     set top [expr {$start + $ramp_time}]
     set stop [expr {$top + $ramp_time}]
-    set temp "pwl(0 -40 [format %.6g $start] -40 [format %.6g $top] 125 [format %.6g $stop] -40)"
+    set temp "pwl(0 $own [format %.6g $lock_wait] $own [format %.6g $cooled] -40 [format %.6g $start] -40\
+        [format %.6g $top] 125 [format %.6g $stop] -40)"
     set data [simulate_run $dir ramp [dict create frequency $frequency duty 0.505 stop $stop temp $temp \
-        operations {} forces {} step $fine_step]]
+        operations {} forces {} step $loop_step parts error]]
+    check_bands $data ramp $band_start $lock_wait [list [fit::temperature_name $own]]
+    set bands [check_bands $data ramp $lock_wait $stop {cold room hot}]
     set result [ramp_figures $data $start]
-    puts "note: ramp: [dict get $result steps] band steps, largest phase error seen by the detector\
+    puts "note: ramp: [dict get $result steps] band steps (bands [join $bands {, }]), largest phase error seen by the detector\
         [format %.1f [dict get $result worst]] ps"
-    return [dict create drops [dict get $result drops] error_ps [expr {[dict get $result worst] + $fine_step * 1e12}]]
+    return [dict create drops [dict get $result drops] error_ps [expr {[dict get $result worst] + $resolution * 1e12}]]
 }
 
 # Falls of the lock flag from the first lock on, band steps, and the largest phase error from start on outside
@@ -507,15 +677,153 @@ proc model::ramp_figures {data start} {
 }
 
 proc model::out_of_range_run {dir} {
+    variable band_start
     variable out_of_range
     variable out_of_range_stop
-    variable fine_step
+    variable loop_step
     set read [expr {$out_of_range_stop - 100e-9}]
     set data [simulate_run $dir range [dict create frequency $out_of_range duty 0.505 stop $out_of_range_stop \
-        temp [env SIGNOFF_TEMP] operations [list [list $read 2 0 0]] forces {} step $fine_step]]
+        temp [env SIGNOFF_TEMP] operations [list [list $read 2 0 0]] forces {} step $loop_step parts bus]]
+    check_bands $data range $band_start $out_of_range_stop [list [fit::temperature_name [env SIGNOFF_TEMP]]]
     set status [word $data rdata 8 [expr {$out_of_range_stop - 20e-9}]]
     set locked [expr {[first_lock $data] ne ""}]
     return [dict create cal_fail [expr {($status >> 1) & 1}] lock $locked]
+}
+
+# STEP RESPONSE
+# The loop of the model from a preset vctrl in one band, with no logic: band from sources, hold low and the
+# detector enabled at enable, as bench loop drives its transistor deck. The reference may change its period
+# at the first reference edge after enable. The run takes steps of step_resolution, so that the detector
+# resolves a step of a few ps, and returns {time error} of each reference edge after enable, paired as
+# loop::errors pairs the transistor taps.
+namespace eval model {
+    variable step_resolution 0.5e-12
+
+    # card and block figures of each band and preset already characterised in this process
+    variable step_characterised {}
+}
+
+proc model::step_response {dir code vctrl enable stop {period_after ""}} {
+    variable card
+    variable figures
+    variable step_characterised
+    if {$period_after ne "" && !($period_after > 0)} {
+        error "model: the period after the step is $period_after s"
+    }
+    if {!($enable > 0 && $stop > $enable)} {
+        error "model: the step response needs 0 < enable < stop, got $enable and $stop s"
+    }
+    set dir [file normalize $dir]
+    file mkdir $dir
+
+    # The card and block figures serve every vctrl of the band; the pole is taken at the first vctrl asked.
+    set key [list [env SIGNOFF_CORNER] $code]
+    if {[dict exists $step_characterised $key]} {
+        lassign [dict get $step_characterised $key] card figures
+    } else {
+        set sub [file join $dir line]
+        file mkdir $sub
+        set file [open [fit::band_card $sub [env SIGNOFF_CORNER] $code $vctrl]]
+        set card [read $file]
+        close $file
+        block_figures $dir
+        dict set step_characterised $key [list $card $figures]
+    }
+    compile_line $dir
+
+    set deck [step_deck $dir $code $vctrl $enable $stop $period_after]
+    simulate $deck
+    set data [measure::read_wrdata [file join $dir step.dat]]
+    set time [measure::column $data time]
+    set refs [measure::diff_crossings $time [measure::column $data v(t0p)] [measure::column $data v(t0n)] rise]
+    set fbs [measure::diff_crossings $time [measure::column $data v(t8p)] [measure::column $data v(t8n)] rise]
+    set errors {}
+    foreach pair [measure::phase_error $refs $fbs] {
+        if {[lindex $pair 0] > $enable} {
+            lappend errors $pair
+        }
+    }
+    if {![llength $errors]} {
+        error "model: no phase error after [format %.3g $enable] s in the step response"
+    }
+    return $errors
+}
+
+proc model::step_deck {dir code vctrl enable stop period_after} {
+    variable root
+    variable figures
+    variable frequency
+    variable step_resolution
+    set period [expr {1.0 / $frequency}]
+    set vcc [env SIGNOFF_VCC]
+    set vdd [env SIGNOFF_VDD]
+    set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
+
+    # reference phase, with the new period from the first edge after enable
+    set phase "0 0"
+    if {$period_after eq ""} {
+        append phase " [format %.12g $stop] [format %.12g [expr {$stop / $period}]]"
+    } else {
+        set edge [expr {floor($enable / $period) + 1}]
+        set at [expr {$edge * $period}]
+        append phase " [format %.12g $at] [format %.12g $edge]"
+        if {$stop > $at} {
+            append phase " [format %.12g $stop] [format %.12g [expr {$edge + ($stop - $at) / $period_after}]]"
+        }
+    }
+
+    set text "titdll behavioural model, step response in band $code\n"
+    foreach block {converter detector pump wincomp} {
+        append text ".include [file join $root model $block.sp]\n"
+    }
+    append text ".param [join [lmap key {converter_delay filter_delay gate_delay flop_delay reset_delay window_early
+        window_late pump_edge hold_resistance loop_capacitance comparator_delay pump_gain} {
+            format %s=%.6g $key [dict get $figures $key]}]]\n"
+    lassign [line::bits $code] b0 b1 b2
+    append text "
+* SUPPLIES, REFERENCE PHASE AND TEMPERATURE
+vvcc vcc 0 $vcc
+vvdd vdd 0 $vdd
+vphase phase 0 pwl($phase)
+vtemp temp 0 [env SIGNOFF_TEMP]
+
+* LINE
+vband0 band0 0 $b0
+vband1 band1 0 $b1
+vband2 band2 0 $b2
+nline phase vctrl band0 band1 band2 temp ibp $taps vmid vwlo vwhi vcc 0 line_fitted
+[line_card 0.505 265 0]
+
+* CONVERTERS, DETECTOR, PUMP AND COMPARATOR
+xconvert0 t0p t0n d0 converter_model
+xconvert3 t3p t3n d3 converter_model
+xconvert8 t8p t8n d8 converter_model
+ainputs \[enable\] bench_inputs
+.model bench_inputs d_source(input_file=\"step.vec\")
+ahold hold bench_low
+xdetector d0 d8 d3 enable up dn el harm wa wb refclk detector_model
+xpump up dn hold vctrl vmid ibp vdd pump_model
+xwincomp vctrl vwlo vwhi tlo thi wincomp_model
+.ic v(vctrl)=$vctrl
+.model bench_low d_pulldown
+
+* Gear integration, as in the model's other decks
+.options interp method=gear
+.control
+set num_threads=1
+pre_osdi [file join $dir line.osdi]
+tran [format %.6g $step_resolution] [format %.12g $stop] 0 [format %.6g $step_resolution]
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata [file join $dir step.dat] v(t0p) v(t0n) v(t8p) v(t8n) v(vctrl)
+.endc
+.end
+"
+    write [file join $dir step.vec] "0.000000000000e+00 0s\n[format %.12e $enable] 1s\n"
+    set deck [file join $dir step.sp]
+    write $deck $text
+    return $deck
 }
 
 # SELF-TEST
@@ -584,6 +892,28 @@ proc model::selftest {} {
     check slot-flag [dict get $slot flag] 1
     check slot-lock [dict get $slot lock] 1
 
+    # events: eprint rows of two nodes sampled at 0 to 4 ns, with an unknown level read as 0.5
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model_selftest_[pid].events]
+    write $path "\n**** Results Data ****\n\nTime or Step\nlock\ndband2\n\n\n0.000000000e+00    0s    0s\n\
+        1.500000000e-09    0s    1s\n2.000000000e-09    1s    1s\n3.200000000e-09    Uu    0s\n\n\n**** Messages ****\n"
+    set events [read_events $path]
+    check event-names [lindex $events 0] {lock dband2}
+    check event-rows [llength [lindex $events 1]] 4
+    set sampled [sample_events [dict create time {0 1e-9 2e-9 3e-9 4e-9}] $events]
+    check event-lock [dict get $sampled v(lock_v)] {0.0 0.0 1.0 1.0 0.5}
+    check event-code [dict get $sampled v(code2_v)] {0.0 0.0 1.0 1.0 0.0}
+
+    # bands: codes 4, 2 and 3 from 100 ns on, checked against the bands measured at a temperature
+    set saved $fit::measured
+    set code {apply {i {expr {$i < 100 ? 0 : ($i < 400 ? 4 : ($i < 700 ? 2 : 3))}}}}
+    set data [synthetic 1000 $lock $code $word $error]
+    set fit::measured {room {2 3 4 7} cold {3 4}}
+    check bands [check_bands $data test 100e-9 1e-6 room] {2 3 4}
+    check bands-late [check_bands $data test 700e-9 1e-6 {room cold}] 3
+    fails bands-scaled {check_bands $data test 100e-9 1e-6 {room cold}}
+    fails bands-reset {check_bands $data test 0 1e-6 room}
+    set fit::measured $saved
+
     # inputs that must fail: no lock, a window that did not finish, a missing column, a time past the end
     fails no-lock {ramp_figures [synthetic 100 {apply {i {expr 0}}} $code $word $error] 50e-9}
     fails late-lock {ramp_figures [synthetic 1000 $lock $code $word $error] 50e-9}
@@ -591,6 +921,13 @@ proc model::selftest {} {
     fails not-done {read_slot [synthetic 3000 $lock $code $word $error] 0}
     fails missing {word [dict remove $data v(rdata3_v)] rdata 8 100e-9}
     fails past-end {at $data lock_v 2e-6}
+    write $path "**** Results Data ****\nTime or Step\nlock\ndband2\n0.0 0s\n"
+    fails events-short-row {read_events $path}
+    write $path "**** Messages ****\n"
+    fails events-none {read_events $path}
+    file delete $path
+    fails events-missing {read_events $path}
+    fails events-late {sample_events [dict create time {0 1e-9}] {{lock} {{5e-10 {1.0}}}}}
 
     foreach failure $failures {
         puts "selftest failed: $failure"

@@ -36,6 +36,9 @@ module line(
     parameter real duty_step = 0.0 from (-0.05:0.05); // duty added a stage
     parameter integer stuck_tap = -1 from [-1:8];     // tap held static, -1 for none
     parameter integer stuck_level = 0 from [0:1];     // its level
+    parameter integer tap_mask = 511 from [1:511];    // taps computed (bit k for tap k), the others held low
+    parameter integer timed_taps = 257 from [0:511];  // taps whose rising crossings end a time step
+    parameter real resolution = 0.0 from [0:inf);    // how far past such a crossing, 0 for no bound
 
     // WINDOW LEVELS AT -40, 27 AND 125 C
     parameter real vmid_cold = 0.6;
@@ -296,8 +299,9 @@ module line(
     parameter real bias_b7_hot_c4 = 0.00000e+00;
 
     real celsius, cold, room, hot, control, delay, frequency, phase_now, edge_rate, bias;
+    real next_crossing, theta;
     real d0, d1, d2, d3, d4, b0, b1, b2, b3, b4;
-    integer code;
+    integer code, k;
 
     // Lagrange weights of the three temperatures
     analog function real blend;
@@ -340,6 +344,8 @@ module line(
         begin
             if (k == stuck_tap)
                 tap = stuck_level ? 1.0 : -1.0;
+            else if (((tap_mask >> k) & 1) == 0)
+                tap = -1.0;
             else
                 tap = shape(phase_now - frequency * delay * k / 8.0, duty + k * duty_step, edge_rate);
         end
@@ -485,6 +491,20 @@ module line(
         V(t7n, gnd) <+ V(vcc, gnd) - 0.5 * swing * (1.0 + tap(7, phase_now, frequency, delay, edge_rate));
         V(t8p, gnd) <+ V(vcc, gnd) - 0.5 * swing * (1.0 - tap(8, phase_now, frequency, delay, edge_rate));
         V(t8n, gnd) <+ V(vcc, gnd) - 0.5 * swing * (1.0 + tap(8, phase_now, frequency, delay, edge_rate));
+
+        // TIME STEPS
+        // A converter times a crossing to the first time point after it. Each step therefore ends at most
+        // resolution after the next rising crossing of a timed tap, whatever the simulator's longest step.
+        if (resolution > 0.0) begin
+            next_crossing = 1.0;
+            for (k = 0; k <= 8; k = k + 1) begin
+                if (((timed_taps >> k) & 1) == 1 && ((tap_mask >> k) & 1) == 1 && k != stuck_tap) begin
+                    theta = phase_now - frequency * delay * k / 8.0;
+                    next_crossing = min(next_crossing, 1.0 - (theta - floor(theta)));
+                end
+            end
+            $bound_step(next_crossing / max(frequency, 1e6) + resolution);
+        end
 
         // PUMP BIAS
         // The sink lets go below 50 mV, so the operating point has a way out.
