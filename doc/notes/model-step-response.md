@@ -26,8 +26,9 @@ The run characterises only what it uses. The line card holds the one band at the
 one ramp of line.tcl and the bias run of benches/fit.tcl (`fit::band_card`), with the replica pole taken at
 the band's own preset. The pump gain, the vctrl node, the detector window and the reset loop come from the same
 decks as in model::characterize. The procedure keeps the state of the line bench, so that a caller that has
-measured bands of its own finds them unchanged. A second call with the same corner, band and preset in the
-same process reuses the card and the block figures and only runs its deck.
+measured bands of its own finds them unchanged. A second call with the same corner and band in the same
+process reuses the card and the block figures, with the pole of the first call's preset, and only runs its
+deck, so that bench loop can move the preset until the model starts at the transistor cycles' first error.
 
 The model's other runs take 20 ps steps, at which the detector resolves phase to 20 ps only. A step of 10 ps
 would then be lost in the quantisation, so this run takes steps of 0.5 ps. Twenty nanoseconds cost about two
