@@ -33,22 +33,26 @@ rtl/ see no falling edge in an event simulator and Icarus leaves the logic unkno
 
 | Run | Reference | Length | Step | Figures |
 |---|---|---|---|---|
-| cold760, cold800, cold840 | 760, 800, 840 MHz, 50.5 % | 6 µs | 20 ps | lock_us, from reset release to the lock flag |
+| cold760, cold800, cold840 | 760, 800, 840 MHz, 50.5 % | 6 µs | bounded, 0.5 ps past t0 and t8, 200 ps at most | lock_us, from reset release to the lock flag |
 | monitor505 | 800 MHz, 50.5 % | 4.5 µs to lock, then 3 µs a window | 40 ps | count_1x, count_2x, count_4x, monitor_flag, dead_output_flag, stuck_tap_flag |
 | monitor495 | 800 MHz, 49.5 % | as above, sixteen windows | 40 ps | stuck_tap_flag |
-| ramp | 800 MHz | lock at −40 °C, 100 µs to 125 °C, 100 µs back | 20 ps | ramp_lock_drops, ramp_error_ps |
-| range | 1.4 GHz | 7 µs | 20 ps | out_of_range_cal_fail, out_of_range_lock |
+| ramp | 800 MHz | lock at the corner's temperature, cool to −40 °C at 6.6 °C/µs, 100 µs to 125 °C, 100 µs back | bounded | ramp_lock_drops, ramp_error_ps |
+| range | 1.4 GHz | 7 µs | bounded | out_of_range_cal_fail, out_of_range_lock |
+
+The cold starts, the ramp and the range run hold the line, its converters and the loop's blocks and leave out
+the combiner and the dividers; the line computes t0, t3 and t8 only there (doc/notes/model-run-time.md).
 
 The bench drives the register bus like a host, through flip-flops on the falling clk_div8 edge: a write of CTRL
 with the mode and the start bit opens a window, and STATUS and COUNT are read 2.85 µs later. A stuck tap holds
 the combiner's copy of one tap high or low for one window in 4x mode, and the dead output holds the combiner
 output low. The loop keeps its own taps, so lock is not lost in these windows.
 
-The adc bridges time a tap edge to the next time step, so the detector resolves phase to one step and the
-loop rests anywhere within one step of the true lock point. The ramp's figure is therefore the largest phase
-error that the detector saw outside the 200 ns after each band step, plus one step. The phase error is the
-difference of the pump's UP and DN pulses averaged over four periods. Counting needs no such resolution, so
-the monitor runs take 40 ps steps.
+The adc bridges time a tap edge to the next time point. In the bounded runs the line ends a time step 0.5 ps
+after each rising crossing of t0 and t8, so the detector resolves phase to 0.5 ps, and the ramp's figure is the
+largest phase error that the detector saw outside the 200 ns after each band step, plus 0.5 ps. The phase
+error is the difference of the pump's UP and DN pulses averaged over four periods. Counting needs no such
+resolution, and the monitor runs, in which the combiner times both crossings of every tap, take fixed 40 ps
+steps.
 
 Temperature is the line's temp node, so the ramp runs at the corner's process and supplies. Every other run
 holds the node at the corner's temperature. At tt the fitted line moves by only 0.5 % in delay at vmid from
@@ -57,13 +61,7 @@ not exercise drift tracking.
 
 ## Run time
 
-The model runs cost about 2.7 CPU seconds a simulated microsecond at 20 ps and 1.3 at 40 ps. Most of it is the
-line (about 1.4 s/µs) and the XSPICE event iterations. Reset, bus and forces come from a d_source vector file
-and the probes are dac bridges read as bits, because analog sources and B-sources there cost about 40 % more.
-
-At tt on a shared machine the whole entry took 2254 s of wall time on one thread: about 1350 s for the
-characterisation, nearly all of it the 24 line ramps of the card, and 872 s for the model runs, of which the
-ramp took 588 s. That is above the 20 minutes planned for this bench. The card is the lever, since the runs
-themselves need 15 minutes.
+doc/notes/model-run-time.md gives the run time of each part: 10.7 CPU minutes at tt, 9.9 at ss and 12.4 at ff
+on a shared machine, of which the line card takes about four.
 
 The figure procedures have known-answer tests on synthetic probe columns: `tclsh benches/model.tcl -selftest`.

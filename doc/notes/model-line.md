@@ -38,10 +38,12 @@ Card parameters (all have defaults, the tt line at 27 °C):
 | swing, rise_time | tap swing a side (0.25 V) and 10 to 90 % time (60 ps) |
 | duty, duty_step | duty of t0 and the duty added a stage |
 | stuck_tap, stuck_level | tap held static (−1 for none) and its level |
+| tap_mask | taps computed, bit k for tap k; the others are held low |
+| timed_taps, resolution | taps whose rising crossings end a time step, and how far past the crossing (0 for no bound) |
 
 ## Fit
 
-benches/fit.tcl writes the card. `fit::line_card dir corner` measures every band at −40, 27 and 125 °C at the present corner (24 ramps of line.tcl and six bias decks) and writes `.model line_CORNER line ...` to dir/line_CORNER.mod, in about 14 CPU minutes at tt. The fit entry itself writes a card with only the bands in use at the corner's own temperature, and the other entries keep their defaults.
+benches/fit.tcl writes the card. `fit::line_card dir corner` measures, at the present corner, the bands that the model's runs can visit at −40, 27 and 125 °C, found by emulating the band search on the measured curves (6 to 8 ramps of line.tcl and the bias decks), fills the other bands from the delay law, and writes `.model line_CORNER line ...` to dir/line_CORNER.mod, in about 4 CPU minutes at tt (doc/notes/model-run-time.md). `fit::band_card` writes one band at the corner's own temperature for the loop's step response. The fit entry itself writes a card with only the bands in use at the corner's own temperature, and the other entries keep their defaults.
 
 Each ramp must hold without gaps from 0.12 V below vwlo to 0.12 V above vwhi at its temperature, which covers the ramp's lag and the step of the gain. A slow band may stop passing the reference further out, at low vctrl. The quartic is then fitted where the band holds and the model extends it over the rest of 0.3 to 0.9 V, and the run prints a note. The line bench's own rows judge the band there.
 
