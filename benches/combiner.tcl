@@ -166,33 +166,8 @@ proc combiner::edges {data name direction} {
 # Line delay from each rising t0 crossing on to the next rising crossing at t2, t4, t6 and t8, so the
 # pairing holds for any delay under twice the period. The samples after the start time are averaged.
 proc combiner::line_delay {data from} {
-    set chain {}
-    foreach tap {0 2 4 6 8} {
-        lappend chain [edges $data t$tap rise]
-    }
-    set delays {}
-    foreach t0 [lindex $chain 0] {
-        if {$t0 < $from} continue
-        set t $t0
-        set complete 1
-        foreach later [lrange $chain 1 end] {
-            set next {}
-            foreach candidate $later {
-                if {$candidate > $t} {
-                    set next $candidate
-                    break
-                }
-            }
-            if {$next eq {}} {
-                set complete 0
-                break
-            }
-            set t $next
-        }
-        if {$complete} {
-            lappend delays [expr {$t - $t0}]
-        }
-    }
+    set flights [measure::flights [measure::tap_crossings $data {0 2 4 6 8} rise] $from]
+    set delays [lmap flight $flights {expr {[lindex $flight 1] - [lindex $flight 0]}}]
     if {[llength $delays] < 1} {
         error "combiner: no line delay sample after [expr {$from * 1e9}] ns"
     }

@@ -1007,27 +1007,9 @@ proc fit::main {argv} {
 proc fit::held_delay {data period} {
     variable held_periods
     variable held_average
-    set time [measure::column $data time]
-    set edges {}
-    foreach tap {0 2 4 6 8} {
-        lappend edges [measure::diff_crossings $time [measure::column $data v(t${tap}p)] \
-            [measure::column $data v(t${tap}n)] rise]
-    }
-    set delays {}
-    foreach first [lindex $edges 0] {
-        if {$first < ($held_periods - $held_average - 2) * $period} continue
-        set t $first
-        foreach later [lrange $edges 1 end] {
-            set index [expr {[lsearch -real -sorted -bisect $later $t] + 1}]
-            if {$index >= [llength $later]} {
-                set t ""
-                break
-            }
-            set t [lindex $later $index]
-        }
-        if {$t eq ""} break
-        lappend delays [expr {$t - $first}]
-    }
+    set from [expr {($held_periods - $held_average - 2) * $period}]
+    set flights [measure::flights [measure::tap_crossings $data {0 2 4 6 8} rise] $from]
+    set delays [lmap flight $flights {expr {[lindex $flight 1] - [lindex $flight 0]}}]
     if {[llength $delays] < 3} {
         error "fit: [llength $delays] line delays at a held vctrl"
     }

@@ -258,35 +258,11 @@ proc line::log_value {text name} {
 # rests at a rail belong to both halves.
 proc line::samples {data direction code} {
     set period [band_period $code]
-    set time [measure::column $data time]
-    set edges {}
-    foreach tap {0 2 4 6 8} {
-        lappend edges [measure::diff_crossings $time [measure::column $data v(t${tap}p)] \
-            [measure::column $data v(t${tap}n)] $direction]
-    }
     lassign [lmap {t v} [ramp_points $code] {set t}] t0 t1 t2 t3 t4
-    set start [expr {2 * $period}]
     set up {}
     set down {}
-    foreach first [lindex $edges 0] {
-        if {$first < $start} continue
-        set t $first
-        set complete 1
-        foreach later [lrange $edges 1 end] {
-            set next {}
-            foreach candidate $later {
-                if {$candidate > $t} {
-                    set next $candidate
-                    break
-                }
-            }
-            if {$next eq {}} {
-                set complete 0
-                break
-            }
-            set t $next
-        }
-        if {!$complete} break
+    foreach flight [measure::flights [measure::tap_crossings $data {0 2 4 6 8} $direction] [expr {2 * $period}]] {
+        lassign $flight first t
         set middle [expr {0.5 * ($first + $t)}]
         set sample [list [ramp_at $middle $code] [expr {$t - $first}]]
         if {$middle > $t1 && $middle < $t2} {

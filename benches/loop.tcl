@@ -50,6 +50,10 @@ namespace eval loop {
     variable cycles 10
     variable cycle_enable 4
     variable latency 3
+
+    # The model side starts within this of the transistor cycles' first error, in at most so many runs.
+    variable model_match 1e-12
+    variable model_tries 4
     variable cycle_step 1.5e-12
     variable min_step 6e-12
 
@@ -195,30 +199,8 @@ wrnodev @STATE@
 # Rising-edge delay from t0 to t8, chained through t2, t4 and t6 so that a line of up to two periods pairs
 # the right edges, averaged over the t0 edges after a time.
 proc loop::line_delay {data from} {
-    set time [measure::column $data time]
-    set edges {}
-    foreach tap {0 2 4 6 8} {
-        lappend edges [measure::diff_crossings $time [measure::column $data v(t${tap}p)] \
-            [measure::column $data v(t${tap}n)] rise]
-    }
-    set delays {}
-    foreach first [lindex $edges 0] {
-        if {$first < $from} continue
-        set t $first
-        foreach later [lrange $edges 1 end] {
-            set next {}
-            foreach candidate $later {
-                if {$candidate > $t} {
-                    set next $candidate
-                    break
-                }
-            }
-            if {$next eq {}} break
-            set t $next
-        }
-        if {$next eq {}} break
-        lappend delays [expr {$t - $first}]
-    }
+    set flights [measure::flights [measure::tap_crossings $data {0 2 4 6 8} rise] $from]
+    set delays [lmap flight $flights {expr {[lindex $flight 1] - [lindex $flight 0]}}]
     if {[llength $delays] < 2} {
         error "loop: the line passed [llength $delays] edges to t8 after [format %.3g $from] s"
     }
@@ -409,16 +391,7 @@ proc loop::bias_deck {dir code vctrl name state} {
     regsub -line {^vrefp srcp 0 .*$} $text "vrefp srcp 0 [expr {$vcc - 0.3}]" text
     regsub -line {^vrefn srcn 0 .*$} $text "vrefn srcn 0 [expr {$vcc - 0.3}]" text
     set nodeset [file join $dir $name.nodeset]
-    set file [open $state]
-    set lines [split [read $file] \n]
-    close $file
-    set file [open $nodeset w]
-    foreach line $lines {
-        if {[regsub {^\.ic } $line {.nodeset } line]} {
-            puts $file $line
-        }
-    }
-    close $file
+    spice::keep_state $state $nodeset
     set deck [file join $dir $name.sp]
     write $deck "$text
 .include $nodeset
@@ -916,17 +889,8 @@ proc loop::power {time current volts from to} {
 
 # Phase errors (feedback t8 against reference t0, rising crossings) of the reference edges after a time.
 proc loop::errors {data from} {
-    set time [dict get $data time]
-    set refs [measure::diff_crossings $time [dict get $data v(xdut.t0p)] [dict get $data v(xdut.t0n)] rise]
-    set fbs [measure::diff_crossings $time [dict get $data v(xdut.t8p)] [dict get $data v(xdut.t8n)] rise]
-    set errors {}
-    foreach pair [measure::phase_error $refs $fbs] {
-        if {[lindex $pair 0] > $from} {
-            lappend errors $pair
-        }
-    }
-    if {![llength $errors]} {
-        error "loop: no phase error after [format %.3g $from] s"
+    if {[catch {measure::tap_errors $data $from xdut.} errors]} {
+        error "loop: $errors"
     }
     return $errors
 }
@@ -1170,32 +1134,59 @@ proc loop::two_runs {dir} {
     }
 
     # model side of the agreement
-    set model_fit [model_side $dir $point]
+    set model_fit [model_side $dir $point [lindex $errors 0 1]]
     set transistor [expr {1 - [dict get $fit a]}]
     set modelled [expr {1 - [dict get $model_fit a]}]
     puts "note: model_correction_pct comes from the behavioural model of bench model (Verilog-A line, XSPICE\
-          detector, pump and comparator) from the cycles' vctrl, and step_agreement_pct compares its 1 - a with\
-          that of the transistor cycles"
+          detector, pump and comparator) started at the transistor cycles' first error, and step_agreement_pct\
+          compares its 1 - a with that of the transistor cycles"
     puts "model_fit_start = [dict get $model_fit latency]"
     puts "model_correction_pct = [format %.4g [expr {100 * $modelled}]]"
     puts "step_agreement_pct = [format %.4g [expr {100 * abs($modelled - $transistor) / $transistor}]]"
 }
 
 # The behavioural model of bench model (Verilog-A line card of the lock band at the corner's temperature,
-# XSPICE detector, pump and comparator) from the cycles' vctrl, with the detector enabled half a period before
-# the same reference edge as in the transistor cycles, fitted by the same rule.
-proc loop::model_side {dir point} {
+# XSPICE detector, pump and comparator), with the detector enabled half a period before the same reference
+# edge as in the transistor cycles, fitted by the same rule. The card's curve lies some ps off the whole
+# deck's line, so the model starts from the vctrl at which its first error is the transistor cycles' first
+# error, found by secant steps from the cycles' vctrl, and both sides answer the same step.
+proc loop::model_side {dir point target} {
     variable cpu
     variable period
     variable cycles
     variable cycle_enable
+    variable model_match
+    variable model_tries
     source [file join $::benches model.tcl]
+    set code [dict get $point code]
     set enable [expr {($cycle_enable - 0.5) * $period}]
     set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
     set before [child_cpu]
-    set errors [model::step_response [file join $dir model_step] [dict get $point code] [dict get $point voffset] \
-        $enable $stop]
+    set volts [dict get $point voffset]
+    set tried {}
+    for {set try 1} {1} {incr try} {
+        set errors [model::step_response [file join $dir model_step] $code $volts $enable $stop]
+        set first [lindex $errors 0 1]
+        lappend tried $volts $first
+        if {abs($first - $target) <= $model_match} {
+            break
+        }
+        if {$try == $model_tries} {
+            error "loop: the model starts [format %.2f [expr {1e12 * $first}]] ps off after $try tries, where the\
+                   transistor cycles start at [format %.2f [expr {1e12 * $target}]] ps"
+        }
+        set slope [expr {-[line::gain $code $volts]}]
+        if {[llength $tried] >= 4} {
+            lassign [lrange $tried end-3 end] v0 e0 v1 e1
+            if {$v1 != $v0 && ($e1 - $e0) / ($v1 - $v0) < 0} {
+                set slope [expr {($e1 - $e0) / ($v1 - $v0)}]
+            }
+        }
+        set volts [expr {$volts + ($target - $first) / $slope}]
+    }
     dict set cpu model_step [expr {[child_cpu] - $before}]
+    puts "model_vctrl = [format %.4f $volts]"
+    puts "model_start_ps = [format %.2f [expr {1e12 * $first}]]"
     set fit [fit_errors $errors $cycles]
     save_errors [file join $dir model_errors.dat] [dict get $fit errors]
     puts "model_errors_ps = [join [lmap pair [dict get $fit errors] {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"

@@ -150,6 +150,38 @@ proc measure::between {edges start stop} {
     return [lmap t $edges {expr {$t >= $start && $t <= $stop ? $t : [continue]}}]
 }
 
+# Crossings of the differential taps t<k>p - t<k>n of a run, one list a tap, under a hierarchy prefix.
+proc measure::tap_crossings {data taps direction {prefix ""}} {
+    set times [column $data time]
+    return [lmap tap $taps {
+        diff_crossings $times [column $data v(${prefix}t${tap}p)] [column $data v(${prefix}t${tap}n)] $direction
+    }]
+}
+
+# FLIGHTS ALONG THE LINE
+# Each edge of the first list is followed to the next edge after it in each later list (t0 through t2, t4
+# and t6 to t8), so that the pairing holds for a line of up to twice the period. Returns {first last} for
+# every first edge from a time on, up to the first that the later lists no longer complete.
+proc measure::flights {edges from} {
+    foreach list $edges {
+        check_ascending $list edge
+    }
+    set flights {}
+    foreach first [lindex $edges 0] {
+        if {$first < $from} continue
+        set t $first
+        foreach later [lrange $edges 1 end] {
+            set index [expr {[lsearch -real -sorted -bisect $later $t] + 1}]
+            if {$index >= [llength $later]} {
+                return $flights
+            }
+            set t [lindex $later $index]
+        }
+        lappend flights [list $first $t]
+    }
+    return $flights
+}
+
 # PHASE ERROR
 
 # Each reference edge is paired with its nearest feedback edge when that lies
@@ -180,6 +212,17 @@ proc measure::phase_error {ref_edges fb_edges} {
         error "no feedback edge within half a period of any reference edge"
     }
     return $pairs
+}
+
+# Phase errors of the line's loop, rising t8 against rising t0, at the reference edges after a time. A run with
+# none fails.
+proc measure::tap_errors {data from {prefix ""}} {
+    lassign [tap_crossings $data {0 8} rise $prefix] refs fbs
+    set errors [lmap pair [phase_error $refs $fbs] {expr {[lindex $pair 0] > $from ? $pair : [continue]}}]
+    if {![llength $errors]} {
+        error "no phase error after [format %.3g $from] s"
+    }
+    return $errors
 }
 
 # Accepts plain errors or {time error} pairs from phase_error.

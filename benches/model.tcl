@@ -734,17 +734,8 @@ proc model::step_response {dir code vctrl enable stop {period_after ""}} {
     set deck [step_deck $dir $code $vctrl $enable $stop $period_after]
     simulate $deck
     set data [measure::read_wrdata [file join $dir step.dat]]
-    set time [measure::column $data time]
-    set refs [measure::diff_crossings $time [measure::column $data v(t0p)] [measure::column $data v(t0n)] rise]
-    set fbs [measure::diff_crossings $time [measure::column $data v(t8p)] [measure::column $data v(t8n)] rise]
-    set errors {}
-    foreach pair [measure::phase_error $refs $fbs] {
-        if {[lindex $pair 0] > $enable} {
-            lappend errors $pair
-        }
-    }
-    if {![llength $errors]} {
-        error "model: no phase error after [format %.3g $enable] s in the step response"
+    if {[catch {measure::tap_errors $data $enable} errors]} {
+        error "model: step response: $errors"
     }
     return $errors
 }

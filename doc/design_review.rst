@@ -175,13 +175,18 @@ not built yet, the row names the run that will cover it, and the part stands in 
      - Fit e_n = e_s + (e_0 - e_s) · a^n to the ten cycles: e_s is the static error, the sign of
        e_1 - e_0 the sign of the correction, 1 - a is compared with the model's; DJ with the trend removed.
      - Bench ``loop`` at every corner (``measure::step_fit`` and ``measure::dj_detrended``, with known-answer
-       tests in ``tests/measure.test``).
+       tests in ``tests/measure.test``): row ``static_phase_error`` from the fit, own rows
+       ``loop_correction_sign`` and ``loop_count_4x``, and row ``model_agreement`` against the behavioural
+       model of bench ``model`` (``model::step_response``) started at the transistor cycles' first error, with
+       the step's size checked (``loop::check_step``).
    * - DR-24
      - Every bench made its own characterisation of 24 line transients, and with the faults CI came to about
        278 CPU minutes, 139 minutes on two cores.
      - serious for CI
      - Each bench characterises only what its rows need; the whole transistor loop is a make target.
-     - CPU minutes of each bench and of the whole CI in ``README.md``; ``make loop-whole``.
+     - CPU minutes of each bench and of the whole CI in ``README.md``, printed by ``.ci/run``; ``make
+       loop-whole``. The model bench measures only the bands its runs visit, the loop's model side one band
+       (``doc/notes/model-run-time.md``).
    * - DR-25
      - An XOR of pulses misses eight of the sixteen stuck taps: a widened pulse covers the next one and the
        count stays 256.

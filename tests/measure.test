@@ -697,4 +697,50 @@ test djd-2.5 {factor outside 0 to 1 fails} -body {
     }
 } -result {1 1 1 1}
 
+# FLIGHTS ALONG THE LINE
+# Taps t0, t2, t4, t6 and t8 of a line 1.3 periods long, 406.25 ps a quarter, on a 1250 ps reference
+proc line_taps {count last_count} {
+    set taps {}
+    foreach quarter {0 1 2 3} {
+        lappend taps [grid $count 1250 [expr {$quarter * 406.25}]]
+    }
+    lappend taps [grid $last_count 1250 1625]
+    return $taps
+}
+
+test flights-1.1 {a line longer than a period pairs each t0 edge with its own t8 edge} -body {
+    ps [concat {*}[measure::flights [line_taps 6 6] 0]]
+} -match numbers -result {0 1625 1250 2875 2500 4125 3750 5375 5000 6625 6250 7875}
+
+test flights-1.2 {the flights end at the first that t8 no longer completes} -body {
+    llength [measure::flights [line_taps 6 5] 0]
+} -result 5
+
+test flights-1.3 {edges before the start time are left out} -body {
+    ps [lindex [measure::flights [line_taps 6 6] 2e-9] 0]
+} -match numbers -result {2500 4125}
+
+test flights-1.4 {edges out of order fail} -body {
+    measure::flights [list {0 2e-9 1e-9} {0.5e-9 1.5e-9 2.5e-9}] 0
+} -returnCodes error -match glob -result {edge edges out of order*}
+
+# Rising t0 at 0.5, 4.5 and 8.5, rising t8 one unit later, under the hierarchy prefix xdut.
+proc tap_run {} {
+    return [dict create time {0 1 2 3 4 5 6 7 8 9 10 11 12} \
+        v(xdut.t0p) {-1 1 1 -1 -1 1 1 -1 -1 1 1 -1 -1} v(xdut.t0n) {0 0 0 0 0 0 0 0 0 0 0 0 0} \
+        v(xdut.t8p) {-1 -1 1 1 -1 -1 1 1 -1 -1 1 1 -1} v(xdut.t8n) {0 0 0 0 0 0 0 0 0 0 0 0 0}]
+}
+
+test tap-errors-1.1 {rising t8 against rising t0 after a time, under a prefix} -body {
+    concat {*}[measure::tap_errors [tap_run] 1.0 xdut.]
+} -match numbers -result {4.5 1 8.5 1}
+
+test tap-errors-1.2 {no reference edge after the time fails} -body {
+    measure::tap_errors [tap_run] 9.0 xdut.
+} -returnCodes error -match glob -result {no phase error after*}
+
+test tap-errors-1.3 {a missing tap column fails} -body {
+    measure::tap_errors [tap_run] 1.0
+} -returnCodes error -match glob -result {no column v(t0p)*}
+
 cleanupTests
