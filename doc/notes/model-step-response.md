@@ -57,3 +57,15 @@ the change of f · D (12.6 ps for this step), where the transistor line shows it
 The runs were made with `model::step_response DIR 3 0.6476 5.725e-9 20e-9` (and the other presets) from a
 script that sources benches/loop.tcl and then benches/model.tcl, with the SIGNOFF_ settings of a tt run of
 bench model.
+
+## Offset of the card against the whole deck
+
+Bench loop starts the model side at the vctrl where its first phase error equals that of the transistor
+cycles. In the runs `signoff sim signoff/titdll.toml loop --corner CORNER` that vctrl lay 24 mV (tt), 86 mV
+(ss) and 37 mV (ff) from the cycles' own vctrl: at one vctrl the card's line is about 22, 66 and 33 ps off the
+whole deck's line, 2 to 5 % of the period. The card is fitted to the line bench's ramps (50 % duty, 20 ps
+edges, combiner and converter dummies on the taps), the deck carries the loop's reference (50.5 %, 40 ps) and
+the real combiner, and doc/notes/loop-split.md already saw 1.9 % between those two references in one band.
+The agreement row compares 1 - a, the loop's gain, which this offset moves only through the slope of the
+curve at the other vctrl; the offset itself is not yet traced to its cause.
+
