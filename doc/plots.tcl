@@ -35,7 +35,7 @@ file mkdir $out
 gnuplot "
 set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out lock_tt.png]'
-set title 'Settling run at tt, 800 MHz: fitted behavioural line, transistor detector and pump'
+set title 'Settling run at tt, 800 MHz: fitted behavioural line, transistor detector and pump, logic in d_cosim'
 set xlabel 'time (ns)'
 set ylabel 'phase error t8 - t0 (ps)'
 set grid

@@ -23,13 +23,14 @@ rtl/titdll_logic: clk_ref ÷ 8, bias wait, band search, lock and loss of lock, d
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 0ed9e5b, eight
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit f6204dc, eight
 cores), each from the bench named beside it. "schematic" means transistor-level ngspice runs of the
 hand-written netlists in `circuits/` with junction areas and estimated wire loads; "model" means the
 behavioural model (`model/`: the Verilog-A line fitted at the corner, XSPICE blocks, the logic of `rtl/` in
-d_cosim); "settling run" means the fitted behavioural line with transistor converters, detector, pump and
-comparator. Nothing is extracted yet. tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with
-the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
+d_cosim); "settling run" means the fitted behavioural line, combiner and dividers with transistor converters,
+detector, pump and comparator and the logic in d_cosim; "transistor cycles" means ten reference cycles of the
+whole transistor deck. Nothing is extracted yet. tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and
+2.375 V with the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -39,17 +40,19 @@ the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V wi
 | tuning within a band (%) | ≤ 30 | 20.9 | 17.5 | 23.1 | line, schematic |
 | vctrl-to-delay bandwidth (MHz) | ≥ 60 | 167 | 139 | 187 | line, schematic (own row) |
 | band searched at vmid, vctrl of lock at 800 MHz | | 3, 0.635 V | 6, 0.609 V | 2, 0.571 V | loop, schematic |
-| phase error the loop starts from (ps) | ≥ 100 | 125.9 | 125.5 | 125.7 | loop, settling run |
-| reference cycles in lock at the end (±20 ps) | ≥ 20 | 21 | 28 | 22 | loop, settling run |
-| 4x edges in ten transistor cycles | 40 | 40 | 40 | 40 | loop, schematic (own row) |
-| sign of the correction | 1 | 1 | 1 | 1 | loop, schematic (own row) |
-| static phase error, fitted e_s (ps) | ≤ 20 | 3.95 | 4.30 | 5.05 | loop, schematic (*) |
-| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 7.40 | 7.59 | 4.95 | loop, schematic (*) |
-| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 44.95 | 37.91 | 54.92 | loop, schematic |
-| model against transistors, correction a cycle (%) | ≤ 20 | 5.85 | 66.6 | 73.7 | loop, schematic against settling run (*), unmet |
+| phase error the loop starts from (ps) | ≥ 100 | 125.9 | 125.6 | 125.7 | loop, settling run |
+| reference cycles in lock at the end (±20 ps) | ≥ 20 | 26 | 25 | 31 | loop, settling run |
+| 4x edges in ten transistor cycles | 40 | 40 | 40 | 40 | loop, transistor cycles (own row) |
+| sign of the correction | 1 | 1 | 1 | 1 | loop, transistor cycles (own row) |
+| step the cycles start from, against the fitted e_s (ps) | ≥ 6 (bench check) | −14.0 | −11.3 | −18.2 | loop, transistor cycles |
+| static phase error, fitted e_s (ps) | ≤ 20 | 1.77 | 1.11 | 2.48 | loop, transistor cycles |
+| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 10.01 | 9.66 | 14.01 | loop, transistor cycles |
+| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 45.03 | 38.02 | 54.98 | loop, transistor cycles |
+| correction a cycle, transistors and model (%) | | 13.32, 11.16 | 11.02, 9.82 | 15.71, 13.63 | loop, transistor cycles and model |
+| model against transistors, correction a cycle (%) | ≤ 20 | 16.2 | 10.9 | 13.3 | loop, transistor cycles against the model |
 | loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 14.1 to 15.1 | 10.6 to 11.8 | 17.3 to 18.5 | fit, schematic blocks |
 | loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | 8.1 to 15.2 | 7.0 to 11.8 | 10.4 to 20.2 | fit (own row), unmet |
-| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 45.37 to 54.06 | 42.28 to 55.06 | 46.25 to 53.67 | combiner, schematic, unmet at ss |
+| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 45.37 to 54.06 | 42.28 to 55.07 | 46.24 to 53.68 | combiner, schematic, unmet at ss |
 | 3.2 GHz duty without mismatch, T − 8 ps to T + 8 ps (%) | | 48.53 | 48.05 | 48.54 | combiner, schematic |
 | 0.8 GHz duty without mismatch (%) | | 50.83 | 50.97 | 50.73 | combiner, schematic |
 | output in 1x, 2x, 4x at 800 MHz (GHz) | ±0.5 % | 0.800, 1.600, 3.202 | 0.800, 1.600, 3.202 | 0.800, 1.600, 3.201 | combiner, schematic |
@@ -60,29 +63,30 @@ the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V wi
 | pump headroom above saturation (mV) | ≥ 20 | 199.6 | 34.4 | 275.8 | pfd, schematic (own row) |
 | monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | 31.9992 | 31.9993 | divider, schematic |
 | comparator trips, low and high side, at −40 and 125 °C | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | comparator, schematic |
-| lock flag after reset release at 760, 800, 840 MHz (µs) | ≤ 5 | 2.28, 2.14, 2.06 | 2.25, 2.14, 2.05 | 2.28, 2.16, 2.06 | model |
+| lock flag after reset release at 760, 800, 840 MHz (µs) | ≤ 5 | 2.28, 2.14, 2.05 | 2.25, 2.14, 2.04 | 2.28, 2.16, 2.06 | model |
 | lock flag falls through the −40 to 125 °C ramp and back | 0 | 0 | 0 | 0 | model |
-| phase error through the ramp (ps) | ≤ 40 | 24.9 | 24.9 | 27.3 | model (**) |
+| phase error through the ramp (ps) | ≤ 40 | 2.9 | 3.7 | 4.3 | model (*) |
 | monitor count in 1x, 2x, 4x | 64, 128, 256 ± 1 | 64, 128, 256 | 64, 128, 256 | 64, 128, 256 | model |
 | monitor flag, every mode clean | 0 | 0 | 0 | 0 | model |
 | monitor flag, each of 16 stuck taps at 49.5 and 50.5 % duty | 1 | 1 in all 32 | 1 in all 32 | 1 in all 32 | model |
 | monitor flag with a dead output | 1 | 1 | 1 | 1 | model (own row) |
 | 1.4 GHz reference: cal_fail, lock | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model (own rows) |
-| logic bench: failed checks, cases | 0, ≥ 6 | 0, 30 | | | logic, RTL in Verilator |
+| logic bench: failed checks, cases | 0, ≥ 6 | 0, 31 | | | logic, RTL in Verilator |
 | reset test: outputs unknown after reset | 0 | 0 | | | reset, RTL in Icarus |
 
-(*) The CI run fitted the ten transistor cycles from the first edge after enable and printed 41 ps of static
-error at tt, 4.9 ps at ff and no fit at ss. These rows come from the same run's cycle data through the bench's
-present fit, which starts at the loop's latency of three cycles (`doc/results/loop-split.md`). The loop bench
-alone was then run again at tt, ss and ff on a clean clone of commit 581a4f5 with that fit, and printed these
-figures from the same simulations; the model side of the agreement is fitted from its own latency there too.
+(*) The ramp error is the largest phase error the model's detector saw outside the 200 ns after each band
+step, plus the 0.5 ps to which the line model times the compared crossings (doc/notes/model-run-time.md).
 
-(**) The ramp error is the largest phase error the model's detector saw plus the 20 ps time step at which
-its bridges time each edge. The fitted delay moves by about 0.5 % over the ramp and no band step happened.
+The ten transistor cycles start with the line 10 ps short of the lock point on the lock band's curve, and the
+bench fails when the step from their first fitted cycle to the fitted static error is under 6 ps. The model
+side of the agreement is the behavioural model of bench model started at the transistor cycles' first error;
+at one vctrl its line card sits 22 to 55 ps away from the whole deck's line (doc/notes/model-step-response.md).
+In the settling run the logic closes the loop on the band override after a bias wait of one cycle; its lock
+flag needs 16 clk_div8 cycles in the window and is still low at the end of the run.
 
 Every figure that is not met, and every part of the specification that is not built, is listed with its
-reason in `signoff/pending`: the duty at ss, the bandwidth over the window edges, the model agreement at ss
-and ff, the noise budget, the logic's flow, the layout, the datasheet, sweeps, crossings and the CI time. In
+reason in `signoff/pending`: the duty at ss (four attempts), the bandwidth over the window edges (five
+attempts at the v2i), the noise budget, the logic's flow, the layout, the datasheet, sweeps and crossings. In
 that run `signoff run` caught each of the three planted faults of `tests/faults` (half the pump bias copy,
 which drops the loop bandwidth at ss; the divide-by-four's second flop on the wrong clock; an inward
 comparator trip at code 0 taken as a failed calibration).
@@ -115,19 +119,21 @@ cores, which is close to their CPU time:
 
 | Bench | a run at tt | all runs at tt, ss and ff |
 |---|---|---|
-| line | 3.2 | 10.5 |
-| loop | 23.1 | 68.8 |
-| combiner | 5.0 without mismatch, 2.8 to 4.1 a sample | 93.5 (21 runs) |
-| pfd | 1.1 | 3.9 |
-| fit | 2.3 | 7.5 |
-| model | 21.6 | 66.0 |
-| divider | 0.5 | 1.6 |
-| comparator | 0.7 for both temperatures | 2.1 |
+| line | 3.7 | 11.9 |
+| loop | 20.1 | 61.0 |
+| combiner | 3.4 without mismatch, 1.2 to 2.0 a sample | 41.8 (21 runs) |
+| pfd | 1.3 | 4.7 |
+| fit | 2.3 | 7.7 |
+| model | 11.9 | 35.8 |
+| divider | 0.6 | 1.5 |
+| comparator | 0.7 for both temperatures | 2.2 |
 | logic, reset | 0.6 | 0.6 |
 
-The whole CI run took 49 minutes of wall time and 262 CPU minutes (user and system time of all that `.ci/run` ran, which it prints at its end); the three planted faults took 3.5 minutes of wall time of that. This is over the 200 CPU minutes that CI may take on a machine of two cores, and stands in
-`signoff/pending` as ci-time. The combiner bench finds its own lock point in each mismatch sample, and the
-loop bench's ten transistor cycles take about 11 minutes a corner.
+The whole CI run took 30 minutes of wall time and 175 CPU minutes (user and system time of all that
+`.ci/run` ran, which it prints at its end), within the 200 CPU minutes that CI may take on a machine of two
+cores; the three planted faults took 3.9 minutes of wall time of that. The loop bench, at about 20 minutes a
+corner, sets the wall time: its settling run with the logic takes about 6 and its ten transistor cycles
+about 7 (doc/results/loop-split.md).
 
 ## Files
 

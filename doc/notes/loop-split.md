@@ -117,8 +117,8 @@ long run, in doc/results/loop-whole-ss.md. Runs: `signoff sim signoff/titdll.tom
 
 ## Run time
 
-The bench took 20.5, 22.0 and 20.4 CPU minutes at tt, ss and ff, with the three corners and other benches
-sharing the machine (doc/results/loop-split.md). Against the first CI run, the open-loop run before the cycles
+The bench took 20.1, 21.2 and 19.6 minutes at tt, ss and ff in the whole CI run named in README.md, with
+all eight cores busy (doc/results/loop-split.md). Against the first CI run, the open-loop run before the cycles
 is gone (3 to 4.5 minutes), the cycles run 14.5 reference periods rather than 19.5, the output path's state
 run stops 30 ns after its ramp rather than 100 ns, and the settling run's converter tap loads go behavioural
 with the line, as the netlist swap always meant. The logic adds 45 ns to the settling run and a Verilator

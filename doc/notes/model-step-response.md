@@ -62,8 +62,10 @@ bench model.
 
 Bench loop starts the model side at the vctrl where its first phase error equals that of the transistor
 cycles. In the runs `signoff sim signoff/titdll.toml loop --corner CORNER` that vctrl lay 24 mV (tt), 86 mV
-(ss) and 37 mV (ff) from the cycles' own vctrl: at one vctrl the card's line is about 22, 66 and 33 ps off the
-whole deck's line, 2 to 5 % of the period. The card is fitted to the line bench's ramps (50 % duty, 20 ps
+(ss) and 37 mV (ff) from the cycles' own vctrl (0.6706 against 0.6466 V, 0.5376 against 0.6235 V, 0.6165
+against 0.5794 V). Started at the cycles' own vctrl, the model's first errors were +10.9,
+-66.1 and +32.7 ps against -11.2, -11.1 and -15.9 ps of the transistor cycles: at one vctrl the card's line
+is about 22, 55 and 49 ps off the whole deck's line, 2 to 4 % of the period. The card is fitted to the line bench's ramps (50 % duty, 20 ps
 edges, combiner and converter dummies on the taps), the deck carries the loop's reference (50.5 %, 40 ps) and
 the real combiner, and doc/notes/loop-split.md already saw 1.9 % between those two references in one band.
 The agreement row compares 1 - a, the loop's gain, which this offset moves only through the slope of the

@@ -1,9 +1,9 @@
 # Loop bench results
 
-Figures of bench loop, schematic with wire-load estimates, from one run at each corner
-(`signoff sim signoff/titdll.toml loop --corner CORNER`), the three corners run side by side on a shared
-machine. The settling run carries the behavioural line fitted at the corner and the logic in d_cosim, the
-transistor cycles are the whole transistor deck, and the model side is the behavioural model of bench model
+Figures of bench loop, schematic with wire-load estimates, from the whole CI run named in README.md (clean
+clone of commit f6204dc; one corner alone with `signoff sim signoff/titdll.toml loop --corner CORNER`). The
+settling run carries the behavioural line fitted at the corner and the logic in d_cosim, the transistor
+cycles are the whole transistor deck, and the model side is the behavioural model of bench model
 (doc/notes/loop-split.md).
 
 | Figure | Run | Limit | tt | ss | ff |
@@ -20,33 +20,35 @@ transistor cycles are the whole transistor deck, and the model side is the behav
 | correction_pct | transistor cycles | | 13.32 | 11.02 | 15.71 |
 | dj_pp_ps | transistor cycles | at most 25 | 10.01 | 9.66 | 14.01 |
 | power_mw | transistor cycles | at most 60 at tt | 45.03 | 38.02 | 54.98 |
-| model_correction_pct | model side | | 11.59 | 9.39 | 14.30 |
-| step_agreement_pct | transistor cycles against the model side | at most 20 | 12.98 | 14.79 | 8.96 |
-| CPU (min) | whole bench | | 20.5 | 22.0 | 20.4 |
+| model_start_ps | model side, at the cycles' first error | | -11.32 | -10.90 | -16.26 |
+| model_correction_pct | model side | | 11.16 | 9.82 | 13.63 |
+| step_agreement_pct | transistor cycles against the model side | at most 20 | 16.2 | 10.87 | 13.25 |
+| CPU (min) | whole bench, from its run folder's file times | | 20.1 | 21.2 | 19.6 |
 
 The cycles start from the line 10 ps short on the lock band's curve, so their errors are negative and their
 fitted static error is read from below. The first CI run started them from the line long and read 3.95, 4.30
 and 5.05 ps from above (doc/notes/loop-step.md), on the blocks of that time.
 
-The model side starts from the same vctrl, where the model's line card is not the transistor deck's line. Its
-first errors were +10.9 ps at tt, -66.1 ps at ss and +32.7 ps at ff, against -11.2, -11.1 and -15.9 ps of the
-transistor cycles, so the agreement compares the correction a cycle of two steps of different size and sign.
+The model side starts from the vctrl at which its first error lies within 1 ps of the transistor cycles'
+first error. Started at the cycles' own vctrl in an earlier run, its first errors were +10.9 ps at tt, -66.1 ps
+at ss and +32.7 ps at ff against -11.2, -11.1 and -15.9 ps of the transistor cycles, and the agreement read
+12.98, 14.79 and 8.96 % on steps of other sizes and signs (doc/notes/model-step-response.md).
 
 ## Run time
 
-CPU seconds of each run at tt, ss and ff, as the bench prints them:
+CPU seconds of each run at tt, ss and ff, as the bench prints them in the same CI run:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| band search | 83 | 87 | 55 |
-| lock band ramp | 37 | 36 | 35 |
-| line state, bias and line fit | 76 | 104 | 35 |
-| logic build | 14 | 13 | 13 |
-| settling state and run | 348 | 332 | 358 |
-| transistor cycles' state and output path state | 134 | 141 | 135 |
-| ten transistor cycles | 395 | 427 | 428 |
-| model side | 133 | 168 | 156 |
+| band search | 80 | 80 | 56 |
+| lock band ramp | 35 | 34 | 36 |
+| line state, bias and line fit | 75 | 87 | 28 |
+| logic build | 10 | 10 | 13 |
+| settling state and run | 323 | 319 | 326 |
+| transistor cycles' state and output path state | 147 | 152 | 141 |
+| ten transistor cycles | 394 | 390 | 419 |
+| model side | 132 | 191 | 152 |
 
-The machine ran other benches at the same time, so these times are high by an unknown share. The settling
-run's tap loads of the converters now go behavioural with the line, as the bench meant them to. At ff this
-cut the settling run from 446 to 331 CPU seconds with the same figures to the last digit.
+All eight cores ran benches at the same time. The settling run's tap loads of the converters go behavioural
+with the line, as the bench meant them to; at ff this cut the settling run from 446 to 331 CPU seconds with
+the same figures to the last digit, in runs before the CI run.
