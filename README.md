@@ -103,7 +103,7 @@ Two commands do all the set-up and work on a fresh machine of this kind:
 Both run `.ci/setup` first, which installs what is missing, as `.ci/run` does. `make line`, `make pfd`,
 `make combiner`, `make divider`, `make comparator`, `make fit`, `make model`, `make logic` and `make reset` run
 one bench at one corner (`CORNER=ss` for another). `make loop-whole CORNER=ss` runs the whole transistor loop
-(about 35 CPU minutes; results in `doc/results/`), `make loop-closure` repeats the behavioural-first closure,
+(34 CPU minutes at ss, schematic, in the run recorded in `doc/results/loop-whole-ss.md`), `make loop-closure` repeats the behavioural-first closure,
 whose figures print as `closure_*` so that no row is judged on them, and `make plots` redraws `doc/plots`.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches at every

@@ -15,3 +15,9 @@ The bias wait is the parameter BIAS_CYCLES of titdll_logic (100 clk_div8 cycles,
 voltages whose bias has already settled.
 
 Reproduce with `signoff sim signoff/titdll.toml logic --corner tt`.
+
+Two slips on the way. Icarus refused `state <= override ? TRACK : SETTLE` without an explicit cast of the
+enum, so the reset test failed to build; the transition is now an if and else. The first version of case
+override_skips_search checked the lock time on the clk_div8 edge where wait_lock saw lock, before the
+observer had counted the rise, so it read a lock time of 0 and passed for the wrong reason; the case now
+waits one more edge and checks that the observer counted exactly one rise.
