@@ -1,10 +1,12 @@
 # titdll: benches, tests and sign-off. Every bench target runs one corner (CORNER=tt by default).
 
 CONFIG := signoff/titdll.toml
+export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCHES := line pfd combiner divider comparator fit model logic reset
 
-.PHONY: all setup test loop loop-whole signoff plots clean $(BENCHES) loop-closure
+.PHONY: all setup test layout loop loop-whole signoff plots clean $(BENCHES) loop-closure
 
 all: test loop
 
@@ -13,6 +15,10 @@ setup:
 
 test: setup
 	tclsh tests/all.tcl
+
+# The drawn line and combiner, written to build/layout/line_combiner.gds.
+layout: setup
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/line_combiner.tcl < /dev/null
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -6,9 +6,9 @@
 * Each stage is a first-order section with a tanh limiter. Its time constant is line_tau(vctrl) for band
 * fit_code, scaled by the band current for the others, and the pump bias is line_ibp(vctrl). The deck defines
 * both functions as tables fitted to the transistor line at its corner. The stages follow vctrl through the
-* replica amplifier's pole.
+* replica amplifier's pole. The combiner of the drawn block follows the taps as combiner_b.
 .subckt line_b refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1
-+ band2 vmid vwlo vwhi ibp vcc vdd gnd
++ band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd
 .param vsw=0.25 fit_code=3 tau_scale=1 pole=150e6 vmid_level=0.6 vwlo_level=0.425 vwhi_level=0.775
 bmid vmid gnd v=vmid_level
 bwlo vwlo gnd v=vwlo_level
@@ -63,6 +63,7 @@ bt7p t7p gnd v=v(vcc)-vsw/2+v(s7)/2
 bt7n t7n gnd v=v(vcc)-vsw/2-v(s7)/2
 bt8p t8p gnd v=v(vcc)-vsw/2+v(s8)/2
 bt8n t8n gnd v=v(vcc)-vsw/2-v(s8)/2
+xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n m0 m1 combp combn vcc gnd combiner_b
 .ends line_b
 
 * CML TO CMOS

@@ -3,15 +3,16 @@
 namespace eval combiner {
     variable root [pwd]
     variable benches [file dirname [file normalize [info script]]]
+    variable title "combiner bench"
 
     # reference: 800 MHz at 50.5 % duty, 300 mV a side, common mode vcc - 0.3 V, 50 ohm source
     variable period 1.25e-9
     variable duty 0.505
     variable edge 20e-12
 
-    # lock search on the rising-edge delay t8 - t0, the edge that the PFD compares, in a deck with combiner_load
-    # on every tap and no output stages. The line needs about four reference cycles to settle from its
-    # balanced start, so each search run reads the last two.
+    # lock search on the rising-edge delay t8 - t0, the edge that the PFD compares, in the 4x deck without div8
+    # and at a coarser step. The line needs about four reference cycles to settle from its balanced start, so
+    # each search run reads the last two.
     variable start_code 5
     variable start_vctrl 0.65
     variable gain_guess 1.0e-9
@@ -21,13 +22,13 @@ namespace eval combiner {
     variable vctrl_steps 6
 
     # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the lock points of the
-    # runs without mismatch in the whole CI run of these circuits, with the gain from their 4x runs at
-    # T - 8 ps and T + 8 ps. A corner not listed starts from band 5 at 0.65 V. The search runs in full from
-    # there, so a start only saves search runs.
-    variable starts {tt {5 0.4768 -1.02e-9} ss {5 0.6994 -0.64e-9} ff {2 0.5658 -1.36e-9}}
+    # runs without mismatch on the line_combiner schematic, with the gain from their 4x runs at T - 8 ps and
+    # T + 8 ps. A corner not listed starts from band 5 at 0.65 V. The search runs in full from there, so a
+    # start only saves search runs.
+    variable starts {tt {4 0.4473 -0.98e-9} ss {5 0.5613 -0.75e-9} ff {2 0.4822 -1.35e-9}}
 
-    # The tap loads of the search deck differ from the combiner's by their mismatch, so the 4x deck at the
-    # lock point may read up to a few ps off. It is moved along the secant until it lands within this.
+    # The search deck runs at twice the time step of the 4x deck and without div8, so the 4x deck at the lock
+    # point may read a few ps off. It is moved along the secant until it lands within this.
     variable lock_tolerance 3e-12
     variable lock_steps 4
 
@@ -62,38 +63,25 @@ namespace eval combiner {
 }
 
 # DECK
-# The line comes first in every deck, so each draws the same mismatch sample for it.
+# The line comes first in every deck, so each draws the same mismatch sample for it. Its taps carry the
+# combiner inside line_combiner and a converter input each, and the combiner output drives outbuf and div8.
+# The search deck leaves div8 out, because its HBTs stall ngspice at the search's 20 ps step
+# (doc/notes/divider-vbic-timestep.md), and the search reads only the taps, four CML levels before div8.
 proc combiner::loads {kind} {
-    foreach cell {c2c_load combiner_load combiner outbuf div8} {
+    foreach cell {line_combiner c2c_load outbuf div8} {
         if {![has_subckt $cell]} {
             error "combiner: the cell $cell is not in the netlist"
         }
     }
     set text ""
-    if {$kind eq "search"} {
-        for {set tap 0} {$tap <= 7} {incr tap} {
-            append text "xcombiner_$tap t${tap}p t${tap}n vcc 0 combiner_load\n"
-        }
-    } else {
-        set taps [join [lmap tap {0 1 2 3 4 5 6 7} {string cat t${tap}p " " t${tap}n}]]
-        append text "xcombiner $taps m0 m1 outp_c outn_c vcc 0 combiner\n"
-    }
-    append text "xcombiner_8 t8p t8n vcc 0 combiner_load\n"
     for {set tap 0} {$tap <= 8} {incr tap} {
         append text "xconverter_$tap t${tap}p t${tap}n vcc 0 c2c_load\n"
     }
+    append text "xoutbuf outp_c outn_c outp outn vcc 0 outbuf\ncloadp outp 0 150f\ncloadn outn 0 150f\n"
     if {$kind ne "search"} {
-        append text "xoutbuf outp_c outn_c outp outn vcc 0 outbuf\ncloadp outp 0 150f\ncloadn outn 0 150f\n"
-        append text "cwirep outp_c 0 20f\ncwiren outn_c 0 20f\n"
         append text "xdivider outp_c outn_c divp divn vcc 0 div8\n"
     }
     return $text
-}
-
-# Mode pins m1m0: 10 for 4x, 01 for 2x, 00 for 1x.
-proc combiner::mode_sources {mode} {
-    set vdd [env SIGNOFF_VDD]
-    return "vm0 m0 0 [expr {$mode eq "2x" ? $vdd : 0}]\nvm1 m1 0 [expr {$mode eq "4x" ? $vdd : 0}]"
 }
 
 # Reference: each side is the common mode plus or minus 150 mV times a unit wave. The wave rests at 0 until
@@ -127,7 +115,8 @@ proc combiner::deck_body {kind code vctrl mode step stop saves} {
     lassign [line::bits $code] b0 b1 b2
     set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
     set data [file join [env SIGNOFF_DIR] $kind.dat]
-    return "combiner bench: $kind, band $code, vctrl $vctrl V
+    variable title
+    return "$title: $kind, band $code, vctrl $vctrl V
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
 .include [file join $root circuits line.sp]
@@ -140,8 +129,8 @@ vband1 band1 0 $b1
 vband2 band2 0 $b2
 vctl vctrl 0 $vctrl
 vibp ibp 0 $line::ibp_volts
-[mode_sources $mode]
-xline refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp vcc vdd 0 line
+[line::mode_sources $mode]
+xline refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 outp_c outn_c vcc vdd 0 line
 [loads $kind]
 .control
 set num_threads=1

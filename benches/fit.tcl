@@ -89,10 +89,15 @@ proc fit::with_temperature {dir celsius script} {
 namespace eval fit {
     variable aids {{.option klu rshunt=1e12} {.option klu rshunt=1e10} {.option klu rshunt=1e12 @NODESET@}
         {.option klu rshunt=1e9} {.option klu rshunt=1e8} {.option rshunt=1e10}}
+
+    # Each line deck first tries the aid that served the last one. With the combiner in the line every ramp
+    # at ss lost its operating point at 1 Tohm and was served at 10 Gohm.
+    variable served {.option klu rshunt=1e12}
 }
 
 proc fit::simulate_line {deck} {
     variable aids
+    variable served
     set file [open $deck]
     set text [read $file]
     close $file
@@ -101,7 +106,29 @@ proc fit::simulate_line {deck} {
         error "fit: $deck includes no line"
     }
     set text [string map [list "\n.endc" "\nwrnodev @STATE@\n.endc"] $text]
-    return [spice::simulate $deck $text $aids]
+
+    # A ramp that stalls on a time step too small runs again at half the step, as in line.tcl.
+    set attempts [concat [list $served] [lsearch -all -inline -exact -not $aids $served]]
+    for {set halvings 0} {1} {incr halvings} {
+        if {![catch {spice::simulate $deck $text $attempts} result]} {
+            set served [spice::served_aid $deck $attempts $served]
+            return $result
+        }
+        set log [file rootname $deck].log
+        set logged ""
+        if {[file exists $log]} {
+            set file [open $log]
+            set logged [read $file]
+            close $file
+        }
+        if {$halvings >= $line::step_halvings || ![regexp {Timestep too small; time = } $logged] ||
+                ![regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step stop] || ![string is double -strict $step]} {
+            error $result
+        }
+        set half [format %.6g [expr {$step / 2}]]
+        set text [string map [list $line "tran $half $stop 0 $half"] $text]
+        puts "note: [file tail $deck] runs again at a step of $half s after a stall"
+    }
 }
 
 # LINE

@@ -17,6 +17,12 @@ namespace eval line {
     # bands that characterize measures; the loop bench narrows it to the bands near lock
     variable codes {0 1 2 3 4 5 6 7}
 
+    # shunts to ground of the decks' nodes, tried in turn when ngspice finds no operating point, and halvings
+    # of the time step after a transient stalls
+    variable shunts {1e12 1e10 1e9}
+    variable shunt_served 0
+    variable step_halvings 2
+
     # reference period of every band, and reference source lines, when set (the loop bench runs its lock band
     # at the loop's own reference)
     variable fixed_period ""
@@ -35,21 +41,29 @@ namespace eval line {
     namespace import ::spice::env ::spice::simulate ::spice::subckts
 }
 
-# TAP LOADS
-# Every tap carries one combiner input and one converter input. Both load cells must be in the netlist.
+# LOADS
+# The taps carry the real combiner inside line_combiner and one converter input each, and the combiner output
+# drives outbuf. div8, its other load, is left out, because its HBTs stall ngspice at the 25 to 33 ps steps of
+# these decks (doc/notes/divider-vbic-timestep.md) and four CML levels lie between it and the taps.
 proc line::loads {} {
     set netlist [subckts [env SIGNOFF_NETLIST]]
-    foreach cell {combiner_load c2c_load} {
+    foreach cell {c2c_load outbuf} {
         if {$cell ni $netlist} {
             error "line: the load cell $cell is not in the netlist"
         }
     }
     set text ""
     for {set tap 0} {$tap <= 8} {incr tap} {
-        append text "xcombiner_$tap t${tap}p t${tap}n vcc 0 combiner_load\n"
         append text "xconverter_$tap t${tap}p t${tap}n vcc 0 c2c_load\n"
     }
+    append text "xoutbuf combp combn outp outn vcc 0 outbuf\ncloadp outp 0 150f\ncloadn outn 0 150f\n"
     return $text
+}
+
+# Mode pins m1m0: 10 for 4x, 01 for 2x, 00 for 1x.
+proc line::mode_sources {mode} {
+    set vdd [env SIGNOFF_VDD]
+    return "vm0 m0 0 [expr {$mode eq "2x" ? $vdd : 0}]\nvm1 m1 0 [expr {$mode eq "4x" ? $vdd : 0}]"
 }
 
 # DECKS
@@ -87,6 +101,9 @@ proc line::head {title code vctrl_source {with_loads 1}} {
     set width [expr {$period / 2 - $edge}]
     lassign [bits $code] b0 b1 b2
     set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
+    if {"line_combiner" ni [subckts [env SIGNOFF_NETLIST]]} {
+        error "line: the cell line_combiner is not in the netlist"
+    }
     variable reference
     if {$reference eq ""} {
         set sources "vrefp srcp 0 pulse($low $high 0 $edge $edge $width $period)
@@ -108,7 +125,8 @@ vband1 band1 0 $b1
 vband2 band2 0 $b2
 vctl vctrl 0 $vctrl_source
 vibp ibp 0 $ibp_volts
-xdut refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp vcc vdd 0 line
+[mode_sources 4x]
+xdut refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
 [expr {$with_loads ? [loads] : ""}]"
 }
 
@@ -244,6 +262,55 @@ meas tran startup_time when swing=0.05 rise=1
     return $deck
 }
 
+# A deck that finds no operating point is run again with the next shunt, and a transient that stalls on a
+# time step too small is run again at half the step, twice at most. The combiner's HBTs near zero bias can put
+# a NaN in the solution (doc/notes/combiner-operating-point.md). At ss the bandwidth deck needed 10 Gohm and
+# a ramp stalled at 50 points a period. No shunt moves the solution, since 1 Gohm carries at most 2.5 nA.
+# Each deck starts from the shunt that served the last one, because a failed operating point costs tens of s.
+proc line::simulate_deck {deck} {
+    variable shunts
+    variable shunt_served
+    variable step_halvings
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    set shunt_index $shunt_served
+    set halvings 0
+    while 1 {
+        set shunt [lindex $shunts $shunt_index]
+        regsub -all -line {^option rshunt=\S+$} $text "option rshunt=$shunt" text
+        spice::write $deck $text
+        if {![catch {simulate $deck} result]} {
+            set first $shunt_served
+            set shunt_served $shunt_index
+            if {$shunt_index != $first || $halvings > 0} {
+                puts "note: [file tail $deck] ran with a shunt of $shunt ohm after $halvings halvings of its step"
+            }
+            return $result
+        }
+        set log [file rootname $deck].log
+        set logged ""
+        if {[file exists $log]} {
+            set file [open $log]
+            set logged [read $file]
+            close $file
+        }
+        if {[regexp $spice::retry_pattern $logged]} {
+            incr shunt_index
+            if {$shunt_index >= [llength $shunts]} {
+                error "line: no operating point for [file tail $deck] with a shunt of [join $shunts {, }] ohm"
+            }
+        } elseif {[regexp {Timestep too small; time = } $logged] && $halvings < $step_halvings &&
+                [regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step stop] && [string is double -strict $step]} {
+            set half [format %.6g [expr {$step / 2}]]
+            set text [string map [list $line "tran $half $stop 0 $half"] $text]
+            incr halvings
+        } else {
+            error $result
+        }
+    }
+}
+
 proc line::log_value {text name} {
     if {![regexp -line "^${name}\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "line: no value for $name in the ngspice log"
@@ -363,7 +430,7 @@ proc line::characterize {} {
     file mkdir $dir
 
     # bandwidth and window levels
-    set text [simulate [ac_deck $dir]]
+    set text [simulate_deck [ac_deck $dir]]
     set levels [dict create]
     foreach name {vmid vwlo vwhi} {
         dict set levels $name [log_value $text level_$name]
@@ -378,7 +445,7 @@ proc line::characterize {} {
     }
 
     # start-up
-    set text [simulate [startup_deck $dir]]
+    set text [simulate_deck [startup_deck $dir]]
     set startup [dict create vsw [log_value $text startup_vsw] time [log_value $text startup_time]]
     if {[dict get $startup vsw] < 0.1} {
         error "line: the swing reference reads [dict get $startup vsw] V after the supply ramp"
@@ -395,7 +462,7 @@ proc line::characterize {} {
 proc line::measure_band {dir code} {
     variable curves
     variable shifts
-    simulate [ramp_deck $dir $code]
+    simulate_deck [ramp_deck $dir $code]
     set data [measure::read_wrdata [file join $dir ramp$code.dat]]
     set four {}
     foreach direction {rise fall} {

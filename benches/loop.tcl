@@ -20,6 +20,7 @@ namespace eval loop {
     # convergence aids of the trial runs, tried in turn when ngspice loses the operating point
     variable aids {{.option rshunt=1e12} {.option rshunt=1e10} {.option rshunt=1e12 @NODESET@}
         {.option rshunt=1e10 @NODESET@} {.option rshunt=1e8}}
+    variable trial_served {.option rshunt=1e12}
 
     # settling run: behavioural line, combiner, outbuf and dividers
     variable start_delay 1.1
@@ -101,14 +102,27 @@ proc loop::simulate {name deck args} {
     return $text
 }
 
+# A line deck, with the shunt and step retries of line.tcl
+proc loop::simulate_line {name deck} {
+    variable cpu
+    set before [child_cpu]
+    set text [line::simulate_deck $deck]
+    dict set cpu $name [expr {[child_cpu] - $before + ([dict exists $cpu $name] ? [dict get $cpu $name] : 0)}]
+    return $text
+}
+
 # TOP WITH BEHAVIOURAL SWAPS
 # Each behavioural block is the subcircuit of the same ports with the suffix _b, so a swap only renames the
 # model of the instances in the top netlist. The behavioural line takes its fitted parameters on its instance.
-proc loop::top_text {behavioural {line_parameters ""}} {
-    set file [open [file join $::root circuits titdll.sp]]
+proc loop::read_text {path} {
+    set file [open $path]
     set text [read $file]
     close $file
-    set text [regsub -all {\n\+} $text " "]
+    regsub -all -line {\s\$(\s.*)?$} $text "" text
+    return [regsub -all {\n\+} $text " "]
+}
+
+proc loop::swap_lines {text behavioural {line_parameters ""}} {
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^x\S+} $line]} {
@@ -124,6 +138,28 @@ proc loop::top_text {behavioural {line_parameters ""}} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# With the transistor line and a behavioural combiner, the line and its drawn block are copied under the
+# names line_mixed and line_combiner_mixed with their own swaps, since the netlist already holds line_combiner.
+proc loop::mixed_line_text {behavioural} {
+    set block [swap_lines [read_text [file join $::root circuits line_combiner.sp]] $behavioural]
+    regsub -line {^\.subckt\s+line_combiner\s} $block ".subckt line_combiner_mixed " block
+    regsub -line {^\.ends\s+line_combiner\s*$} $block ".ends line_combiner_mixed" block
+    set line [read_text [file join $::root circuits line.sp]]
+    regsub -line {^(x\S+\s.*\s)line_combiner\s*$} $line {\1line_combiner_mixed} line
+    regsub -line {^\.subckt\s+line\s} $line ".subckt line_mixed " line
+    regsub -line {^\.ends\s+line\s*$} $line ".ends line_mixed" line
+    return "$block\n$line"
+}
+
+proc loop::top_text {behavioural {line_parameters ""}} {
+    set text [swap_lines [read_text [file join $::root circuits titdll.sp]] $behavioural $line_parameters]
+    if {"line" in $behavioural || ("combiner" ni $behavioural && "combiner_load" ni $behavioural)} {
+        return $text
+    }
+    regsub -line {^(xline\s.*\s)line\s*$} $text {\1line_mixed} text
+    return "[mixed_line_text $behavioural]\n$text"
 }
 
 # REFERENCE
@@ -207,13 +243,19 @@ proc loop::line_delay {data from} {
     return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 }
 
+# Each trial first tries the aid that served the last one. Without the combiner's nodes in the line state, the
+# first trial at tt lost its operating point in about 60 s at 1 Tohm and every trial was served at 10 Gohm.
 proc loop::trial {dir code} {
     variable period
     variable trial_periods
     variable trial_read
     variable levels
     variable aids
-    set text [simulate search [file join $dir trial$code.sp] [trial_body $dir $code] $aids]
+    variable trial_served
+    set attempts [concat [list $trial_served] [lsearch -all -inline -exact -not $aids $trial_served]]
+    set deck [file join $dir trial$code.sp]
+    set text [simulate search $deck [trial_body $dir $code] $attempts]
+    set trial_served [spice::served_aid $deck $attempts $trial_served]
     foreach name {vmid vwlo vwhi} {
         dict set levels $name [spice::value $text level_$name]
     }
@@ -231,6 +273,7 @@ proc loop::search {dir} {
     set line::reference ""
     simulate search [line_state_deck $dir 4 0.6 search_state]
     set line::reference $reference
+    line_state_only [file join $dir search_state.ic]
     set search_state [read_state [file join $dir search_state.ic]]
     set delays [dict create]
     set code 0
@@ -280,7 +323,7 @@ proc loop::measure_band {dir code} {
         }
     }
     write $deck [string map [list "\n.control\n" "\n$ic.control\n"] $text]
-    simulate characterisation $deck
+    simulate_line characterisation $deck
     set data [measure::read_wrdata [file join $dir ramp$code.dat]]
     set vdd [env SIGNOFF_VDD]
     set widest [expr {1.5 * $vdd / $line::ramp_periods}]
@@ -354,6 +397,11 @@ proc loop::vctrl_for {code target} {
 # The line with its loads, the lock band and vctrl at a start value starts from supplies ramped up from 0 in
 # 1 us, with the reference at rest at its common mode, so every pair ends balanced and each HBT near its
 # running temperature. Its end state starts the transistor decks, and it is the node set of the bias run.
+# The combiner is behavioural in the ramp, because its HBTs near zero bias put a NaN in the solution while the
+# supplies rise (doc/notes/line_combiner-bench-decks.md). Its nodes, the output load's and the output's are
+# left out of the state, so the decks that start from it solve them in their own operating point.
+variable loop::state_omits {xdut.xlc.xcomb.* xdut.xlc.xcload8.* xoutbuf.* combp combn outp outn}
+
 proc loop::line_state_deck {dir code vctrl name} {
     set vcc [env SIGNOFF_VCC]
     set vdd [env SIGNOFF_VDD]
@@ -368,6 +416,13 @@ proc loop::line_state_deck {dir code vctrl name} {
         regsub -line "^vband$bit band$bit 0 .*\$" $text "vband$bit band$bit 0 pwl(0 0 1u $volts)" text
     }
     regsub -line {^vibp ibp 0 .*$} $text "vibp ibp 0 pwl(0 0 1u $line::ibp_volts)" text
+    if {![regsub -line {^(xdut\s.*\s)line$} $text {\1line_mixed} text]} {
+        error "loop: the line state deck places no line"
+    }
+    set mixed [file join $dir $name.line.sp]
+    write $mixed [mixed_line_text combiner]
+    regsub -line {^(\.include \S+line\.sp)$} $text "\\1\n.include [file join $::root benches behavioural.sp]\n.include $mixed" \
+        text
     set deck [file join $dir $name.sp]
     write $deck "$text
 .control
@@ -380,6 +435,28 @@ wrnodev [file join $dir $name.ic]
 .endc
 .end"
     return $deck
+}
+
+proc loop::line_state_only {path} {
+    variable state_omits
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set kept {}
+    foreach line $lines {
+        if {[regexp {^\.ic\s+v\(([^)]+)\)} $line -> node]} {
+            set omitted 0
+            foreach pattern $state_omits {
+                if {[string match $pattern $node]} {
+                    set omitted 1
+                    break
+                }
+            }
+            if {$omitted} continue
+        }
+        lappend kept $line
+    }
+    write $path [join $kept \n]
 }
 
 # The operating point from that node set, the pump bias ibp over vctrl and the bandwidth from vctrl to the load
@@ -432,8 +509,8 @@ proc loop::calibration_deck {dir swing} {
     set saves {}
     foreach tau $tau_points {
         set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p_$tau " " t${tap}n_$tau}]]
-        append lines "xline_$tau refp refn $taps vctrl 0 0 0 vmid_$tau vwlo_$tau vwhi_$tau ibp_$tau vcc vdd 0\
-            line_b fit_code=0 vsw=[format %.4f $swing] tau_scale=[expr {$tau * 1e-12 / 1e-10}] pole=1e12\n"
+        append lines "xline_$tau refp refn $taps vctrl 0 0 0 vmid_$tau vwlo_$tau vwhi_$tau ibp_$tau 0 0 combp_$tau\
+            combn_$tau vcc vdd 0 line_b fit_code=0 vsw=[format %.4f $swing] tau_scale=[expr {$tau * 1e-12 / 1e-10}] pole=1e12\n"
         append lines "vibp_$tau ibp_$tau 0 0.7\n"
         foreach tap {0 2 4 6 8} {
             lappend saves v(t${tap}p_$tau) v(t${tap}n_$tau)
@@ -746,13 +823,14 @@ proc loop::logic_enable {data} {
 variable loop::output_models {combiner combiner_load outbuf div8 div4}
 variable loop::output_nets {combp combn d8p d8n mon}
 
-proc loop::output_lines {} {
+# Lines of a subcircuit of a file: the instances of the output models and the capacitors on the output nets.
+proc loop::block_lines {path subckt} {
     variable output_models
     variable output_nets
     set lines {}
     set inside 0
-    foreach line [split [top_text {}] \n] {
-        if {[regexp -nocase {^\.subckt\s+titdll_analog\s} $line]} {
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$subckt\\s" $line]} {
             set inside 1
             continue
         }
@@ -766,7 +844,41 @@ proc loop::output_lines {} {
             lappend lines $line
         }
     }
-    return [join $lines \n]
+    return $lines
+}
+
+# The combiner sits in line_combiner inside the line, so the output deck nests it in copies of the same
+# instance names (xline, xlc), and its nodes come out with the names that they have in the whole deck.
+proc loop::output_lines {} {
+    set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
+    set top [block_lines [file join $::root circuits titdll.sp] titdll_analog]
+    set line [block_lines [file join $::root circuits line.sp] line]
+    set block [block_lines [file join $::root circuits line_combiner.sp] line_combiner]
+    return ".subckt output_line_combiner $taps m0 m1 outp outn vcc gnd
+[join $block \n]
+.ends output_line_combiner
+.subckt output_line $taps m0 m1 combp combn vcc gnd
+xlc $taps m0 m1 combp combn vcc gnd output_line_combiner
+[join $line \n]
+.ends output_line
+[join $top \n]
+xline $taps m0 m1 combp combn vcc gnd output_line"
+}
+
+# Node names of the output path in the whole deck, as prefixes
+proc loop::output_prefixes {} {
+    set prefixes {}
+    foreach line [block_lines [file join $::root circuits titdll.sp] titdll_analog] {
+        if {[regexp {^(x\S+)} $line -> name]} {
+            lappend prefixes xdut.$name.
+        }
+    }
+    foreach line [block_lines [file join $::root circuits line_combiner.sp] line_combiner] {
+        if {[regexp {^(x\S+)} $line -> name]} {
+            lappend prefixes xdut.xline.xlc.$name.
+        }
+    }
+    return $prefixes
 }
 
 proc loop::output_deck {dir name ramp} {
@@ -779,12 +891,14 @@ proc loop::output_deck {dir name ramp} {
         lappend taps t${tap}p t${tap}n
         append sources "vt${tap}p t${tap}p 0 pwl(0 0 $ramp $vcc)\nvt${tap}n t${tap}n 0 pwl(0 0 $ramp [expr {$vcc - 0.3}])\n"
     }
+    set lines [output_lines]
+    regexp {^(.*\.ends output_line\n)(.*)$} $lines -> subckts body
     set deck [file join $dir $name.sp]
     write $deck "loop bench: $name, output path from a supply ramp
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
-.subckt output_state $taps m0 m1 outp outn mon_clk rst_n vcc vdd gnd
-[output_lines]
+$subckts.subckt output_state $taps m0 m1 outp outn mon_clk rst_n vcc vdd gnd
+$body
 .ends output_state
 vvcc vcc 0 pwl(0 0 $ramp $vcc)
 vvdd vdd 0 pwl(0 0 $ramp $vdd)
@@ -808,25 +922,33 @@ wrnodev [file join $dir $name.ic]
 }
 
 # The output path's nodes replace those of the behavioural blocks in the state run.
-proc loop::with_output {state output} {
+proc loop::output_node {node prefixes} {
     variable output_nets
-    set names {}
-    foreach line [split [output_lines] \n] {
-        if {[regexp {^x(\S+)} $line -> name]} {
-            lappend names x$name
+    set parts [split $node .]
+    if {[lindex $parts 0] ne "xdut" || [llength $parts] < 2} {
+        return [expr {$node in {outp outn mon_clk}}]
+    }
+    if {[llength $parts] == 2} {
+        return [expr {[lindex $parts 1] in $output_nets}]
+    }
+    foreach prefix $prefixes {
+        if {[string match $prefix* $node]} {
+            return 1
         }
     }
+    return 0
+}
+
+proc loop::with_output {state output} {
+    set prefixes [output_prefixes]
     set merged {}
     foreach {node value} $state {
-        set parts [split $node .]
-        if {[lindex $parts 0] eq "xdut" && ([lindex $parts 1] in $names || [lindex $parts 1] in $output_nets)} continue
-        if {$node in {outp outn mon_clk}} continue
-        lappend merged $node $value
+        if {![output_node $node $prefixes]} {
+            lappend merged $node $value
+        }
     }
     foreach {node value} $output {
-        set parts [split $node .]
-        if {([lindex $parts 0] eq "xdut" && [llength $parts] > 1 && ![string match t* [lindex $parts 1]]) ||
-                $node in {outp outn mon_clk}} {
+        if {[output_node $node $prefixes]} {
             lappend merged $node $value
         }
     }
@@ -1059,7 +1181,8 @@ proc loop::prepare {dir} {
     if {$swing < 0.1} {
         error "loop: the swing reference did not start in the supply ramp of the line state run"
     }
-    set text [simulate bias [bias_deck $dir $code $voffset bias [file join $dir line_state.ic]]]
+    line_state_only [file join $dir line_state.ic]
+    set text [simulate_line bias [bias_deck $dir $code $voffset bias [file join $dir line_state.ic]]]
     set pole [spice::value $text bw_vmid]
     set tau [fit_line $dir $code $swing]
     set ibp [ibp_table $dir bias]

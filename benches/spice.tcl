@@ -115,6 +115,20 @@ proc spice::simulate {deck {body ""} {aids {}}} {
     error "no operating point for $deck with any aid"
 }
 
+# The aid that a deck was last written with, which is the one that served it
+proc spice::served_aid {deck attempts fallback} {
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    set nodeset "\n.include [file join [file dirname $deck] nodeset.inc]"
+    foreach aid $attempts {
+        if {[string first "\n[string map [list @NODESET@ $nodeset] $aid]\n" $text] >= 0} {
+            return $aid
+        }
+    }
+    return $fallback
+}
+
 proc spice::write {path text} {
     set file [open $path w]
     puts $file $text

@@ -47,8 +47,6 @@ xq_p2 outn inp tail gnd npn13G2 Nx=1 $ same as xq_p1
 xq_n1 outp inn tail gnd npn13G2 Nx=1 $ same as xq_p1
 xq_n2 outp inn tail gnd npn13G2 Nx=1 $ same as xq_p1
 xm_tail tail vb gnd gnd sg13_hv_nmos w=20u l=1u ng=10 $ ten units, 250 uA
-cw_outp outp gnd 5f
-cw_outn outn gnd 5f
 .ends combiner_input
 
 * TAP MUX
@@ -67,8 +65,6 @@ xm_y taily gy gnd gnd sg13_hv_nmos w=16u l=1u ng=8 $ eight units, 200 uA
 xq_c0 outp vcc hold gnd npn13G2 Nx=1 $ constant 0, same device as the tap pairs
 xq_c1 outn hold hold gnd npn13G2 Nx=1 $ matches the collector load of xq_c0 on outn, always off
 xm_c hold gc gnd gnd sg13_hv_nmos w=16u l=1u ng=8 $ eight units, 200 uA
-cw_outp outp gnd 5f
-cw_outn outn gnd 5f
 .ends combiner_mux
 
 * LEVEL SHIFT
@@ -77,8 +73,6 @@ xq_p vcc inp outp gnd npn13G2 Nx=1 $ 50 uA follower
 xq_n vcc inn outn gnd npn13G2 Nx=1 $ 50 uA follower
 xm_p outp vb gnd gnd sg13_hv_nmos w=4u l=1u ng=2 $ two units, 50 uA
 xm_n outn vb gnd gnd sg13_hv_nmos w=4u l=1u ng=2 $ two units, 50 uA
-cw_outp outp gnd 5f
-cw_outn outn gnd 5f
 .ends combiner_follower
 
 * SERIES-GATED CELL
@@ -100,8 +94,6 @@ xr_p vcc outp gnd rppd w=1u l={(rload-60)/260*1e-6} b=0 $ swing 2 x units x 25 u
 xr_n vcc outn gnd rppd w=1u l={(rload-60)/260*1e-6} b=0 $ swing 2 x units x 25 uA x rload
 xc_xy xp xn ylp yln outp outn vb gnd combiner_cell units={units}
 xc_yx yp yn xlp xln outp outn vb gnd combiner_cell units={units}
-cw_outp outp gnd 5f
-cw_outn outn gnd 5f
 .ends combiner_and
 
 * COMBINER

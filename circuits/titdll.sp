@@ -6,12 +6,10 @@
 
 * LINE
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 band2
-+ vmid vwlo vwhi ibp vcc vdd gnd line
++ vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd line
 
 * TAP LOADS
-* Every tap carries one combiner input and one converter input, real or dummy, so that all taps see the same load.
-xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n m0 m1 combp combn vcc gnd combiner
-xcload8 t8p t8n vcc gnd combiner_load
+* Every tap carries one converter input, real or dummy, so that all taps see the same load.
 xconvref t0p t0n ref vcc vdd gnd c2c
 xconvfb t8p t8n fb vcc vdd gnd c2c
 xconvh t3p t3n h vcc vdd gnd c2c
@@ -34,9 +32,7 @@ xconvmon d8p d8n mon vcc vdd gnd c2c
 xdiv4 mon mon_clk rst_n vdd gnd div4
 
 * WIRE LOADS
-* Estimated until layout: 20 fF on the longer combiner output, 5 fF on local nets.
-cw_combp combp gnd 20f
-cw_combn combn gnd 20f
+* Estimated until layout: 5 fF on local nets.
 cw_ref ref gnd 5f
 cw_fb fb gnd 5f
 cw_h h gnd 5f

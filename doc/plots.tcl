@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Generates doc/plots/lock_tt.png and tuning_tt.png from the tt runs of make loop and make line.
+# Generates doc/plots/lock_tt.png and tuning_tt.png from the tt runs of make loop and make line, and
+# layout.png from the GDS of make layout.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build signoff]
@@ -12,6 +13,7 @@ if {[llength $argv] == 1} {
     set line [file join [lindex $argv 0] line tt delays.txt]
 }
 set out [file join $root doc plots]
+set gds [file join $root build layout line_combiner.gds]
 
 proc need {path} {
     if {![file exists $path] || [file size $path] == 0} {
@@ -29,6 +31,7 @@ proc gnuplot {script} {
 
 need $loop
 need $line
+need $gds
 file mkdir $out
 
 # LOCK TRANSIENT
@@ -56,4 +59,12 @@ set key outside right
 plot for \[code=0:7\] '$line' using 1:(column(code+2)) with lines lw 2 title sprintf('band %d', code), \\
      1.25 with lines dt 2 lc rgb 'black' title '800 MHz'
 "
-puts "plots: wrote lock_tt.png and tuning_tt.png in $out"
+
+# LAYOUT
+set lyp [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
+if {[catch {exec env GDS=$gds LYP=$lyp PNG=[file join $out layout.png] \
+            klayout -zz -r [file join $root doc layout_png.py]} message]} {
+    puts stderr "plots: klayout failed: $message"
+    exit 1
+}
+puts "plots: wrote lock_tt.png, tuning_tt.png and layout.png in $out"

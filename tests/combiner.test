@@ -176,7 +176,7 @@ test start-1.1 {a listed corner starts from its lock point, another from band 5 
 } -cleanup {
     restore
     unset ::env(SIGNOFF_CORNER)
-} -result {{5 0.4768} {5 0.65}}
+} -result {{4 0.4473} {5 0.65}}
 
 test start-1.2 {a line too slow in every band fails the search} -setup {
     search_stand_in {{}}
@@ -188,5 +188,34 @@ test start-1.2 {a line too slow in every band fails the search} -setup {
     restore
     unset ::env(SIGNOFF_CORNER)
 } -returnCodes error -result {combiner: no band reaches one period inside the window}
+
+# LOADS
+# A netlist file that holds only the named subcircuits stands in for the one that signoff writes.
+proc netlist_with {cells} {
+    set path [makeFile [join [lmap cell $cells {string cat ".subckt $cell a b\n.ends $cell"}] \n] netlist.spice]
+    set ::env(SIGNOFF_NETLIST) $path
+    return $path
+}
+
+test loads-1.1 {every tap a converter input, the output outbuf and div8, no dummy combiner on t0 to t7} -setup {
+    netlist_with {line_combiner c2c_load outbuf div8}
+} -body {
+    set lines [split [combiner::loads 4x] \n]
+    list [llength [lsearch -all $lines {x* c2c_load}]] [llength [lsearch -all $lines {*combiner*}]] \
+        [lsearch -inline $lines {xoutbuf *}] [lsearch -inline $lines {xdivider *}]
+} -result {9 0 {xoutbuf outp_c outn_c outp outn vcc 0 outbuf} {xdivider outp_c outn_c divp divn vcc 0 div8}}
+
+test loads-1.2 {the search deck leaves div8 out} -setup {
+    netlist_with {line_combiner c2c_load outbuf div8}
+} -body {
+    set lines [split [combiner::loads search] \n]
+    list [llength [lsearch -all $lines {xdivider *}]] [llength [lsearch -all $lines {xoutbuf *}]]
+} -result {0 1}
+
+test loads-2.1 {a netlist without the block fails} -setup {
+    netlist_with {c2c_load outbuf div8}
+} -body {
+    combiner::loads 4x
+} -returnCodes error -result {combiner: the cell line_combiner is not in the netlist}
 
 cleanupTests

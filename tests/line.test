@@ -140,4 +140,121 @@ test samples-2.2 {unknown edge direction fails} -body {
     line::samples $data up 3
 } -returnCodes error -match glob -result {direction must be*}
 
+# DECK
+# A netlist file that holds only the named subcircuits stands in for the one that signoff writes.
+proc netlist_with {cells} {
+    set path [makeFile [join [lmap cell $cells {string cat ".subckt $cell a b\n.ends $cell"}] \n] netlist.spice]
+    set ::env(SIGNOFF_NETLIST) $path
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_VCC) 2.5
+    return $path
+}
+
+test deck-1.1 {the line carries its combiner in 4x, and the taps and the output their loads} -setup {
+    netlist_with {line_combiner stage combiner combiner_load c2c_load outbuf}
+} -body {
+    set lines [split [line::head title 3 "dc 0.6"] \n]
+    list [lsearch -inline $lines {vm0 *}] [lsearch -inline $lines {vm1 *}] \
+        [lrange [lsearch -inline $lines {xdut *}] end-8 end] [llength [lsearch -all $lines {x* c2c_load}]] \
+        [lsearch -inline $lines {xoutbuf *}] [llength [lsearch -all $lines {*combiner_load}]]
+} -result {{vm0 m0 0 0} {vm1 m1 0 1.2} {ibp m0 m1 combp combn vcc vdd 0 line} 9 {xoutbuf combp combn outp outn vcc 0 outbuf} 0}
+
+test deck-2.1 {a netlist without line_combiner fails} -setup {
+    netlist_with {stage combiner combiner_load c2c_load outbuf}
+} -body {
+    line::head title 3 "dc 0.6"
+} -returnCodes error -result {line: the cell line_combiner is not in the netlist}
+
+test deck-2.2 {a netlist without the output load fails} -setup {
+    netlist_with {line_combiner stage combiner combiner_load c2c_load}
+} -body {
+    line::head title 3 "dc 0.6"
+} -returnCodes error -result {line: the load cell outbuf is not in the netlist}
+
+test deck-2.3 {the mode pins of 2x and 1x} -setup {
+    netlist_with {line_combiner}
+} -body {
+    list [line::mode_sources 2x] [line::mode_sources 1x]
+} -result [list "vm0 m0 0 1.2\nvm1 m1 0 0" "vm0 m0 0 0\nvm1 m1 0 0"]
+
+# RETRIES
+# The simulator is replaced by one that fails as the logs given in turn say, and records each deck it ran.
+proc fake_runs {logs} {
+    set ::fake_logs $logs
+    set ::fake_decks {}
+    rename line::simulate line::real_simulate
+    proc line::simulate {deck} {
+        set file [open $deck]
+        lappend ::fake_decks [read $file]
+        close $file
+        set log [lindex $::fake_logs 0]
+        set ::fake_logs [lrange $::fake_logs 1 end]
+        set file [open [file rootname $deck].log w]
+        puts $file $log
+        close $file
+        if {$log ne "ok"} {
+            error "ngspice failed on $deck"
+        }
+        return ok
+    }
+}
+
+proc real_runs {} {
+    rename line::simulate {}
+    rename line::real_simulate line::simulate
+    set line::shunt_served 0
+    removeFile retry.log
+}
+
+proc retry_deck {} {
+    return [makeFile "title\n.control\noption rshunt=1e12\ntran 2e-11 5e-8 0 2e-11\n.endc" retry.sp]
+}
+
+test retry-1.1 {a lost operating point runs again with the next shunt, and the next deck starts there} -setup {
+    fake_runs {{Error: Transient op failed, timestep too small} ok ok}
+} -body {
+    line::simulate_deck [retry_deck]
+    line::simulate_deck [retry_deck]
+    lmap text $::fake_decks {lindex [regexp -inline -line {^option rshunt=\S+$} $text] 0}
+} -cleanup {
+    real_runs
+} -result {{option rshunt=1e12} {option rshunt=1e10} {option rshunt=1e10}} -output {note: retry.sp ran with a shunt of 1e10 ohm after 0 halvings of its step
+}
+
+test retry-1.2 {a stalled transient runs again at half the step} -setup {
+    fake_runs {{doAnalyses: TRAN:  Timestep too small; time = 4.1e-08, timestep = 4e-23} ok}
+} -body {
+    line::simulate_deck [retry_deck]
+    lmap text $::fake_decks {lindex [regexp -inline -line {^tran .*$} $text] 0}
+} -cleanup {
+    real_runs
+} -result {{tran 2e-11 5e-8 0 2e-11} {tran 1e-11 5e-8 0 1e-11}} -output {note: retry.sp ran with a shunt of 1e12 ohm after 1 halvings of its step
+}
+
+test retry-2.1 {a third stall fails} -setup {
+    set stall {doAnalyses: TRAN:  Timestep too small; time = 4.1e-08, timestep = 4e-23}
+    fake_runs [list $stall $stall $stall ok]
+} -body {
+    line::simulate_deck [retry_deck]
+} -cleanup {
+    real_runs
+} -returnCodes error -match glob -result {ngspice failed on *retry.sp}
+
+test retry-2.2 {no operating point with any shunt fails} -setup {
+    set lost {Error: The operating point could not be simulated successfully.}
+    fake_runs [list $lost $lost $lost ok]
+} -body {
+    line::simulate_deck [retry_deck]
+} -cleanup {
+    real_runs
+} -returnCodes error -result {line: no operating point for retry.sp with a shunt of 1e12, 1e10, 1e9 ohm}
+
+test retry-2.3 {another failure is not retried} -setup {
+    fake_runs {{Error: unknown subckt: line_combiner} ok}
+} -body {
+    list [catch {line::simulate_deck [retry_deck]}] [llength $::fake_decks]
+} -cleanup {
+    real_runs
+} -result {1 1}
+
 cleanupTests

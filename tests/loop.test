@@ -179,4 +179,68 @@ test logic-2.2 {a pfd_en that never rises fails} -body {
     loop::logic_enable [dict create time {0 50e-9} v(en) {0 0}]
 } -returnCodes error -match glob -result {loop: the logic's pfd_en never rose*}
 
+# BEHAVIOURAL SWAPS AND THE OUTPUT PATH
+# The combiner lives in line_combiner inside the line, so its swap needs copies of both under their own names.
+
+test swap-1.1 {a behavioural combiner on the transistor line} -body {
+    set text [loop::top_text {combiner outbuf div8 div4}]
+    set lines [split $text \n]
+    list [llength [lsearch -all $lines {.subckt line_combiner_mixed *}]] [llength [lsearch -all $lines {.subckt line_mixed *}]] \
+        [lindex [lsearch -inline $lines {xcomb *}] end] [lindex [lsearch -inline $lines {xcload8 *}] end] \
+        [lindex [lsearch -inline $lines {xlc *}] end] [lindex [lsearch -inline $lines {xline *}] end] \
+        [lindex [lsearch -inline $lines {xst1 *}] end] [lindex [lsearch -inline $lines {xout *}] end]
+} -result {1 1 combiner_b combiner_load_b line_combiner_mixed line_mixed stage outbuf_b}
+
+test swap-1.2 {the behavioural line holds its own combiner} -body {
+    set lines [split [loop::top_text {line combiner outbuf div8 div4} "fit_code=3"] \n]
+    list [llength [lsearch -all $lines {.subckt line_*}]] [lrange [lsearch -inline $lines {xline *}] end-9 end]
+} -result {0 {ibp m0 m1 combp combn vcc vdd gnd line_b fit_code=3}}
+
+test swap-1.3 {the transistor deck keeps every block} -body {
+    set lines [split [loop::top_text {}] \n]
+    list [llength [lsearch -all $lines {*_mixed*}]] [llength [lsearch -all $lines {*_b}]]
+} -result {0 0}
+
+test output-1.1 {the output path nests the combiner as in the whole deck} -body {
+    set lines [split [loop::output_lines] \n]
+    list [lindex [lsearch -inline $lines {xcomb *}] end] [lindex [lsearch -inline $lines {xcload8 *}] end] \
+        [lindex [lsearch -inline $lines {xlc *}] end] [lindex [lsearch -inline $lines {xline *}] end] \
+        [lindex [lsearch -inline $lines {xout *}] end] [lindex [lsearch -inline $lines {xdiv8 *}] end] \
+        [lindex [lsearch -inline $lines {xconvmon *}] end] [lindex [lsearch -inline $lines {xdiv4 *}] end] \
+        [llength [lsearch -all $lines {cw_comb*}]] [llength [lsearch -all $lines {xst*}]]
+} -result {combiner combiner_load output_line_combiner output_line outbuf div8 c2c div4 2 0}
+
+test output-1.2 {the output path's nodes replace those of the state run, the line's stay} -body {
+    loop::with_output {xdut.xline.xlc.xcomb.s 1 xdut.xline.xlc.xst1.tail 2 xdut.combp 3 xdut.t0p 4 xdut.xout.fp 5
+        xdut.xconvref.op 6 outp 7 vctrl 8} \
+        {xdut.xline.xlc.xcomb.b0p 11 xdut.xline.xlc.xcload8.bp 12 xdut.combp 13 xdut.t0p 14 xdut.xout.fp 15
+        outp 17 xdut.d8p 18}
+} -result {xdut.xline.xlc.xst1.tail 2 xdut.t0p 4 xdut.xconvref.op 6 vctrl 8 xdut.xline.xlc.xcomb.b0p 11 xdut.xline.xlc.xcload8.bp 12 xdut.combp 13 xdut.xout.fp 15 outp 17 xdut.d8p 18}
+
+test state-1.1 {the line state keeps the line's nodes and drops the behavioural combiner's and the output's} -body {
+    set path [makeFile ".ic v(xdut.xlc.xst1.tail)=0.8\n.ic v(xdut.xlc.xcomb.s)=0.3\n.ic v(combp)=2.5\n.ic v(xoutbuf.fp)=1.6\n.ic v(t0p)=2.3\n.ic v(xdut.xbias.vsw)=2.25" state.ic]
+    loop::line_state_only $path
+    set file [open $path]
+    set text [read $file]
+    close $file
+    string trim $text
+} -result ".ic v(xdut.xlc.xst1.tail)=0.8\n.ic v(t0p)=2.3\n.ic v(xdut.xbias.vsw)=2.25"
+
+test aid-1.1 {the aid that a trial deck was written with is the one that served} -body {
+    set dir [makeDirectory aids]
+    set deck [file join $dir trial3.sp]
+    set attempts $loop::aids
+    set served {}
+    foreach aid [list {.option rshunt=1e10} "" {.option rshunt=1e12 @NODESET@}] {
+        set text "trial\n[string map [list @NODESET@ "\n.include [file join $dir nodeset.inc]"] $aid]\n.control\n.endc"
+        set file [open $deck w]
+        puts $file $text
+        close $file
+        lappend served [spice::served_aid $deck $attempts fallback]
+    }
+    set served
+} -cleanup {
+    removeDirectory aids
+} -result {{.option rshunt=1e10} fallback {.option rshunt=1e12 @NODESET@}}
+
 cleanupTests
