@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCHES := line pfd combiner divider comparator fit model logic reset
 
-.PHONY: all setup test layout loop loop-whole signoff plots clean $(BENCHES) loop-closure
+.PHONY: all setup test gds layout loop loop-whole signoff plots clean $(BENCHES) loop-closure
 
 all: test loop
 
@@ -16,19 +16,25 @@ setup:
 test: setup
 	tclsh tests/all.tcl
 
-# The drawn line and combiner, written to build/layout/line_combiner.gds.
-layout: setup
+# The drawn line and combiner: gds writes build/layout/line_combiner.gds, and layout adds the netlist that the
+# benches simulate, Magic's extraction with the MOS fingers joined and the resistor body nodes dropped.
+gds: setup
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/line_combiner.tcl < /dev/null
+	test -s build/layout/line_combiner.gds
 
-loop: setup
+layout: gds
+	signoff extract signoff/line_combiner.toml line_combiner -D extracted=
+	tclsh layout/extraction.tcl build/extracted/line_combiner.spice build/layout/line_combiner.spice
+
+loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-$(BENCHES): setup
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The whole transistor loop, 80 ns at 1.5 ps, about 45 CPU minutes at tt: a long run kept out of CI, whose
 # results are recorded in doc/results.
-loop-whole: setup
+loop-whole: layout
 	TITDLL_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-whole/$(CORNER) -j 1
 
 # The behavioural-first closure: the loop at tt with every block behavioural, then with one block after another
@@ -37,7 +43,7 @@ CLOSURE := "line c2c pfd pump wincomp combiner outbuf div8 div4" "line c2c pfd w
 	"line c2c wincomp combiner outbuf div8 div4" "line wincomp combiner outbuf div8 div4" \
 	"line combiner outbuf div8 div4" "combiner outbuf div8 div4" "outbuf div8 div4" "div8 div4" "div4"
 
-loop-closure: setup
+loop-closure: layout
 	@mkdir -p build/closure
 	@i=0; for set in $(CLOSURE); do \
 		i=$$((i + 1)); echo "=== behavioural: $$set"; \
@@ -48,7 +54,7 @@ loop-closure: setup
 		if [ $$status -ne 0 ]; then cat build/closure/$$i.log; exit $$status; fi; \
 	done
 
-signoff: setup
+signoff: layout
 	signoff run $(CONFIG)
 
 plots:

@@ -10,9 +10,9 @@ xrl2 vcc outp gnd rppd w=1u l=14u b=0                  $ same as xrl1
 xmp1 outn vpg vcc vcc sg13_hv_pmos w=24u l=0.5u ng=6   $ rest of the tail up to 13 x 1.28 units with its gate above 1.15 V at ss
 xmp2 outp vpg vcc vcc sg13_hv_pmos w=24u l=0.5u ng=6   $ same as xmp1
 
-* NODE CAPACITORS
-xc1 outn vcc cap_cmim w=7u l=7.8u                      $ 83 fF, 156 ps a stage at lock with the device, tap and wire load
-xc2 outp vcc cap_cmim w=7u l=7.8u                      $ same as xc1
+* NODE CAPACITANCE
+* The drawn tap wiring, about 80 fF a node with 21 fF of it from p to n, loads each output as the 83 fF MIM
+* and 20 fF wire estimate of the schematic did, so the stage has no capacitor of its own.
 
 * TAIL
 xqt tail vtb emit gnd npn13G2 Nx=2                     $ two emitters at 150 uA, the density of the master
