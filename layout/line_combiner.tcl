@@ -1011,8 +1011,8 @@ proc cell_line_stages {} {
 set stub_length 2.0
 set bus_pitch 2.0;  # 1.6 um apart, where a level and a riser carry about the same capacitance per um
 
-# Dead ends (um) added to the levels so that every tap carries the same load, taken from the tt
-# extraction of the whole block. The channel ends, the t8 crossing and the combiner's rows of inputs
+# Dead ends (um) added to the levels so that every tap carries the same load, fitted by
+# layout/tap_trim.tcl to the tt extraction of the whole block. The channel ends, the t8 crossing and the combiner's rows of inputs
 # leave the taps up to 2.4 fF apart without them.
 set tap_trim {t0p 32.7 t0n 18.7 t1p 19.4 t1n 19.1 t2p 0.0 t2n 19.1 t3p 16.4 t3n 18.3 t4p 19.4 t4n 21.3 t5p 12.0 t5n 20.2 t6p 29.6 t6n 24.8 t7p 21.0 t7n 32.3 t8p 10.7 t8n 9.6}
 set supply_width 2.0
