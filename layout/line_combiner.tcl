@@ -346,8 +346,9 @@ set stage_mim_w 7
 set stage_mim_l 7.8
 
 # Metal4 straps of the folded line cross the stage over re and qt, where the stage has no metal4 of
-# its own: {net {x width}} from the stage's far edge.
-set stage_straps {vpg {2.0 0.8} vtb {3.2 0.8} vcc {5.2 2.0} gnd {7.6 2.0}}
+# its own: {net {x width}} from the stage's far edge. vcc runs between vpg and vtb, because 73 fF from
+# the load gates to the tail bias cut the vctrl bandwidth at ss from 139 to 59 MHz.
+set stage_straps {vpg {2.0 0.8} vcc {3.8 2.0} vtb {5.6 0.8} gnd {7.6 2.0}}
 
 # The line reaches every stage from its right edge, so the pair and the loads sit on that side and
 # the tap tracks run only from the pair to the edge. A free slot (-) keeps the tap tracks apart.

@@ -11,3 +11,9 @@ We made three changes:
 The taps now carry 79.3 to 79.5 fF each, 21 fF of it between p and n. An extraction with the trimmed line, the first combiner, 66 fF taps and an 18 fF MIM gave the line at tt from 487.7 to 1191.7 MHz, against 476.5 to 1169 MHz for the schematic with the 83 fF MIM and 20 fF of wire. The second combiner adds about 16 fF to each tap, so the stage now has no MIM: the tap wiring is its node capacitance. The MIM had tracked the kit's capacitor corners and the wiring does not, because the extraction is one nominal corner; the bands must hold that spread.
 
 Runs: `make layout`, then `signoff run signoff/line_combiner.toml --only drc,lvs,pex` and the sums of the capacitors on each tap of build/extracted/line_combiner.spice; the line range with `signoff sim signoff/titdll.toml line --corner tt`.
+
+## Load gates against the tail bias
+
+The folded line first ran its vpg and vtb straps side by side over every stage, and the extraction held 73 fF between them. The load gates move with vctrl through the replica amplifier, and the tail bias follows them through that capacitance, so the bandwidth from vctrl to vpg fell at ss from 139 MHz (schematic) to 59 MHz, below the 60 MHz of the row line_vctrl_bandwidth, and at tt to 64 MHz. Removing the capacitors of either net alone brought it back to 143 MHz. The vcc strap now runs between the two, which leaves 30 fF between them, and the bandwidth at ss is 81 MHz at band 0 and vwlo, the lowest point.
+
+Runs: `signoff sim signoff/titdll.toml line --corner ss`; the bandwidth deck of that run rerun with ngspice on the netlist before and after the change.
