@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan.
 They worked concrete cases through it and reported the faults they could show. A second reading of the plan
-later added DR-12 to DR-14, and the review of the first transistor loop added DR-15 to DR-26. Each row gives
-the failing case, its severity, the fix and the test or run that covers it now. Where the covering part is
-not built yet, the row names the run that will cover it, and the part stands in ``signoff/pending``.
+later added DR-12 to DR-14, the review of the first transistor loop added DR-15 to DR-26, and the drawn line
+and combiner added DR-27 to DR-30. Each row gives the failing case, its severity, the fix and the test or run
+that covers it now. Where the covering part is not built yet, the row names the run that will cover it, and
+the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +160,10 @@ not built yet, the row names the run that will cover it, and the part stands in 
      - The wire loads assume a folded floorplan that is not drawn yet; a straight line puts about 50 fF more
        on one side and about 58 ps of static error at ss.
      - moderate, serious at extraction
-     - Folded line with t0 and t8 side by side at the converters; wire loads from planned lengths.
-     - ``static_phase_error`` in bench ``loop`` on the schematic now; the drawn block's extraction comes with
-       the layout (pending).
+     - Folded line drawn with t0 and t8 side by side in the channel between its columns; every tap padded
+       to the same extracted load (79.3 to 79.5 fF, doc/notes/line_combiner-tap-loads.md).
+     - Every bench that holds the line simulates the drawn block's extraction: ``static_phase_error`` in
+       bench ``loop``, the taps' loads from ``make layout`` and ``signoff run signoff/line_combiner.toml``.
    * - DR-22
      - The static error lands in the last output cycle: at 20 ps the last 3.2 GHz cycle is 15 ps short, and
        a combiner bench at exactly T reads 54.3 % where 12 ps of error gives 56.4 %.
@@ -199,3 +201,30 @@ not built yet, the row names the run that will cover it, and the part stands in 
      - moderate
      - 1x passes t0 through a path of equal delay.
      - Bench ``combiner``: ``out_1x`` and the 1x duty printed at every corner.
+   * - DR-27
+     - The first drawn block put 157 to 161 fF of wiring on every tap against 20 fF planned, and the
+       extracted line no longer passed the reference in band 0 at tt.
+     - serious at extraction
+     - Stage tracks cut to their span, a channel without inner shields, tap pins packed at the combiner;
+       the stage's MIM removed, so the tap wiring (about 80 fF) is its node capacitance.
+     - Bench ``line`` at every corner on the extraction: ``ref_range_low``, ``ref_range_high``,
+       ``band_overlap`` and ``band_tuning``.
+   * - DR-28
+     - The ring of eight muxes closed from b7 to b0 across a one-row combiner, so b0 carried 20 fF more than
+       b1 to b7: about 13 ps on t0's buffered edge, 4 % of the 3.2 GHz duty.
+     - serious at extraction
+     - Tap inputs in two rows, so the ring closes within a column at each end.
+     - Bench ``combiner`` (``duty_3g2``) and bench ``drawn`` (``duty_3g2_drawn``) on the extraction.
+   * - DR-29
+     - The vpg and vtb straps ran side by side over the folded line; 73 fF between them cut the vctrl
+       bandwidth at ss from 139 to 59 MHz.
+     - moderate
+     - vcc strap between the two.
+     - Bench ``line`` at every corner: own row ``line_vctrl_bandwidth``.
+   * - DR-30
+     - Magic's flat extraction split every MOS finger and kept the resistor bodies as nodes, and a line ramp
+       ran 2.4 times as long as on the schematic, taking CI past 200 CPU minutes.
+     - serious for CI
+     - ``layout/extraction.tcl`` joins the fingers and drops the body nodes, whose capacitance the kit's
+       rppd model holds.
+     - ``tests/layout.test``; the pex check of ``signoff/line_combiner.toml``; CPU minutes in ``README.md``.
