@@ -68,11 +68,11 @@ xm_c hold gc gnd gnd sg13_hv_nmos w=16u l=1u ng=8 $ eight units, 200 uA
 .ends combiner_mux
 
 * LEVEL SHIFT
-.subckt combiner_follower inp inn outp outn vb vcc gnd
-xq_p vcc inp outp gnd npn13G2 Nx=1 $ 50 uA follower
-xq_n vcc inn outn gnd npn13G2 Nx=1 $ 50 uA follower
-xm_p outp vb gnd gnd sg13_hv_nmos w=4u l=1u ng=2 $ two units, 50 uA
-xm_n outn vb gnd gnd sg13_hv_nmos w=4u l=1u ng=2 $ two units, 50 uA
+.subckt combiner_follower inp inn outp outn vb vcc gnd units=2
+xq_p vcc inp outp gnd npn13G2 Nx=1 $ 25 uA a unit
+xq_n vcc inn outn gnd npn13G2 Nx=1 $ 25 uA a unit
+xm_p outp vb gnd gnd sg13_hv_nmos w={2e-6*units} l=1u ng={units} $ two units on the mux outputs, four after the pulse gates
+xm_n outn vb gnd gnd sg13_hv_nmos w={2e-6*units} l=1u ng={units} $ same as xm_p
 .ends combiner_follower
 
 * SERIES-GATED CELL
@@ -141,24 +141,26 @@ xshifta3 a3p a3n a3lp a3ln vb vcc gnd combiner_follower
 xshiftc3 c3p c3n c3lp c3ln vb vcc gnd combiner_follower
 
 * PULSE GATES
-* p = a and not c, with the c pair wired crossed.
-xpulse0 a0p a0n a0lp a0ln c0n c0p c0ln c0lp p0p p0n vb vcc gnd combiner_and units=4 rload=1200
-xpulse1 a1p a1n a1lp a1ln c1n c1p c1ln c1lp p1p p1n vb vcc gnd combiner_and units=4 rload=1200
-xpulse2 a2p a2n a2lp a2ln c2n c2p c2ln c2lp p2p p2n vb vcc gnd combiner_and units=4 rload=1200
-xpulse3 a3p a3n a3lp a3ln c3n c3p c3ln c3lp p3p p3n vb vcc gnd combiner_and units=4 rload=1200
-xshiftp0 p0p p0n p0lp p0ln vb vcc gnd combiner_follower
-xshiftp1 p1p p1n p1lp p1ln vb vcc gnd combiner_follower
-xshiftp2 p2p p2n p2lp p2ln vb vcc gnd combiner_follower
-xshiftp3 p3p p3n p3lp p3ln vb vcc gnd combiner_follower
+* p = a and not c, with the c pair wired crossed. A 156 ps pulse must reach full swing through the drawn
+* wiring (about 35 fF on each p and q net), so the pulse and OR gates run twice the mux current into half
+* the load; at 1.2 kohm the extracted block lost 11 ps of each pulse here and the 3.2 GHz duty fell to 41 %.
+xpulse0 a0p a0n a0lp a0ln c0n c0p c0ln c0lp p0p p0n vb vcc gnd combiner_and units=8 rload=600
+xpulse1 a1p a1n a1lp a1ln c1n c1p c1ln c1lp p1p p1n vb vcc gnd combiner_and units=8 rload=600
+xpulse2 a2p a2n a2lp a2ln c2n c2p c2ln c2lp p2p p2n vb vcc gnd combiner_and units=8 rload=600
+xpulse3 a3p a3n a3lp a3ln c3n c3p c3ln c3lp p3p p3n vb vcc gnd combiner_and units=8 rload=600
+xshiftp0 p0p p0n p0lp p0ln vb vcc gnd combiner_follower units=4
+xshiftp1 p1p p1n p1lp p1ln vb vcc gnd combiner_follower units=4
+xshiftp2 p2p p2n p2lp p2ln vb vcc gnd combiner_follower units=4
+xshiftp3 p3p p3n p3lp p3ln vb vcc gnd combiner_follower units=4
 
 * OR TREE
 * p or q is the AND of the inverted inputs with its output inverted, so a stuck tap merges pulses and
 * moves the edge count.
-xor01 p0n p0p p0ln p0lp p1n p1p p1ln p1lp q01n q01p vb vcc gnd combiner_and units=4 rload=1200
-xor23 p2n p2p p2ln p2lp p3n p3p p3ln p3lp q23n q23p vb vcc gnd combiner_and units=4 rload=1200
-xshiftq01 q01p q01n q01lp q01ln vb vcc gnd combiner_follower
-xshiftq23 q23p q23n q23lp q23ln vb vcc gnd combiner_follower
-xorout q01n q01p q01ln q01lp q23n q23p q23ln q23lp outn outp vb vcc gnd combiner_and units=6 rload=800
+xor01 p0n p0p p0ln p0lp p1n p1p p1ln p1lp q01n q01p vb vcc gnd combiner_and units=8 rload=600
+xor23 p2n p2p p2ln p2lp p3n p3p p3ln p3lp q23n q23p vb vcc gnd combiner_and units=8 rload=600
+xshiftq01 q01p q01n q01lp q01ln vb vcc gnd combiner_follower units=4
+xshiftq23 q23p q23n q23lp q23ln vb vcc gnd combiner_follower units=4
+xorout q01n q01p q01ln q01lp q23n q23p q23ln q23lp outn outp vb vcc gnd combiner_and units=12 rload=400
 .ends combiner
 
 * DUMMY TAP INPUT

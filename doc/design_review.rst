@@ -161,7 +161,8 @@ the part stands in ``signoff/pending``.
        on one side and about 58 ps of static error at ss.
      - moderate, serious at extraction
      - Folded line drawn with t0 and t8 side by side in the channel between its columns; every tap padded
-       to the same extracted load (79.3 to 79.5 fF, doc/notes/line_combiner-tap-loads.md).
+       to the same extracted load, total plus p to n capacitance equal within 0.4 fF
+       (doc/notes/line_combiner-tap-loads.md).
      - Every bench that holds the line simulates the drawn block's extraction: ``static_phase_error`` in
        bench ``loop``, the taps' loads from ``make layout`` and ``signoff run signoff/line_combiner.toml``.
    * - DR-22

@@ -584,6 +584,8 @@ proc build_leaf_trimmed {cell devices wiring above below joins ports} {
     }
 }
 
+# In the input and the mux pairs a free slot keeps outn off the vcc track, which loaded it about 4 fF
+# more than outp.
 proc cell_combiner_input {} {
     build_leaf_trimmed combiner_input {
         {xr_p place_rppd {1 3.46} 0}
@@ -601,7 +603,7 @@ proc cell_combiner_input {} {
         {xq_n1 c outp n} {xq_n1 b inn s} {xq_n1 e tail s}
         {xq_n2 c outp n} {xq_n2 b inn s} {xq_n2 e tail s}
         {xm_tail d tail n} {xm_tail g vb n} {xm_tail s gnd s} {xm_tail b gnd s}
-    } {vcc outn outp vb tail} {inp inn tail outp outn gnd} {tail outp outn} {inp inn outp outn vb vcc gnd}
+    } {vcc - outn outp vb tail} {inp inn tail outp outn gnd} {tail outp outn} {inp inn outp outn vb vcc gnd}
 }
 
 proc cell_combiner_mux {} {
@@ -653,7 +655,7 @@ proc cell_combiner_mux_pairs {} {
         {xq_yn c outp n} {xq_yn b yn s} {xq_yn e taily s}
         {xq_c0 c outp n} {xq_c0 b vcc s} {xq_c0 e hold s}
         {xq_c1 c outn n} {xq_c1 b hold s} {xq_c1 e hold s}
-    } {vcc outn outp} {xp xn yp yn vcc hold tailx taily outp outn gnd} \
+    } {vcc - outn outp} {xp xn yp yn vcc hold tailx taily outp outn gnd} \
       {vcc outp outn} {xp xn yp yn outp outn tailx taily hold vcc gnd}
 }
 
@@ -687,17 +689,20 @@ proc cell_combiner_cell {name units} {
 }
 
 # AND of two series-gated cells with their levels swapped, drawn flat: cell a takes x above and the
-# shifted y below, cell b the reverse.
+# shifted y below, cell b the reverse. The loads sit between the two cells and the tails at the ends,
+# so that the output tracks span the transistors only. outn has three drops to the five of outp, so its
+# collectors end the row on both sides and its longer track makes up the difference. A free slot keeps
+# outp off the full-width vb track, which loaded it 4 fF more than outn.
 proc cell_combiner_and {name units rload} {
     set length [expr {($rload - 60.0) / 260.0}]
     set tail [list sg13_hv_nmos [expr {2 * $units}] 1 $units]
     build_leaf_trimmed $name [list \
-        [list xr_p place_rppd [list 1 $length] 0] \
-        {xq_y1a place_npn 1 0.5} {xq_y2a place_npn 1 0} {xq_x1a place_npn 1 0} {xq_x2a place_npn 1 0} \
-        [list xm_a place_mos $tail 0.5] \
-        {xq_y1b place_npn 1 1.0} {xq_y2b place_npn 1 0} {xq_x1b place_npn 1 0} {xq_x2b place_npn 1 0} \
-        [list xm_b place_mos $tail 0.5] \
+        [list xm_a place_mos $tail 0] \
+        {xq_x1a place_npn 1 0.5} {xq_x2a place_npn 1 0} {xq_y2a place_npn 1 0} {xq_y1a place_npn 1 0} \
+        [list xr_p place_rppd [list 1 $length] 0.5] \
         [list xr_n place_rppd [list 1 $length] 0] \
+        {xq_y1b place_npn 1 0.5} {xq_y2b place_npn 1 0} {xq_x2b place_npn 1 0} {xq_x1b place_npn 1 0} \
+        [list xm_b place_mos $tail 0.5] \
     ] {
         {xr_p plus vcc n} {xr_p minus outp s} {xr_p b gnd s}
         {xr_n plus vcc n} {xr_n minus outn s} {xr_n b gnd s}
@@ -711,7 +716,7 @@ proc cell_combiner_and {name units rload} {
         {xq_x1b c outn n} {xq_x1b b yp s} {xq_x1b e midb s}
         {xq_x2b c outp n} {xq_x2b b yn s} {xq_x2b e midb s}
         {xm_b d tailb n} {xm_b g vb n} {xm_b s gnd s} {xm_b b gnd s}
-    } {vcc outn outp vb mida midb taila tailb} \
+    } {vcc outn outp - vb mida midb taila tailb} \
       {xp xn xlp xln yp yn ylp yln mida midb taila tailb outp outn gnd} \
       {mida midb taila tailb outp outn} {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
 }
@@ -773,13 +778,15 @@ proc cell_combiner_decode {} {
       {sel4 sel4b sel2b only2 gnd} {m0 m1 sel4 sel4b sel2 sel2b only2 only2b vcc gnd}
 }
 
-proc cell_combiner_follower {} {
-    build_leaf_trimmed combiner_follower {
-        {xq_p place_npn 1 0}
-        {xq_n place_npn 1 0}
-        {xm_p place_mos {sg13_hv_nmos 4 1 2} 0.5}
-        {xm_n place_mos {sg13_hv_nmos 4 1 2} 0}
-    } {
+# Follower, drawn once for every tail size in use (25 uA a unit)
+proc cell_combiner_follower {name units} {
+    set tail [list sg13_hv_nmos [expr {2 * $units}] 1 $units]
+    build_leaf_trimmed $name [list \
+        {xq_p place_npn 1 0} \
+        {xq_n place_npn 1 0} \
+        [list xm_p place_mos $tail 0.5] \
+        [list xm_n place_mos $tail 0] \
+    ] {
         {xq_p c vcc n} {xq_p b inp s} {xq_p e outp s}
         {xq_n c vcc n} {xq_n b inn s} {xq_n e outn s}
         {xm_p d outp n} {xm_p g vb n} {xm_p s gnd s} {xm_p b gnd s}
@@ -1015,7 +1022,7 @@ set bus_pitch 2.0;  # 1.6 um apart, where a level and a riser carry about the sa
 # Dead ends (um) added to the levels so that every tap carries the same load, fitted by
 # layout/tap_trim.tcl to the tt extraction of the whole block. The channel ends, the t8 crossing and the combiner's rows of inputs
 # leave the taps up to 2.4 fF apart without them.
-set tap_trim {t0p 32.7 t0n 18.7 t1p 19.4 t1n 19.1 t2p 0.0 t2n 19.1 t3p 16.4 t3n 18.3 t4p 19.4 t4n 21.3 t5p 12.0 t5n 20.2 t6p 29.6 t6n 24.8 t7p 21.0 t7n 32.3 t8p 10.7 t8n 9.6}
+set tap_trim {t0p 32.8 t0n 17.2 t1p 19.5 t1n 18.0 t2p 7.6 t2n 24.9 t3p 19.2 t3n 19.8 t4p 35.6 t4n 36.2 t5p 31.8 t5n 38.3 t6p 41.1 t6n 34.1 t7p 32.5 t7n 41.5 t8p 2.6 t8n 0.0}
 set supply_width 2.0
 
 # Row of vias between two metals across a strap, on pads joined into one bar
@@ -1874,6 +1881,7 @@ array set port_order {
     combiner_mux_pairs {xp xn yp yn outp outn tailx taily hold vcc gnd}
     combiner_mux_tails {tailx taily hold gx gy gc gnd}
     combiner_follower {inp inn outp outn vb vcc gnd}
+    combiner_follower_wide {inp inn outp outn vb vcc gnd}
     combiner_and {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
     combiner_and_out {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
 }
@@ -1915,7 +1923,8 @@ proc combiner_leaf {name x y row} {
         return [leaf_instance $name combiner_mux_tails $x $y $row [list {*}$tails {*}$select gnd]]
     }
     if {[regexp {^xshift(.*)$} $name -> net]} {
-        return [leaf_instance $name combiner_follower $x $y $row [list ${net}p ${net}n ${net}lp ${net}ln vb vcc gnd]]
+        set cell [expr {[string match {[pq]*} $net] ? "combiner_follower_wide" : "combiner_follower"}]
+        return [leaf_instance $name $cell $x $y $row [list ${net}p ${net}n ${net}lp ${net}ln vb vcc gnd]]
     }
     if {[regexp {^xpulse(\d)$} $name -> k]} {
         return [leaf_instance $name combiner_and $x $y $row \
@@ -1941,7 +1950,10 @@ proc combiner_leaf {name x y row} {
 # column at each end. Each mux is drawn as its pairs and its tails, half a mux wide, and sits in the
 # column of its x input: the lower tap's mux in the first row of pairs, the upper tap's in the second.
 # The upper inputs and their muxes are mirrored, since their y links run the other way round the ring.
-# A column's two followers sit above it, and each pulse gate spans the two columns of its muxes.
+# A column's two followers sit above it, and each pulse gate spans the two columns of its muxes. The
+# gates of the upper muxes (pulse 2 and 3) are mirrored too, so that their a and c inputs face the
+# columns that drive them. The pulse followers sit beside the OR gate that they drive, and xor01 is
+# mirrored so that p0 and p1 reach its shifted inputs from their own side.
 set pin_centre 136.2
 proc cell_combiner {} {
     global level_pitch pin_centre trunk_stretch trunk_limit
@@ -1961,11 +1973,11 @@ proc cell_combiner {} {
         [lmap name $upper_mux column $columns {list ${name}_pairs $column sideways}] \
         [list [list xshifta0 $c0] [list xshiftc3 [expr {$c0 + 31.0}]] [list xshiftc0 $c1] [list xshifta3 [expr {$c1 + 31.0}]] \
               [list xshifta1 $c2] [list xshiftc2 [expr {$c2 + 31.0}]] [list xshiftc1 $c3] [list xshifta2 [expr {$c3 + 31.0}]]] \
-        [list [list xpulse0 3.2] [list xshiftp0 93.0] [list xshiftp1 124.0] [list xpulse1 155.0]] \
-        [list [list xpulse3 3.2] [list xshiftp3 93.0] [list xshiftp2 124.0] [list xpulse2 155.0]] \
-        [list [list xor01 79.2] [list xshiftq01 170.0]] \
-        [list [list xor23 79.2] [list xshiftq23 170.0]] \
-        [list [list xorout 80.0] [list xdecode 178.0]] \
+        [list [list xpulse0 3.2] [list xpulse1 155.0]] \
+        [list [list xpulse3 3.2 sideways] [list xpulse2 155.0 sideways]] \
+        [list [list xshiftp0 38.0] [list xor01 73.7 sideways] [list xshiftp1 173.2] [list xshiftq01 208.4]] \
+        [list [list xshiftp3 38.0] [list xor23 73.7] [list xshiftp2 173.2] [list xshiftq23 208.4]] \
+        [list [list xorout 66.0] [list xdecode 178.0]] \
     ]
 
     set y [expr {1.0 + 24 * $level_pitch + 2.5}]
@@ -2004,10 +2016,10 @@ proc cell_combiner {} {
     set trunk_limit [expr {$right - 2.0}]
     set trunk_stretch [dict create b0p 40.0 b0n 40.0 b4p 50.0 b4n 50.0]
 
-    # q01 crosses the row of xor23 on its way up, so q23 gets a dead end down through two rows
+    # q01 crosses the row of xor23 on its way up, so q23 gets a dead end down about one row
     assemble $instances {{m0 xdecode m0} {m1 xdecode m1}} {{outp xorout outn} {outn xorout outp}} $supply $right \
         $taps [list $band 2.0 [expr {$right - 2.0}] $pin_centre] \
-        [lmap port {outp outn} {list xor23 $port -55.54}]
+        [lmap port {outp outn} {list xor23 $port -30.0}]
     set trunk_stretch {}
 }
 
@@ -2059,13 +2071,14 @@ layout.write(output)}
     # BUILD
     cell_stage
     cell_combiner_input
-    cell_combiner_follower
+    cell_combiner_follower combiner_follower 2
+    cell_combiner_follower combiner_follower_wide 4
     cell_combiner_mux
     cell_combiner_mux_pairs
     cell_combiner_mux_tails
     cell_combiner_cell combiner_cell 4
-    cell_combiner_and combiner_and 4 1200
-    cell_combiner_and combiner_and_out 6 800
+    cell_combiner_and combiner_and 8 600
+    cell_combiner_and combiner_and_out 12 400
     cell_combiner_gate
     cell_combiner_bias
     cell_combiner_decode

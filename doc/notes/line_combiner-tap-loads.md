@@ -8,7 +8,7 @@ We made three changes:
 - The channel keeps p and n 2 um apart and the pairs 4 um apart, with a grounded line only at each end, and the bus levels sit 2 um apart. At that pitch a level and a riser carry about the same capacitance per um, so padding every tap to one length also makes the loads equal.
 - With the combiner's tap pins 1.6 um apart (doc/notes/line_combiner-fast-nets.md), a tap's riser ran 0.8 um beside another tap's riser over 20 um and the taps spread from 80.5 to 84.6 fF. Risers are now kept 1.7 um apart, and dead ends on the bus levels (tap_trim, fitted by layout/tap_trim.tcl) bring every tap to the same load. The grounded levels of the combiner's tap band had floated, because their gnd riser began above the band; it now runs down to it.
 
-The taps now carry 79.3 to 79.5 fF each, 21 fF of it between p and n. An extraction with the trimmed line, the first combiner, 66 fF taps and an 18 fF MIM gave the line at tt from 487.7 to 1191.7 MHz, against 476.5 to 1169 MHz for the schematic with the 83 fF MIM and 20 fF of wire. The second combiner adds about 16 fF to each tap, so the stage now has no MIM: the tap wiring is its node capacitance. The MIM had tracked the kit's capacitor corners and the wiring does not, because the extraction is one nominal corner; the bands must hold that spread.
+The taps now carry 78.9 to 80.9 fF each, 27 to 29 fF of it between p and n, with total plus p to n capacitance even to 0.4 fF (doc/notes/line_combiner-pulse-swing.md). An extraction with the trimmed line, the first combiner, 66 fF taps and an 18 fF MIM gave the line at tt from 487.7 to 1191.7 MHz, against 476.5 to 1169 MHz for the schematic with the 83 fF MIM and 20 fF of wire. The second combiner adds about 16 fF to each tap, so the stage now has no MIM: the tap wiring is its node capacitance. The MIM had tracked the kit's capacitor corners and the wiring does not, because the extraction is one nominal corner; the bands must hold that spread.
 
 Runs: `make layout`, then `signoff run signoff/line_combiner.toml --only drc,lvs,pex` and the sums of the capacitors on each tap of build/extracted/line_combiner.spice; the line range with `signoff sim signoff/titdll.toml line --corner tt`.
 
