@@ -28,6 +28,10 @@ b0 and b4 close the ring within a column and had no horizontal link (9 to 13 fF)
 
 The sets are not yet equal to 2 fF. The upper taps' b nets climb past the first row of pairs and run 2 to 3 fF heavier than the lower ones, and a and c still differ by 6 to 7 fF between the lower and the upper muxes.
 
+## After the faster gates
+
+The pulse and OR gates at twice the current (doc/notes/line_combiner-pulse-swing.md) no longer fit two pulse gates and two followers in one row. The p followers now sit beside the OR gate they drive, the second and third pulse gates are mirrored so that their a and c inputs do not cross, q23's dead end is 30 um, and the AND leaves have their tails at the ends and their loads in the middle, so that the output tracks span only the transistors. A free track slot keeps the n outputs of the inputs and mux pairs away from vcc, which had made b_n, a_n and c_n about 4 fF heavier than their p nets. The sets now span b 22.6 to 27.3, a 22.1 to 27.8, c 22.8 to 28.7, p 30.6 to 34.9 and q 32.0 to 34.7 fF, and the combiner is 266 x 290 um.
+
 The taps of the whole block came out 80.5 to 84.6 fF after this floorplan with the trimmed line (doc/notes/line_combiner-tap-loads.md), which the tap bus then evened out.
 
 Runs: `make layout`, then `signoff run signoff/line_combiner.toml --only drc,lvs,pex`, and the sums of the capacitors on each net of build/extracted/line_combiner.spice.
