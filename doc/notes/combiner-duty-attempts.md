@@ -66,3 +66,9 @@ The remaining levers all cost something the plan holds elsewhere:
 As attempt 3, with two instances a side in each tap buffer. This is the design in circuits/combiner.sp. The tap load of attempts 1 and 3 broke the line bench, which had met every row at ss before: with four or eight instances a side, band 0 stops passing the reference below about 0.18 V at ss and the whole ramp of that band fails (combiner-tap-load.md). Two instances a side keep the line's range at ss and ff as it was, and the loop bandwidth at the lock points inside 8 to 20 MHz. The duty figures of this attempt are those of the whole CI run named in README.md.
 
 The row therefore stays unmet until the tap can carry the averaging without its capacitance. The levers we see are an emitter-follower buffer on each tap ahead of a wide pair, or a line with more tail current and less resistance, which keeps the delay with a smaller node capacitor and leaves room for the pair's capacitance.
+
+## Attempt 5, on the extraction
+
+The drawn block brought about 30 fF of wiring onto every pulse and OR net, and its first extraction gave 41 to 48 % at tt without mismatch: the 156 ps pulses stopped short of full swing at 1.2 kohm (doc/notes/line_combiner-pulse-swing.md). The pulse gates and the first OR level now run 8 units into 600 ohm and the output OR 12 units into 400 ohm, the followers after them four units, and the taps carry equal total plus p to n capacitance. Without mismatch the drawn bench reads 47.58 % at tt and 45.51 % at ss. The six mismatch samples of the combiner bench at tt spread from 40.83 to 54.19 % in a run on this layout, about the spread of the schematic's samples but centred 2.4 points lower, so the row is now unmet at tt as well.
+
+The offset that is left is systematic: one AND and two OR levels leave one level's difference between rising and falling output delay in every pulse, which at ss put the mean duty at 46.4 % without mismatch. A further doubling of the pulse and OR current gave only 1.1 points in a what-if on the extracted netlist. The next lever is a fourth level: the output OR followed by a series-gated AND with both inputs tied together, whose rising and falling delays differ the other way, so that every pulse passes two AND and two OR levels and their differences cancel. It costs one more gate at the output current and is not built yet.
