@@ -121,6 +121,11 @@ co so gnd 10f
 bop outp gnd v=v(vcc)-0.15+v(so)/2
 bon outn gnd v=v(vcc)-0.15-v(so)/2
 .ends combiner_b
+* The output held low, as it rests with every tap high, for the supply ramps of the loop bench's state runs.
+.subckt combiner_rest_b t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n m0 m1 outp outn vcc gnd
+bop outp gnd v=v(vcc)-0.3
+bon outn gnd v=v(vcc)
+.ends combiner_rest_b
 .subckt combiner_load_b inp inn vcc gnd
 .ends combiner_load_b
 .subckt outbuf_b inp inn outp outn vcc gnd

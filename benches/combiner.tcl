@@ -22,10 +22,10 @@ namespace eval combiner {
     variable vctrl_steps 6
 
     # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the lock points of the
-    # runs without mismatch on the line_combiner schematic, with the gain from their 4x runs at T - 8 ps and
-    # T + 8 ps. A corner not listed starts from band 5 at 0.65 V. The search runs in full from there, so a
-    # start only saves search runs.
-    variable starts {tt {4 0.4473 -0.98e-9} ss {5 0.5613 -0.75e-9} ff {2 0.4822 -1.35e-9}}
+    # runs without mismatch on the extracted line_combiner, with the gain from the 4x runs at T - 8 ps and
+    # T + 8 ps of the schematic. A corner not listed starts from band 5 at 0.65 V. The search runs in full from
+    # there, so a start only saves search runs.
+    variable starts {tt {4 0.5343 -0.98e-9} ss {5 0.6033 -0.75e-9} ff {2 0.5783 -1.35e-9}}
 
     # The search deck runs at twice the time step of the 4x deck and without div8, so the 4x deck at the lock
     # point may read a few ps off. It is moved along the secant until it lands within this.
@@ -269,6 +269,10 @@ proc combiner::run {name code vctrl mode} {
             error $delay
         }
         set delay {}
+    }
+    if {$name eq "search"} {
+        puts "note: search run in band $code at [format %.4f $vctrl] V:\
+              [expr {$delay eq {} ? "no delay" : [format "%.1f ps" [expr {1e12 * $delay}]]}]"
     }
     return [dict create data $data mode $mode vctrl $vctrl from $from stop $stop delay $delay \
         vwlo [spice::value $text level_vwlo] vwhi [spice::value $text level_vwhi]]

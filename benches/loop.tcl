@@ -34,9 +34,9 @@ namespace eval loop {
     variable settle_stop 115e-9
     variable settle_cycles 50
 
-    # state runs: supply ramp, stop and step. At ss a step of 0.5 ns loses HBTs of the combiner and the output
-    # buffer to a NaN in their self-heating nodes while the supplies rise.
-    variable state_ramp {0.2u 0.3u 0.1n}
+    # state runs: supply ramp, stop and step, tried in turn. At ss a step of 0.5 ns once lost HBTs of the
+    # combiner and the output buffer to a NaN in their self-heating nodes while the supplies rise.
+    variable state_ramps {{0.2u 0.3u 0.5n} {0.2u 0.3u 0.1n}}
 
     # The output path's own ramps (ramp, stop, step), tried in turn. Its monitor converter is lost at ss with a
     # step of 0.1 ns in a 0.2 us ramp, and at ff at 0.02 ns in a 50 ns ramp and at 0.1 ns in a 1 us ramp.
@@ -142,10 +142,144 @@ proc loop::swap_lines {text behavioural {line_parameters ""}} {
 
 # With the transistor line and a behavioural combiner, the line and its drawn block are copied under the
 # names line_mixed and line_combiner_mixed with their own swaps, since the netlist already holds line_combiner.
-proc loop::mixed_line_text {behavioural} {
-    set block [swap_lines [read_text [file join $::root circuits line_combiner.sp]] $behavioural]
-    regsub -line {^\.subckt\s+line_combiner\s} $block ".subckt line_combiner_mixed " block
-    regsub -line {^\.ends\s+line_combiner\s*$} $block ".ends line_combiner_mixed" block
+# The netlist's block is Magic's flat extraction. Its devices and capacitors on a net of the combiner or of its
+# tap load (xcomb_*, xcload8_*), or on the ports that only they reach (the mode and output pins), are the
+# combiner's part, and the rest is the line's part.
+proc loop::subckt_lines {path name} {
+    set lines {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                return $lines
+            }
+        }
+    }
+    error "loop: no subcircuit $name in $path"
+}
+
+# Nets of a device line: the nodes of an instance are the fields before its model, which is its last field
+# without a value.
+proc loop::device_nets {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    switch -regexp -- [string tolower [lindex $fields 0]] {
+        {^x} {
+            set model [expr {[llength $fields] - 1}]
+            while {$model > 0 && [string first = [lindex $fields $model]] >= 0} {
+                incr model -1
+            }
+            return [lrange $fields 1 [expr {$model - 1}]]
+        }
+        {^[crl]} {return [lrange $fields 1 2]}
+        default {return {}}
+    }
+}
+
+# The combiner's instances in the block's schematic, and the nets that only they reach
+proc loop::combiner_instances {} {
+    set instances {}
+    set others {}
+    foreach line [lrange [subckt_lines [file join $::root circuits line_combiner.sp] line_combiner] 1 end-1] {
+        if {![regexp {^x\S+} $line]} continue
+        if {[regsub {_load$} [lindex $line end] ""] eq "combiner"} {
+            lappend instances $line
+        } else {
+            lappend others {*}[lrange $line 1 end-1]
+        }
+    }
+    set own {}
+    foreach line $instances {
+        foreach net [lrange $line 1 end-1] {
+            if {$net ni $others && $net ni $own} {
+                lappend own $net
+            }
+        }
+    }
+    return [list $instances $own]
+}
+
+proc loop::combiner_net {net names own} {
+    set net [string tolower $net]
+    if {$net in $own} {
+        return 1
+    }
+    foreach name $names {
+        if {[string match ${name}_* $net] || [string match $name.* $net]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The netlist's block split into {line combiner}: the lines between its .subckt and .ends, and the ports.
+proc loop::split_block {} {
+    lassign [combiner_instances] instances own
+    set names [lmap line $instances {string tolower [lindex $line 0]}]
+    set block [subckt_lines [env SIGNOFF_NETLIST] line_combiner]
+    set line {}
+    set combiner {}
+    foreach text [lrange $block 1 end-1] {
+        set name [string tolower [lindex $text 0]]
+        set part line
+        foreach instance $names {
+            if {$name eq $instance || [string match ${instance}_* $name]} {
+                set part combiner
+            }
+        }
+        foreach net [device_nets $text] {
+            if {[combiner_net $net $names $own]} {
+                set part combiner
+            }
+        }
+        lappend $part $text
+    }
+    return [list $line $combiner [lrange [lindex $block 0] 2 end]]
+}
+
+# In a state run the combiner's output is held low (combiner_rest_b), because the behavioural combiner's steep
+# switching at the balanced taps of a supply ramp stalled the ramp on the extracted line.
+proc loop::mixed_block_text {behavioural {state 0}} {
+    lassign [split_block] line combiner ports
+    lassign [combiner_instances] instances
+    set swapped [swap_lines [join $instances \n] $behavioural]
+    if {$state} {
+        regsub -all -line {\scombiner_b$} $swapped " combiner_rest_b" swapped
+    }
+    return ".subckt line_combiner_mixed $ports
+[join $line \n]
+$swapped
+.ends line_combiner_mixed"
+}
+
+# The combiner's part alone, for the output path's state. A net that it shares with the line's part and that is
+# no port is one that only a wiring capacitor reaches, and it goes to ground.
+proc loop::output_block_text {} {
+    lassign [split_block] line combiner ports
+    lassign [combiner_instances] instances own
+    set names [lmap text $instances {string tolower [lindex $text 0]}]
+    set lines {}
+    foreach text $combiner {
+        set nets [device_nets $text]
+        set fields [regexp -all -inline {\S+} $text]
+        for {set i 1} {$i <= [llength $nets]} {incr i} {
+            set net [lindex $fields $i]
+            if {$net ni $ports && ![combiner_net $net $names $own]} {
+                lset fields $i gnd
+            }
+        }
+        lappend lines [join $fields]
+    }
+    return ".subckt line_combiner_output $ports
+[join $lines \n]
+.ends line_combiner_output"
+}
+
+proc loop::mixed_line_text {behavioural {state 0}} {
+    set block [mixed_block_text $behavioural $state]
     set line [read_text [file join $::root circuits line.sp]]
     regsub -line {^(x\S+\s.*\s)line_combiner\s*$} $line {\1line_combiner_mixed} line
     regsub -line {^\.subckt\s+line\s} $line ".subckt line_mixed " line
@@ -153,13 +287,13 @@ proc loop::mixed_line_text {behavioural} {
     return "$block\n$line"
 }
 
-proc loop::top_text {behavioural {line_parameters ""}} {
+proc loop::top_text {behavioural {line_parameters ""} {state 0}} {
     set text [swap_lines [read_text [file join $::root circuits titdll.sp]] $behavioural $line_parameters]
     if {"line" in $behavioural || ("combiner" ni $behavioural && "combiner_load" ni $behavioural)} {
         return $text
     }
     regsub -line {^(xline\s.*\s)line\s*$} $text {\1line_mixed} text
-    return "[mixed_line_text $behavioural]\n$text"
+    return "[mixed_line_text $behavioural $state]\n$text"
 }
 
 # REFERENCE
@@ -271,9 +405,9 @@ proc loop::search {dir} {
     variable search_state
     set reference $line::reference
     set line::reference ""
-    simulate search [line_state_deck $dir 4 0.6 search_state]
+    simulate_line search [line_state_deck $dir 4 0.6 search_state]
     set line::reference $reference
-    line_state_only [file join $dir search_state.ic]
+    line_state_only [file join $dir search_state.ic] [output_state $dir]
     set search_state [read_state [file join $dir search_state.ic]]
     set delays [dict create]
     set code 0
@@ -399,7 +533,10 @@ proc loop::vctrl_for {code target} {
 # running temperature. Its end state starts the transistor decks, and it is the node set of the bias run.
 # The combiner is behavioural in the ramp, because its HBTs near zero bias put a NaN in the solution while the
 # supplies rise (doc/notes/line_combiner-bench-decks.md). Its nodes, the output load's and the output's are
-# left out of the state, so the decks that start from it solve them in their own operating point.
+# left out of the state. The search's trials take those of the output path's own run in their place, while the
+# bias run solves them in its own operating point, because at ss it found none from a node set that held them.
+# The ramp takes the line decks' retries, because on the extraction it once stalled at 1.19 us in an HBT of the
+# line bias at 0.5 ns steps and ran at 0.25 ns.
 variable loop::state_omits {xdut.xlc.xcomb.* xdut.xlc.xcload8.* xoutbuf.* combp combn outp outn}
 
 proc loop::line_state_deck {dir code vctrl name} {
@@ -420,7 +557,7 @@ proc loop::line_state_deck {dir code vctrl name} {
         error "loop: the line state deck places no line"
     }
     set mixed [file join $dir $name.line.sp]
-    write $mixed [mixed_line_text combiner]
+    write $mixed [mixed_line_text combiner 1]
     regsub -line {^(\.include \S+line\.sp)$} $text "\\1\n.include [file join $::root benches behavioural.sp]\n.include $mixed" \
         text
     set deck [file join $dir $name.sp]
@@ -429,7 +566,7 @@ proc loop::line_state_deck {dir code vctrl name} {
 set num_threads=1
 option klu
 option rshunt=1e12
-tran 0.5n 1.3u 0 0.5n
+tran 5e-10 1.3e-6 0 5e-10
 meas tran state_vsw avg v(xdut.xbias.vsw) from=1.2u to=1.3u
 wrnodev [file join $dir $name.ic]
 .endc
@@ -437,7 +574,7 @@ wrnodev [file join $dir $name.ic]
     return $deck
 }
 
-proc loop::line_state_only {path} {
+proc loop::line_state_only {path {output {}}} {
     variable state_omits
     set file [open $path]
     set lines [split [read $file] \n]
@@ -456,6 +593,7 @@ proc loop::line_state_only {path} {
         }
         lappend kept $line
     }
+    lappend kept [line_deck_output $output]
     write $path [join $kept \n]
 }
 
@@ -621,12 +759,12 @@ clogic8 mon_clk 0 5f"
 
 # Netlist lines of a deck: the top with its behavioural blocks, and the fitted line's functions. The tap loads
 # only load the line, so with the behavioural line, whose taps are ideal sources, they go behavioural too.
-proc loop::netlist {dir name behavioural model} {
+proc loop::netlist {dir name behavioural model {state 0}} {
     set swapped $behavioural
     if {"line" in $behavioural} {
         lappend swapped c2c_load combiner_load
     }
-    write [file join $dir $name.top.sp] [top_text $swapped [dict get $model parameters]]
+    write [file join $dir $name.top.sp] [top_text $swapped [dict get $model parameters] $state]
     set text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
     if {"line" ni $behavioural} {
         append text ".include [file join $::root circuits line.sp]\n"
@@ -641,16 +779,15 @@ proc loop::netlist {dir name behavioural model} {
 # State run: the supplies, the band and the mode ramp up from 0 with uic, with the reference at rest at its
 # common mode, the detector disabled and vctrl pulled to its preset through 1 kohm from a bench source. The
 # end state holds every node at rest and each HBT near its running temperature, and starts the loop runs.
-proc loop::state_deck {dir name code vctrl behavioural model} {
+proc loop::state_deck {dir name code vctrl behavioural model ramp} {
     set vdd [env SIGNOFF_VDD]
     set vcc [env SIGNOFF_VCC]
     set common [expr {$vcc - 0.3}]
     lassign [line::bits $code] b0 b1 b2
-    variable state_ramp
-    lassign $state_ramp ramp stop step
+    lassign $ramp ramp stop step
     set deck [file join $dir $name.sp]
     write $deck "loop bench: $name, supply ramp, band $code, vctrl $vctrl V
-[netlist $dir $name $behavioural $model]
+[netlist $dir $name $behavioural $model 1]
 vvcc vcc 0 pwl(0 0 $ramp $vcc)
 vvdd vdd 0 pwl(0 0 $ramp $vdd)
 vrefp srcp 0 pwl(0 0 $ramp $common)
@@ -815,13 +952,15 @@ proc loop::logic_enable {data} {
 # OUTPUT PATH STATE
 # With the reference at rest the line and so the combiner, the output buffer and div8 rest balanced, and in the
 # supply ramp of the whole deck ngspice loses them (a NaN in the self-heating node of an HBT of the buffer or
-# of the monitor converter at ss), while a balanced CML divider also oscillates by itself. The state run of a
-# transistor deck therefore takes those blocks behavioural, and the output path (combiner, its tap loads,
-# outbuf, div8, the monitor converter and div4) gets its own state from a ramp with every tap held high. Its
-# HBTs then start away from their running temperatures, which they reach with the thermal time constant of a
-# one-emitter npn13G2, about 5 ns.
+# of the monitor converter at ss), while a balanced CML divider also oscillates by itself. The state runs of a
+# transistor deck therefore take those blocks behavioural, and the output path (the combiner's part of the
+# extracted block, outbuf, div8, the monitor converter and div4) gets its own state from a ramp with every tap
+# held high. Its HBTs then start away from their running temperatures, which they reach with the thermal time
+# constant of a one-emitter npn13G2, about 5 ns. With the taps held, no node of the output path depends on the
+# band or vctrl, so one output run serves every deck of the bench.
 variable loop::output_models {combiner combiner_load outbuf div8 div4}
 variable loop::output_nets {combp combn d8p d8n mon}
+variable loop::output_state {}
 
 # Lines of a subcircuit of a file: the instances of the output models and the capacitors on the output nets.
 proc loop::block_lines {path subckt} {
@@ -847,18 +986,15 @@ proc loop::block_lines {path subckt} {
     return $lines
 }
 
-# The combiner sits in line_combiner inside the line, so the output deck nests it in copies of the same
-# instance names (xline, xlc), and its nodes come out with the names that they have in the whole deck.
+# The combiner's part of the block sits in the line under the same instance names (xline, xlc) as in the whole
+# deck, so its nodes come out with the names that they have there.
 proc loop::output_lines {} {
     set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
     set top [block_lines [file join $::root circuits titdll.sp] titdll_analog]
     set line [block_lines [file join $::root circuits line.sp] line]
-    set block [block_lines [file join $::root circuits line_combiner.sp] line_combiner]
-    return ".subckt output_line_combiner $taps m0 m1 outp outn vcc gnd
-[join $block \n]
-.ends output_line_combiner
+    return "[output_block_text]
 .subckt output_line $taps m0 m1 combp combn vcc gnd
-xlc $taps m0 m1 combp combn vcc gnd output_line_combiner
+xlc gnd gnd $taps gnd gnd m0 m1 combp combn vcc gnd line_combiner_output
 [join $line \n]
 .ends output_line
 [join $top \n]
@@ -873,10 +1009,8 @@ proc loop::output_prefixes {} {
             lappend prefixes xdut.$name.
         }
     }
-    foreach line [block_lines [file join $::root circuits line_combiner.sp] line_combiner] {
-        if {[regexp {^(x\S+)} $line -> name]} {
-            lappend prefixes xdut.xline.xlc.$name.
-        }
+    foreach line [lindex [combiner_instances] 0] {
+        lappend prefixes xdut.xline.xlc.[lindex $line 0]_ xdut.xline.xlc.[lindex $line 0].
     }
     return $prefixes
 }
@@ -921,6 +1055,30 @@ wrnodev [file join $dir $name.ic]
     return $deck
 }
 
+# The output path's state, from its own run the first time that a deck of the bench asks for it.
+proc loop::output_state {dir} {
+    variable output_state
+    variable output_ramps
+    if {[llength $output_state]} {
+        return $output_state
+    }
+    foreach ramp $output_ramps {
+        set failed [catch {simulate output [output_deck $dir output $ramp]} message]
+        if {!$failed} break
+        puts "note: the output path's ramp [join $ramp /] failed: [lindex [split $message \n] 0]"
+    }
+    if {$failed} {
+        error "loop: no state of the output path: $message"
+    }
+    set prefixes [output_prefixes]
+    foreach {node value} [read_state [file join $dir output.ic]] {
+        if {[output_node $node $prefixes]} {
+            lappend output_state $node $value
+        }
+    }
+    return $output_state
+}
+
 # The output path's nodes replace those of the behavioural blocks in the state run.
 proc loop::output_node {node prefixes} {
     variable output_nets
@@ -955,25 +1113,41 @@ proc loop::with_output {state output} {
     return $merged
 }
 
+# The output path's state under the names of a line deck, where the line is xdut and drives outbuf (xoutbuf)
+# alone, as .ic lines.
+proc loop::line_deck_output {output} {
+    set lines {}
+    foreach {node value} $output {
+        if {[regsub {^xdut\.xline\.} $node xdut. node] ||
+            [regsub {^xdut\.(comb[pn])$} $node {\1} node] ||
+            [regsub {^xdut\.xout\.} $node xoutbuf. node] || $node in {outp outn}} {
+            lappend lines ".ic v($node)=$value"
+        }
+    }
+    return [join $lines \n]
+}
+
 # A state run, then loop runs from its end; the enable and the stop count from the end of the rest.
 proc loop::state_for {dir name code vctrl behavioural model} {
-    if {"div8" in $behavioural} {
-        simulate ${name}_state [state_deck $dir ${name}_state $code $vctrl $behavioural $model]
-        return [read_state [file join $dir ${name}_state.ic]]
+    set output [expr {"div8" ni $behavioural}]
+    if {$output} {
+        lappend behavioural combiner outbuf div8 div4
     }
-    simulate ${name}_state [state_deck $dir ${name}_state $code $vctrl \
-        [concat $behavioural combiner outbuf div8 div4] $model]
-    variable output_ramps
-    foreach ramp $output_ramps {
-        set failed [catch {simulate ${name}_state [output_deck $dir ${name}_output $ramp]} message]
+    variable state_ramps
+    foreach ramp $state_ramps {
+        set failed [catch {simulate ${name}_state [state_deck $dir ${name}_state $code $vctrl $behavioural $model \
+            $ramp]} message]
         if {!$failed} break
-        puts "note: the output path's ramp [join $ramp /] failed: [lindex [split $message \n] 0]"
+        puts "note: the state ramp [join $ramp /] of $name failed: [lindex [split $message \n] 0]"
     }
     if {$failed} {
-        error "loop: no state of the output path: $message"
+        error "loop: no state for $name: $message"
     }
-    return [with_output [read_state [file join $dir ${name}_state.ic]] \
-        [read_state [file join $dir ${name}_output.ic]]]
+    set state [read_state [file join $dir ${name}_state.ic]]
+    if {$output} {
+        set state [with_output $state [output_state $dir]]
+    }
+    return $state
 }
 
 proc loop::run_from {dir name code vctrl state stop step enable behavioural model} {
@@ -1176,7 +1350,7 @@ proc loop::prepare {dir} {
         puts "note: the lock point of band $code lies outside the comparator window"
     }
 
-    set text [simulate line_state [line_state_deck $dir $code $voffset line_state]]
+    set text [simulate_line line_state [line_state_deck $dir $code $voffset line_state]]
     set swing [expr {[env SIGNOFF_VCC] - [spice::value $text state_vsw]}]
     if {$swing < 0.1} {
         error "loop: the swing reference did not start in the supply ramp of the line state run"

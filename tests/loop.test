@@ -181,6 +181,22 @@ test logic-2.2 {a pfd_en that never rises fails} -body {
 
 # BEHAVIOURAL SWAPS AND THE OUTPUT PATH
 # The combiner lives in line_combiner inside the line, so its swap needs copies of both under their own names.
+# The netlist's block is a flat extraction, which the combiner's instance names and nets split.
+set env(SIGNOFF_NETLIST) [file join $here cases extraction line_combiner.spice]
+
+test split-1.1 {the line's part keeps the stage and the tap wiring, the combiner's takes its devices and ports} -body {
+    lassign [loop::split_block] line combiner ports
+    list [lmap text $line {lindex $text 0}] [lmap text $combiner {lindex $text 0}] [llength $ports]
+} -result {{X1 Xst1_xq1 Xst1_xqt Xst1_xmp1 Cw0 Cw4} {X2 X3 Xcomb_xmuxa0_xq_xp Xcomb_xsel Xcload8_xq1 Cw1 Cw2 Cw3} 28}
+
+test split-1.2 {an instance's nets stop at its model} -body {
+    list [loop::device_nets {Xst1_xmp1 t1n vpg vcc vcc sg13_hv_pmos w=24u l=0.5u ng=6}] \
+        [loop::device_nets {Cw1 xcomb_b0p t0p 1.2e-16}] [loop::device_nets {.ends line_combiner}]
+} -result {{t1n vpg vcc vcc} {xcomb_b0p t0p} {}}
+
+test split-1.3 {the mode and output ports belong to the combiner alone} -body {
+    lindex [loop::combiner_instances] 1
+} -result {m0 m1 outp outn}
 
 test swap-1.1 {a behavioural combiner on the transistor line} -body {
     set text [loop::top_text {combiner outbuf div8 div4}]
@@ -188,8 +204,9 @@ test swap-1.1 {a behavioural combiner on the transistor line} -body {
     list [llength [lsearch -all $lines {.subckt line_combiner_mixed *}]] [llength [lsearch -all $lines {.subckt line_mixed *}]] \
         [lindex [lsearch -inline $lines {xcomb *}] end] [lindex [lsearch -inline $lines {xcload8 *}] end] \
         [lindex [lsearch -inline $lines {xlc *}] end] [lindex [lsearch -inline $lines {xline *}] end] \
-        [lindex [lsearch -inline $lines {xst1 *}] end] [lindex [lsearch -inline $lines {xout *}] end]
-} -result {1 1 combiner_b combiner_load_b line_combiner_mixed line_mixed stage outbuf_b}
+        [lindex [lsearch -inline $lines {Xst1_xq1 *}] end] [lindex [lsearch -inline $lines {xout *}] end] \
+        [llength [lsearch -all $lines {Xcomb_*}]] [llength [lsearch -all $lines {* xcomb_*}]]
+} -result {1 1 combiner_b combiner_load_b line_combiner_mixed line_mixed nx=1 outbuf_b 0 0}
 
 test swap-1.2 {the behavioural line holds its own combiner} -body {
     set lines [split [loop::top_text {line combiner outbuf div8 div4} "fit_code=3"] \n]
@@ -201,21 +218,27 @@ test swap-1.3 {the transistor deck keeps every block} -body {
     list [llength [lsearch -all $lines {*_mixed*}]] [llength [lsearch -all $lines {*_b}]]
 } -result {0 0}
 
-test output-1.1 {the output path nests the combiner as in the whole deck} -body {
+test output-1.1 {the output path nests the combiner's part as in the whole deck} -body {
     set lines [split [loop::output_lines] \n]
-    list [lindex [lsearch -inline $lines {xcomb *}] end] [lindex [lsearch -inline $lines {xcload8 *}] end] \
+    list [lindex [lsearch -inline $lines {Xcomb_xsel *}] 0] [lindex [lsearch -inline $lines {Cw2 *}] 2] \
+        [lindex [lsearch -inline $lines {Cw1 *}] 2] [llength [lsearch -all $lines {Xst1*}]] \
         [lindex [lsearch -inline $lines {xlc *}] end] [lindex [lsearch -inline $lines {xline *}] end] \
         [lindex [lsearch -inline $lines {xout *}] end] [lindex [lsearch -inline $lines {xdiv8 *}] end] \
         [lindex [lsearch -inline $lines {xconvmon *}] end] [lindex [lsearch -inline $lines {xdiv4 *}] end] \
-        [llength [lsearch -all $lines {cw_comb*}]] [llength [lsearch -all $lines {xst*}]]
-} -result {combiner combiner_load output_line_combiner output_line outbuf div8 c2c div4 2 0}
+        [llength [lsearch -all $lines {cw_comb*}]]
+} -result {Xcomb_xsel gnd t0p 0 line_combiner_output output_line outbuf div8 c2c div4 2}
 
 test output-1.2 {the output path's nodes replace those of the state run, the line's stay} -body {
-    loop::with_output {xdut.xline.xlc.xcomb.s 1 xdut.xline.xlc.xst1.tail 2 xdut.combp 3 xdut.t0p 4 xdut.xout.fp 5
+    loop::with_output {xdut.xline.xlc.xcomb.s 1 xdut.xline.xlc.xst1_tail 2 xdut.combp 3 xdut.t0p 4 xdut.xout.fp 5
         xdut.xconvref.op 6 outp 7 vctrl 8} \
-        {xdut.xline.xlc.xcomb.b0p 11 xdut.xline.xlc.xcload8.bp 12 xdut.combp 13 xdut.t0p 14 xdut.xout.fp 15
+        {xdut.xline.xlc.xcomb_b0p 11 xdut.xline.xlc.xcload8_tail 12 xdut.combp 13 xdut.t0p 14 xdut.xout.fp 15
         outp 17 xdut.d8p 18}
-} -result {xdut.xline.xlc.xst1.tail 2 xdut.t0p 4 xdut.xconvref.op 6 vctrl 8 xdut.xline.xlc.xcomb.b0p 11 xdut.xline.xlc.xcload8.bp 12 xdut.combp 13 xdut.xout.fp 15 outp 17 xdut.d8p 18}
+} -result {xdut.xline.xlc.xst1_tail 2 xdut.t0p 4 xdut.xconvref.op 6 vctrl 8 xdut.xline.xlc.xcomb_b0p 11 xdut.xline.xlc.xcload8_tail 12 xdut.combp 13 xdut.xout.fp 15 outp 17 xdut.d8p 18}
+
+test output-1.3 {line decks take the output path's state under their own names} -body {
+    loop::line_deck_output {xdut.xline.xlc.xcomb_b0p 11 xdut.combp 13 xdut.xout.fp 15 outp 17 xdut.d8p 18
+        xdut.xdiv8.q 19}
+} -result ".ic v(xdut.xlc.xcomb_b0p)=11\n.ic v(combp)=13\n.ic v(xoutbuf.fp)=15\n.ic v(outp)=17"
 
 test state-1.1 {the line state keeps the line's nodes and drops the behavioural combiner's and the output's} -body {
     set path [makeFile ".ic v(xdut.xlc.xst1.tail)=0.8\n.ic v(xdut.xlc.xcomb.s)=0.3\n.ic v(combp)=2.5\n.ic v(xoutbuf.fp)=1.6\n.ic v(t0p)=2.3\n.ic v(xdut.xbias.vsw)=2.25" state.ic]

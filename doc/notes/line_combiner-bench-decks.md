@@ -23,7 +23,7 @@ At ss the line bench's bandwidth deck found no operating point with the 1 Tohm s
 
 ## Line state of the loop bench
 
-The loop bench's line state deck ramps the supplies for 1.3 us, and the band search and the bias run start from its end state. With the combiner in the line it lost the solution at 0.5 ns steps (a NaN at 0.69 us in a combiner HBT), and at 0.1 ns in some bands too (a NaN in the bias HBTs near 1 us). The state runs of the whole deck had met the same fault and take the combiner behavioural, so the line state ramp now does the same, with the line and its block copied as line_mixed and line_combiner_mixed. The combiner's nodes and the output's are left out of the state, and each deck that starts from it solves them in its own operating point.
+The loop bench's line state deck ramps the supplies for 1.3 us, and the band search and the bias run start from its end state. With the combiner in the line it lost the solution at 0.5 ns steps (a NaN at 0.69 us in a combiner HBT), and at 0.1 ns in some bands too (a NaN in the bias HBTs near 1 us). The state runs of the whole deck had met the same fault and take the combiner behavioural, so the line state ramp now does the same, with the line and its block copied as line_mixed and line_combiner_mixed (on the extraction, the block's copy is its line part, as line_combiner-extracted-state.md describes). The combiner's nodes and the output's are left out of the state, and each deck that starts from it solves them in its own operating point.
 
 The band search trials and the bias run then solve the combiner in their own operating points. At tt each trial lost it at 1 Tohm after about 60 s and was served at 10 Gohm by true gmin stepping, so the search took 475 CPU seconds against 80 before. Each trial now starts from the aid that served the last one, and each line deck from the shunt that served the last one.
 
