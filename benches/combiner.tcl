@@ -260,7 +260,7 @@ proc combiner::run {name code vctrl mode} {
         incr step_retries
         set text [spice::simulate $deck [deck_body $name $code $vctrl $mode [expr {$step / 2}] $stop $saves] $attempts]
     }
-    dict set served $kind [serving_aid $deck $attempts $first]
+    dict set served $kind [spice::served_aid $deck $attempts $first]
     set data [measure::read_wrdata [file join $dir $name.dat]]
 
     # A search step in a band too slow to pass the reference finds no delay, and the search moves up a band.
@@ -291,20 +291,6 @@ proc combiner::output {result} {
         set falls [measure::between [edges $data out fall] [lindex $rises 0] [lindex $rises end]]
         return [list [expr {1e-9 * [measure::frequency $rises]}] [measure::duty_worst $rises $falls]]
     }
-}
-
-# The aid that the deck was last written with, which is the one that served it.
-proc combiner::serving_aid {deck attempts fallback} {
-    set file [open $deck]
-    set text [read $file]
-    close $file
-    set nodeset "\n.include [file join [file dirname $deck] nodeset.inc]"
-    foreach aid $attempts {
-        if {[string first "\n[string map [list @NODESET@ $nodeset] $aid]\n" $text] >= 0} {
-            return $aid
-        }
-    }
-    return $fallback
 }
 
 # Slope of the delay over vctrl through two points {vctrl delay}, or the fallback where they give none that

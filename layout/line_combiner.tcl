@@ -440,24 +440,32 @@ proc cell_stage {} {
     label_ports {inp inn outp outn vpg vtb vcc gnd} $table [expr {$right - 0.6}]
 }
 
+# Devices placed left to right from x, each {name placer arguments gap}. Returns the terminals of each by
+# name, the row's right edge and its top.
+proc place_row {devices x} {
+    set placed [dict create]
+    set top 0
+    foreach device $devices {
+        lassign $device name placer arguments gap
+        set x [expr {$x + $gap}]
+        set terminals [$placer $name {*}$arguments $x 0]
+        dict set placed $name $terminals
+        set x [right_of $terminals 1.0]
+        set top [expr {max($top, [lindex [dict get $terminals bbox] 3])}]
+    }
+    return [list $placed [expr {$x + 1.0}] $top]
+}
+
 # Generic leaf: devices placed left to right, each {name placer arguments gap}, then every
 # {name terminal net side} hooked to its track. Nets in joins get a metal4 riser at the left edge.
 proc build_leaf {cell devices wiring above below joins ports} {
     start_cell $cell
     set x [expr {1.0 + 0.8 * [llength $joins]}]
-    set top 0
-    foreach device $devices {
-        lassign $device name placer arguments gap
-        set x [expr {$x + $gap}]
-        set placed($name) [$placer $name {*}$arguments $x 0]
-        set x [right_of $placed($name) 1.0]
-        set top [expr {max($top, [lindex [dict get $placed($name) bbox] 3])}]
-    }
-    set right [expr {$x + 1.0}]
+    lassign [place_row $devices $x] placed right top
     set table [tracks 0 $right $above $below 0 [expr {$top + 0.5}]]
     foreach connection $wiring {
         lassign $connection name terminal net side
-        hookup [dict get $placed($name) $terminal] $net $table $side
+        hookup [dict get $placed $name $terminal] $net $table $side
     }
     set x 0.6
     foreach net $joins {
@@ -522,15 +530,7 @@ proc build_leaf_trimmed {cell devices wiring above below joins ports} {
     global track_width leaf_span leaf_risers
     start_cell $cell
     set x 1.0
-    set top 0
-    foreach device $devices {
-        lassign $device name placer arguments gap
-        set x [expr {$x + $gap}]
-        set placed($name) [$placer $name {*}$arguments $x 0]
-        set x [right_of $placed($name) 1.0]
-        set top [expr {max($top, [lindex [dict get $placed($name) bbox] 3])}]
-    }
-    set right [expr {$x + 1.0}]
+    lassign [place_row $devices $x] placed right top
     set table [track_heights $above $below 0 [expr {$top + 0.5}]]
 
     # Drops
@@ -538,7 +538,7 @@ proc build_leaf_trimmed {cell devices wiring above below joins ports} {
     set drops {}
     foreach connection $wiring {
         lassign $connection name terminal net side
-        set point [dict get $placed($name) $terminal]
+        set point [dict get $placed $name $terminal]
         set y [hookup_height $point $net $table $side]
         set spans [widen_span $spans [list $net $y] [lindex $point 1]]
         dict lappend drops $net [lindex $point 1]

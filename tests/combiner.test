@@ -147,12 +147,12 @@ proc deck_with {aid} {
 test aid-1.1 {the nodeset aid is told from the plain one} -body {
     set plain {.option klu rshunt=1e10}
     set nodeset {.option klu rshunt=1e10 @NODESET@}
-    list [combiner::serving_aid [deck_with $nodeset] $combiner::aids none] \
-        [combiner::serving_aid [deck_with $plain] $combiner::aids none]
+    list [spice::served_aid [deck_with $nodeset] $combiner::aids none] \
+        [spice::served_aid [deck_with $plain] $combiner::aids none]
 } -result {{.option klu rshunt=1e10 @NODESET@} {.option klu rshunt=1e10}}
 
 test aid-1.2 {a deck with no aid of the list keeps the fallback} -body {
-    combiner::serving_aid [deck_with {.option gmin=1e-12}] $combiner::aids none
+    spice::served_aid [deck_with {.option gmin=1e-12}] $combiner::aids none
 } -result none
 
 # SEARCH START
