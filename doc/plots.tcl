@@ -51,7 +51,7 @@ plot '$loop' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 title 'erro
 gnuplot "
 set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out tuning_tt.png]'
-set title 'Line delay against vctrl for each band at tt (schematic)'
+set title 'Line delay against vctrl for each band at tt (extracted line and combiner)'
 set xlabel 'vctrl (V)'
 set ylabel 'line delay t8 - t0 (ns)'
 set grid

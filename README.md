@@ -6,8 +6,8 @@ on-chip edge-count monitor. An eight-stage CML delay line on npn13G2 is locked t
 CML combiner builds 0.8, 1.6 or 3.2 GHz from the rising crossings of its taps.
 
 The line is ratio-set. The stage swing, the v2i range and the comparator window all come from one PTAT unit
-current through matched rppd resistors, and the stage delay is an rppd times a MIM capacitor, so the
-reference's temperature slope cancels. Within a band vctrl moves the delay by a bounded amount, so a loop
+current through matched rppd resistors, and the stage delay is an rppd times the node capacitance, which
+in the drawn line is the tap wiring itself, so the reference's temperature slope cancels. Within a band vctrl moves the delay by a bounded amount, so a loop
 closed in the searched band cannot reach half or twice the period.
 
 ```
@@ -23,39 +23,50 @@ rtl/titdll_logic: clk_ref ÷ 8, bias wait, band search, lock and loss of lock, d
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit f6204dc, eight
-cores), each from the bench named beside it. "schematic" means transistor-level ngspice runs of the
-hand-written netlists in `circuits/` with junction areas and estimated wire loads; "model" means the
-behavioural model (`model/`: the Verilog-A line fitted at the corner, XSPICE blocks, the logic of `rtl/` in
-d_cosim); "settling run" means the fitted behavioural line, combiner and dividers with transistor converters,
-detector, pump and comparator and the logic in d_cosim; "transistor cycles" means ten reference cycles of the
-whole transistor deck. Nothing is extracted yet. tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and
-2.375 V with the slow bipolar, resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit b6eb1c0, eight
+cores), each from the bench named beside it. "extraction" means transistor-level ngspice runs in which the
+drawn line and combiner is its capacitance extraction (`make layout`) and every other block its hand-written
+netlist in `circuits/` with junction areas and estimated wire loads; "schematic" means runs of those
+netlists alone; "model" means the behavioural model (`model/`: the Verilog-A line fitted at the corner,
+XSPICE blocks, the logic of `rtl/` in d_cosim); "settling run" means the fitted behavioural line, combiner
+and dividers with transistor converters, detector, pump and comparator and the logic in d_cosim; "transistor
+cycles" means ten reference cycles of the whole transistor deck with the extracted block. tt is 27 °C at 1.2 V
+and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and MIM models, ff −40 °C at
+1.26 V and 2.625 V with the fast ones.
+
+In that run `signoff run signoff/line_combiner.toml` ended SIGNOFF PASS with its planted layout fault caught,
+and `signoff run signoff/titdll.toml` ended SIGNOFF FAIL on one row, the model agreement at ss, which was not
+yet listed and now stands in `signoff/pending` with its cause; every other row that failed was listed, and
+the three planted faults of `tests/faults` were caught. After that run only the layout script's leaf placement
+(moved into one procedure, the GDS compared equal), the combiner bench's copy of `spice::served_aid`, the
+pending list, the plots and this file changed.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| lowest reference in the window (MHz) | ≤ 760 | 476.5 | 432.4 | 535.0 | line, schematic |
-| highest reference in the window (MHz) | ≥ 840 | 1169 | 996.3 | 1343 | line, schematic |
-| overlap of adjacent bands | ≥ 0.333 | 0.494 | 0.418 | 0.516 | line, schematic |
-| tuning within a band (%) | ≤ 30 | 20.9 | 17.5 | 23.1 | line, schematic |
-| vctrl-to-delay bandwidth (MHz) | ≥ 60 | 167 | 139 | 187 | line, schematic (own row) |
-| band searched at vmid, vctrl of lock at 800 MHz | | 3, 0.635 V | 6, 0.609 V | 2, 0.571 V | loop, schematic |
-| phase error the loop starts from (ps) | ≥ 100 | 125.9 | 125.6 | 125.7 | loop, settling run |
-| reference cycles in lock at the end (±20 ps) | ≥ 20 | 26 | 25 | 31 | loop, settling run |
+| drawn block: DRC errors, LVS, area | 0, match | 0, match, 206,750 µm² | | | line_combiner.toml, layout |
+| drawn block: 3.2 GHz duty at its own lock point (%) | 45 to 55 | 47.58 | 45.52 | 48.03 | drawn, extraction |
+| lowest reference in the window (MHz) | ≤ 760 | 481.8 | 445.9 | 522.0 | line, extraction |
+| highest reference in the window (MHz) | ≥ 840 | 1177.9 | 1038.1 | 1298.9 | line, extraction |
+| overlap of adjacent bands | ≥ 0.333 | 0.465 | 0.412 | 0.479 | line, extraction |
+| tuning within a band (%) | ≤ 30 | 20.9 | 18.0 | 22.4 | line, extraction |
+| vctrl-to-delay bandwidth (MHz) | ≥ 60 | 95.7 | 80.7 | 107.5 | line, extraction (own row) |
+| band and vctrl of lock at 800 MHz | | 3, 0.605 V | 5, 0.608 V | 2, 0.579 V | loop, extraction |
+| phase error the loop starts from (ps) | ≥ 100 | 125.0 | 125.1 | 125.3 | loop, settling run |
+| reference cycles in lock at the end (±20 ps) | ≥ 20 | 22 | 22 | 23 | loop, settling run |
 | 4x edges in ten transistor cycles | 40 | 40 | 40 | 40 | loop, transistor cycles (own row) |
 | sign of the correction | 1 | 1 | 1 | 1 | loop, transistor cycles (own row) |
-| step the cycles start from, against the fitted e_s (ps) | ≥ 6 (bench check) | −14.0 | −11.3 | −18.2 | loop, transistor cycles |
-| static phase error, fitted e_s (ps) | ≤ 20 | 1.77 | 1.11 | 2.48 | loop, transistor cycles |
-| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 10.01 | 9.66 | 14.01 | loop, transistor cycles |
-| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 45.03 | 38.02 | 54.98 | loop, transistor cycles |
-| correction a cycle, transistors and model (%) | | 13.32, 11.16 | 11.02, 9.82 | 15.71, 13.63 | loop, transistor cycles and model |
-| model against transistors, correction a cycle (%) | ≤ 20 | 16.2 | 10.9 | 13.3 | loop, transistor cycles against the model |
-| loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 14.1 to 15.1 | 10.6 to 11.8 | 17.3 to 18.5 | fit, schematic blocks |
-| loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | 8.1 to 15.2 | 7.0 to 11.8 | 10.4 to 20.2 | fit (own row), unmet |
-| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 45.37 to 54.06 | 42.28 to 55.07 | 46.24 to 53.68 | combiner, schematic, unmet at ss |
-| 3.2 GHz duty without mismatch, T − 8 ps to T + 8 ps (%) | | 48.53 | 48.05 | 48.54 | combiner, schematic |
-| 0.8 GHz duty without mismatch (%) | | 50.83 | 50.97 | 50.73 | combiner, schematic |
-| output in 1x, 2x, 4x at 800 MHz (GHz) | ±0.5 % | 0.800, 1.600, 3.202 | 0.800, 1.600, 3.202 | 0.800, 1.600, 3.201 | combiner, schematic |
+| step the cycles start from, against the fitted e_s (ps) | ≥ 6 (bench check) | −13.5 | −16.9 | −13.5 | loop, transistor cycles |
+| static phase error, fitted e_s (ps) | ≤ 20 | 4.34 | 5.35 | 4.55 | loop, transistor cycles |
+| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 6.27 | 6.99 | 7.15 | loop, transistor cycles |
+| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 50.15 | 41.36 | 62.02 | loop, transistor cycles |
+| correction a cycle, transistors and model (%) | | 8.47, 9.97 | 5.04, 7.14 | 12.50, 12.02 | loop, transistor cycles and model |
+| model against transistors, correction a cycle (%) | ≤ 20 | 17.79 | 41.86 | 3.83 | loop, unmet at ss |
+| loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 12.7 to 14.1 | 8.9 to 10.3 | 16.6 to 17.9 | fit, extraction |
+| loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | 8.2 to 14.5 | 5.0 to 9.9 | 10.9 to 18.5 | fit (own row), unmet at ss |
+| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 40.68 to 54.30 | 36.18 to 42.71 | 41.97 to 53.96 | combiner, extraction, unmet (**) |
+| 3.2 GHz duty without mismatch, T − 8 ps to T + 8 ps (%) | | 46.37 | 44.55 | 46.77 | combiner, extraction |
+| 0.8 GHz duty without mismatch (%) | | 51.01 | 51.09 | 50.95 | combiner, extraction |
+| output in 1x, 2x, 4x at 800 MHz (GHz) | ±0.5 % | 0.800, 1.600, 3.201 | 0.800, 1.600, 3.201 | 0.800, 1.600, 3.201 | combiner, extraction |
 | PFD reset loop at 840 MHz (ns) | < 0.6 | 0.375 | 0.520 | 0.272 | pfd, schematic (own row) |
 | lock window edges, early and late (ps) | 30 to 100 | 65, 63 | 83, 79 | 45, 41 | pfd, schematic (own rows) |
 | wrong-sign net charge at ±0.05, 0.1, 0.4 T | 0 | 0 | 0 | 0 | pfd, schematic (own row) |
@@ -63,12 +74,12 @@ whole transistor deck. Nothing is extracted yet. tt is 27 °C at 1.2 V and 2.5 V
 | pump headroom above saturation (mV) | ≥ 20 | 199.6 | 34.4 | 275.8 | pfd, schematic (own row) |
 | monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | 31.9992 | 31.9993 | divider, schematic |
 | comparator trips, low and high side, at −40 and 125 °C | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | comparator, schematic |
-| lock flag after reset release at 760, 800, 840 MHz (µs) | ≤ 5 | 2.28, 2.14, 2.05 | 2.25, 2.14, 2.04 | 2.28, 2.16, 2.06 | model |
+| lock flag after reset release, worst of 760, 800, 840 MHz (µs) | ≤ 5 | 2.064 | 2.035 | 2.064 | model |
 | lock flag falls through the −40 to 125 °C ramp and back | 0 | 0 | 0 | 0 | model |
-| phase error through the ramp (ps) | ≤ 40 | 2.9 | 3.7 | 4.3 | model (*) |
+| phase error through the ramp (ps) | ≤ 40 | 2.9 | 2.3 | 4.3 | model (*) |
 | monitor count in 1x, 2x, 4x | 64, 128, 256 ± 1 | 64, 128, 256 | 64, 128, 256 | 64, 128, 256 | model |
 | monitor flag, every mode clean | 0 | 0 | 0 | 0 | model |
-| monitor flag, each of 16 stuck taps at 49.5 and 50.5 % duty | 1 | 1 in all 32 | 1 in all 32 | 1 in all 32 | model |
+| monitor flag, each of 16 stuck taps at 49.5 and 50.5 % duty | 1 | 1 | 1 | 1 | model |
 | monitor flag with a dead output | 1 | 1 | 1 | 1 | model (own row) |
 | 1.4 GHz reference: cal_fail, lock | 1, 0 | 1, 0 | 1, 0 | 1, 0 | model (own rows) |
 | logic bench: failed checks, cases | 0, ≥ 6 | 0, 31 | | | logic, RTL in Verilator |
@@ -77,19 +88,20 @@ whole transistor deck. Nothing is extracted yet. tt is 27 °C at 1.2 V and 2.5 V
 (*) The ramp error is the largest phase error the model's detector saw outside the 200 ns after each band
 step, plus the 0.5 ps to which the line model times the compared crossings (doc/notes/model-run-time.md).
 
+(**) Five samples at each corner; the sixth found no lock band at every corner, with about 90 mV of offset
+on t8. The drawn block's duty without mismatch is the row of its own configuration above; the combiner
+bench's nominal reads lower because its lock runs sit at T − 8 ps to T + 8 ps (doc/notes/combiner-duty-attempts.md,
+doc/notes/line_combiner-pulse-swing.md).
+
+The drawn block is 390 by 530 µm. Its taps carry about 80 fF of wiring each, evened out to 0.4 fF on total
+plus p to n capacitance, and that wiring is the stage's node capacitance (doc/notes/line_combiner-tap-loads.md).
 The ten transistor cycles start with the line 10 ps short of the lock point on the lock band's curve, and the
 bench fails when the step from their first fitted cycle to the fitted static error is under 6 ps. The model
-side of the agreement is the behavioural model of bench model started at the transistor cycles' first error;
-at one vctrl its line card sits 22 to 55 ps away from the whole deck's line (doc/notes/model-step-response.md).
-In the settling run the logic closes the loop on the band override after a bias wait of one cycle; its lock
-flag needs 16 clk_div8 cycles in the window and is still low at the end of the run.
+side of the agreement is the behavioural model of bench model started at the transistor cycles' first error.
 
 Every figure that is not met, and every part of the specification that is not built, is listed with its
-reason in `signoff/pending`: the duty at ss (four attempts), the bandwidth over the window edges (five
-attempts at the v2i), the noise budget, the logic's flow, the layout, the datasheet, sweeps and crossings. In
-that run `signoff run` caught each of the three planted faults of `tests/faults` (half the pump bias copy,
-which drops the loop bandwidth at ss; the divide-by-four's second flop on the wrong clock; an inward
-comparator trip at code 0 taken as a failed calibration).
+reason in `signoff/pending`: the duty on the extraction, the bandwidth over the window edges, the model
+agreement at ss, CI time, the noise budget, the logic's flow, the datasheet, sweeps and crossings.
 
 ## Use
 
@@ -100,6 +112,11 @@ Two commands do all the set-up and work on a fresh machine of this kind:
 | `make loop` | the loop bench at the typical corner (band search, settling run, ten transistor cycles) |
 | `make test` | the tests of the measurement scripts, the benches' procedures and the netlists (`tests/all.tcl`) |
 
+`make layout` draws the line and combiner in Magic (`layout/line_combiner.tcl`), writes
+`build/layout/line_combiner.gds`, extracts it and writes the netlist that every bench holding the line
+simulates (`layout/extraction.tcl` joins Magic's MOS fingers and drops the rppd body nodes); every bench
+target runs it first. `make gds` only draws.
+
 Both run `.ci/setup` first, which installs what is missing, as `.ci/run` does. `make line`, `make pfd`,
 `make combiner`, `make divider`, `make comparator`, `make fit`, `make model`, `make logic` and `make reset` run
 one bench at one corner (`CORNER=ss` for another). `make loop-whole CORNER=ss` runs the whole transistor loop
@@ -109,31 +126,34 @@ whose figures print as `closure_*` so that no row is judged on them, and `make p
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches at every
 corner and holds each figure to the limits of the specification, which are in `signoff/titdll.limits.toml`.
 `make signoff` runs it whole. The last line of its output is the verdict, and only SIGNOFF PASS is signed
-off. It also needs ngspice 45, OpenVAF, Icarus Verilog, Verilator, Yosys, the ihp-sg13g2 kit under
-`PDK_ROOT`, and tclsh with tcllib and gnuplot, which `.ci/setup` installs or checks.
+off. `signoff/line_combiner.toml` signs off the drawn block alone (DRC, LVS, its extraction and the duty row
+of `signoff/line_combiner.limits.toml`). It also needs ngspice 45, OpenVAF, Icarus Verilog, Verilator, Yosys,
+Magic, Netgen, KLayout, the ihp-sg13g2 kit under `PDK_ROOT`, and tclsh with tcllib and gnuplot, which
+`.ci/setup` installs or checks.
 
 ## Run time
 
-Minutes of each bench from the same CI run, as the wall time of its single-threaded runs on eight fully loaded
+Minutes of each bench from the same CI run, as the wall time of its single-threaded runs on eight loaded
 cores, which is close to their CPU time:
 
 | Bench | a run at tt | all runs at tt, ss and ff |
 |---|---|---|
-| line | 3.7 | 11.9 |
-| loop | 20.1 | 61.0 |
-| combiner | 3.4 without mismatch, 1.2 to 2.0 a sample | 41.8 (21 runs) |
-| pfd | 1.3 | 4.7 |
-| fit | 2.3 | 7.7 |
-| model | 11.9 | 35.8 |
-| divider | 0.6 | 1.5 |
-| comparator | 0.7 for both temperatures | 2.2 |
-| logic, reset | 0.6 | 0.6 |
+| line | 6.1 | 20.3 |
+| loop | 22.1 | 73.1 |
+| combiner | 2.3 without mismatch, 1.1 to 2.5 a sample | 33.7 (21 runs) |
+| pfd | 0.9 | 3.5 |
+| fit | 3.1 | 20.6 |
+| model | 12.4 | 48.4 |
+| divider | 0.3 | 1.2 |
+| comparator | 0.7 for both temperatures | 1.8 |
+| logic, reset | 0.5 | 0.5 |
+| drawn (signoff/line_combiner.toml) | 1.4 | 4.5 |
 
-The whole CI run took 30 minutes of wall time and 175 CPU minutes (user and system time of all that
-`.ci/run` ran, which it prints at its end), within the 200 CPU minutes that CI may take on a machine of two
-cores; the three planted faults took 3.9 minutes of wall time of that. The loop bench, at about 20 minutes a
-corner, sets the wall time: its settling run with the logic takes about 6 and its ten transistor cycles
-about 7 (doc/results/loop-split.md).
+The whole CI run took 49.5 minutes of wall time and 229 CPU minutes (user and system time of all that
+`.ci/run` ran, which it prints at its end), over the 200 CPU minutes that CI may take on a machine of two
+cores; the four planted faults took about 14 minutes of wall time of that. Every bench that holds the line now simulates the extracted block, whose combiner switches at 3.2 GHz
+in every deck, and the line, fit, model and loop benches each grew by a half or more against the schematic;
+CI time stands in `signoff/pending`.
 
 ## Files
 
@@ -141,8 +161,9 @@ about 7 (doc/results/loop-split.md).
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices; `line.sp` and `titdll.sp` are the levels above the leaves, and `titdll.sp` also holds the top `titdll` with the register ports |
 | `rtl/` | the logic in SystemVerilog: sequencer, monitor, registers, synchronisers |
+| `layout/` | the Magic script of the drawn line and combiner, the reduction of its extraction and the generator of its tap trims |
 | `model/` | the behavioural model: the Verilog-A line, XSPICE detector, pump, comparator, combiner and dividers, and the d_cosim view of the logic |
 | `benches/` | the ngspice decks and Tcl benches, the measurement library `measure.tcl`, the shared ngspice procedure `spice.tcl` and the behavioural blocks of the settling run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of titdll and of the drawn block, the locked limits and the pending list |
 | `tests/` | tests of the measurements, bench procedures and netlists; the logic benches in `tests/logic`, planted faults in `tests/faults`, test inputs in `tests/cases` |
 | `doc/` | the design review, design notes in `doc/notes`, recorded long runs in `doc/results`, plots and their script |
