@@ -37,9 +37,11 @@ and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and 
 In that run `signoff run signoff/line_combiner.toml` ended SIGNOFF PASS with its planted layout fault caught,
 and `signoff run signoff/titdll.toml` ended SIGNOFF FAIL on one row, the model agreement at ss, which was not
 yet listed and now stands in `signoff/pending` with its cause; every other row that failed was listed, and
-the three planted faults of `tests/faults` were caught. After that run only the layout script's leaf placement
+the three planted faults of `tests/faults` were caught. After that run the layout script's leaf placement
 (moved into one procedure, the GDS compared equal), the combiner bench's copy of `spice::served_aid`, the
-pending list, the plots and this file changed.
+pending list, the plots and this file changed, and `circuits/line.sp` gave the converter-side wire estimate
+of 5 fF to every tap, where it had given it to t0, t3 and t8 alone; the drawn bench at tt read 47.59 % after
+that change (`signoff sim signoff/line_combiner.toml drawn --corner tt`), against 47.58 % in the CI run.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
