@@ -42,9 +42,10 @@ namespace eval line {
 }
 
 # LOADS
-# The taps carry the real combiner inside line_combiner and one converter input each, and the combiner output
-# drives outbuf. div8, its other load, is left out, because its HBTs stall ngspice at the 25 to 33 ps steps of
-# these decks (doc/notes/divider-vbic-timestep.md) and four CML levels lie between it and the taps.
+# The taps carry the combiner inside line_combiner (its line view on the extraction) and one converter input
+# each; on the schematic block the combiner output drives outbuf. div8, its other load, is left out, because
+# its HBTs stall ngspice at the 25 to 33 ps steps of these decks (doc/notes/divider-vbic-timestep.md) and four
+# CML levels lie between it and the taps.
 proc line::loads {} {
     set netlist [subckts [env SIGNOFF_NETLIST]]
     foreach cell {c2c_load outbuf} {
@@ -56,8 +57,110 @@ proc line::loads {} {
     for {set tap 0} {$tap <= 8} {incr tap} {
         append text "xconverter_$tap t${tap}p t${tap}n vcc 0 c2c_load\n"
     }
-    append text "xoutbuf combp combn outp outn vcc 0 outbuf\ncloadp outp 0 150f\ncloadn outn 0 150f\n"
+    variable view_whole
+    view
+    if {$view_whole} {
+        append text "xoutbuf combp combn outp outn vcc 0 outbuf\ncloadp outp 0 150f\ncloadn outn 0 150f\n"
+    }
     return $text
+}
+
+# LINE VIEW OF THE EXTRACTED BLOCK
+# A line deck measures the line and what loads its taps. In the extracted block the combiner reaches a tap
+# through its input pair (tap on the base) and, one level on, through the tap muxes on that pair's collectors.
+# The followers, the pulse and OR gates and the output XOR lie two levels and more from any tap, yet they hold
+# most of the block's HBTs and switch at 3.2 GHz. The view keeps every device and wiring capacitor of the line,
+# the input pairs, the muxes and the bias and mode decode, and the load resistors of the block's output; it
+# drops the devices that reach a net of the later levels, and a wiring capacitor from a kept net to a dropped
+# one goes to ground at its dropped end. doc/notes/line_combiner-line-view.md compares it with the whole block,
+# which TITDLL_LINE_WHOLE=1 puts back. The schematic block (an instance of combiner inside line_combiner) is
+# passed on whole.
+namespace eval line {
+    variable view_pattern {^(xcomb_x(shift|pulse|or)\S*|xcomb_[ac][0-9]+l[pn]|xcomb_p[0-9]+l?[pn]|xcomb_q[0-9]+l?[pn])$}
+    variable view_path ""
+    variable view_whole 0
+}
+
+proc line::view_nets {fields} {
+    if {[string match -nocase c* [lindex $fields 0]]} {
+        return [lrange $fields 1 2]
+    }
+    set last [expr {[llength $fields] - 1}]
+    while {$last > 0 && [string first = [lindex $fields $last]] >= 0} {
+        incr last -1
+    }
+    return [lrange $fields 1 [expr {$last - 1}]]
+}
+
+proc line::view_body {lines} {
+    variable view_pattern
+    set kept {}
+    set dropped {devices 0 capacitors 0}
+    set grounded 0
+    foreach text $lines {
+        set fields [regexp -all -inline {\S+} $text]
+        if {![llength $fields] || [string match {\**} [lindex $fields 0]]} {
+            lappend kept $text
+            continue
+        }
+        set nets [view_nets $fields]
+        set far [lmap net $nets {regexp -nocase $view_pattern $net}]
+        if {![tcl::mathfunc::max 0 {*}$far]} {
+            lappend kept $text
+        } elseif {[string match -nocase c* [lindex $fields 0]] && [tcl::mathfunc::min {*}$far] == 0} {
+            lset fields [expr {[lindex $far 0] ? 1 : 2}] gnd
+            lappend kept [join $fields]
+            incr grounded
+        } else {
+            dict incr dropped [expr {[string match -nocase c* [lindex $fields 0]] ? "capacitors" : "devices"}]
+        }
+    }
+    return [list $kept $dropped $grounded]
+}
+
+# The netlist of the line decks: SIGNOFF_NETLIST with line_combiner's body replaced by the view, written once
+# a run into the run folder.
+proc line::view {} {
+    variable view_path
+    variable view_whole
+    if {$view_path ne ""} {
+        return $view_path
+    }
+    set source [env SIGNOFF_NETLIST]
+    set file [open $source]
+    set lines [split [read $file] \n]
+    close $file
+    set start [lsearch -regexp $lines {(?i)^\s*\.subckt\s+line_combiner\s}]
+    set end [lsearch -start [expr {$start + 1}] -regexp $lines {(?i)^\s*\.ends}]
+    if {$start < 0 || $end < 0} {
+        error "line: no subcircuit line_combiner in $source"
+    }
+    set body [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]
+    if {[lsearch -regexp $body {(?i)^\s*x\S*\s.*\scombiner\s*$}] >= 0} {
+        set view_whole 1
+        set view_path $source
+        puts "note: line_combiner is the schematic here, so the line decks hold its whole combiner"
+        return $view_path
+    }
+    if {[info exists ::env(TITDLL_LINE_WHOLE)] && $::env(TITDLL_LINE_WHOLE)} {
+        set view_whole 1
+        set view_path $source
+        puts "note: TITDLL_LINE_WHOLE is set, so the line decks hold the whole extracted line_combiner"
+        return $view_path
+    }
+    lassign [view_body $body] kept dropped grounded
+    if {[dict get $dropped devices] == 0} {
+        error "line: the line view of $source dropped no device; its net names are not those of the extraction"
+    }
+    set view_path [file join [env SIGNOFF_DIR] line_view.spice]
+    set file [open $view_path w]
+    puts $file "* $source with the line view of line_combiner, written by benches/line.tcl (line::view)"
+    puts $file [join [concat [lrange $lines 0 $start] $kept [lrange $lines $end end]] \n]
+    close $file
+    puts "note: the line decks hold the line view of the extracted line_combiner ([dict get $dropped devices]\
+          devices past the combiner's muxes and [dict get $dropped capacitors] wiring capacitors among them\
+          dropped, $grounded wiring capacitors grounded at their far end)"
+    return $view_path
 }
 
 # Mode pins m1m0: 10 for 4x, 01 for 2x, 00 for 1x.
@@ -104,6 +207,8 @@ proc line::head {title code vctrl_source {with_loads 1}} {
     if {"line_combiner" ni [subckts [env SIGNOFF_NETLIST]]} {
         error "line: the cell line_combiner is not in the netlist"
     }
+    set netlist [view]
+    set load_lines [expr {$with_loads ? [loads] : ""}]
     variable reference
     if {$reference eq ""} {
         set sources "vrefp srcp 0 pulse($low $high 0 $edge $edge $width $period)
@@ -115,7 +220,7 @@ rsrcn srcn refn 50"
     }
     return "$title
 .include [env SIGNOFF_HEADER]
-.include [env SIGNOFF_NETLIST]
+.include $netlist
 .include [file join $root circuits line.sp]
 vvcc vcc 0 $vcc
 vvdd vdd 0 $vdd
@@ -127,7 +232,7 @@ vctl vctrl 0 $vctrl_source
 vibp ibp 0 $ibp_volts
 [mode_sources 4x]
 xdut refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
-[expr {$with_loads ? [loads] : ""}]"
+$load_lines"
 }
 
 # Each half of the ramp lasts 13 reference periods (16.25 ns in band 3), so every band gets the same number of
@@ -789,6 +894,9 @@ proc line::main {argv} {
         }
     }
     set result [figures]
+    variable view_whole
+    puts "note: supply_ma is the vcc current at the operating point of the bandwidth deck, which holds the line\
+          and its bias with [expr {$view_whole ? "the whole combiner" : "the combiner's input pairs and muxes (line view)"}]"
     foreach name {f_low_mhz f_high_mhz overlap_frac tuning_pct vctrl_bw_mhz lock_code lock_vctrl k_ns_per_v
                   vmid vwlo vwhi supply_ma startup_vsw_mv startup_us} {
         puts "$name = [format %.6g [dict get $result $name]]"

@@ -31,7 +31,9 @@ namespace eval loop {
 
     # The logic's pfd_en rises about 48 ns into the settling run, after its reset synchronisers, the reference
     # divider, a bias wait of one clk_div8 cycle and the override. The run holds at least settle_cycles after it.
-    variable settle_stop 115e-9
+    # The 0.1-period start error enters the 20 ps window after about 36 cycles at tt (doc/notes/loop-settle-length.md),
+    # so the run lasts some 66 cycles past pfd_en.
+    variable settle_stop 130e-9
     variable settle_cycles 50
 
     # state runs: supply ramp, stop and step, tried in turn. At ss a step of 0.5 ns once lost HBTs of the
@@ -533,10 +535,12 @@ proc loop::vctrl_for {code target} {
 # running temperature. Its end state starts the transistor decks, and it is the node set of the bias run.
 # The combiner is behavioural in the ramp, because its HBTs near zero bias put a NaN in the solution while the
 # supplies rise (doc/notes/line_combiner-bench-decks.md). Its nodes, the output load's and the output's are
-# left out of the state. The search's trials take those of the output path's own run in their place, while the
-# bias run solves them in its own operating point, because at ss it found none from a node set that held them.
-# The ramp takes the line decks' retries, because on the extraction it once stalled at 1.19 us in an HBT of the
-# line bias at 0.5 ns steps and ran at 0.25 ns.
+# left out of the state. The search's trials and, on the line view, the bias run take those of the output path's
+# own run in their place; on the whole block the bias run solves them in its own operating point, because at ss
+# it found none from a node set that held them. The ramp runs at 0.125 ns steps and takes the line decks'
+# retries: at 0.5 and 0.25 ns it stopped on a time step too small in an HBT of the line bias (xbias.xqr) at
+# about 1.14 us, after the supplies had settled, in five of the six state ramps of the CI run of b6eb1c0, and
+# each stopped try cost 30 to 60 CPU s before the halved step served.
 variable loop::state_omits {xdut.xlc.xcomb.* xdut.xlc.xcload8.* xoutbuf.* combp combn outp outn}
 
 proc loop::line_state_deck {dir code vctrl name} {
@@ -566,7 +570,7 @@ proc loop::line_state_deck {dir code vctrl name} {
 set num_threads=1
 option klu
 option rshunt=1e12
-tran 5e-10 1.3e-6 0 5e-10
+tran 1.25e-10 1.3e-6 0 1.25e-10
 meas tran state_vsw avg v(xdut.xbias.vsw) from=1.2u to=1.3u
 wrnodev [file join $dir $name.ic]
 .endc
@@ -1355,8 +1359,16 @@ proc loop::prepare {dir} {
     if {$swing < 0.1} {
         error "loop: the swing reference did not start in the supply ramp of the line state run"
     }
-    line_state_only [file join $dir line_state.ic]
+    # On the line view the bias deck takes the combiner's input pairs and muxes from the output path's state
+    # too: without them its operating point at tt failed at 1 Tohm after 144 CPU s and was found at 10 Gohm
+    # (doc/notes/line_combiner-line-view.md).
+    # Even so it failed at 1 Tohm at ss after 100 CPU s and was found at 10 Gohm, where a node's shunt carries
+    # at most 0.25 nA, so it starts there.
+    line_state_only [file join $dir line_state.ic] [expr {$line::view_whole ? {} : [output_state $dir]}]
+    set served $line::shunt_served
+    set line::shunt_served [expr {max($served, [lsearch -exact $line::shunts 1e10])}]
     set text [simulate_line bias [bias_deck $dir $code $voffset bias [file join $dir line_state.ic]]]
+    set line::shunt_served $served
     set pole [spice::value $text bw_vmid]
     set tau [fit_line $dir $code $swing]
     set ibp [ibp_table $dir bias]

@@ -229,3 +229,17 @@ the part stands in ``signoff/pending``.
      - ``layout/extraction.tcl`` joins the fingers and drops the body nodes, whose capacitance the kit's
        rppd model holds.
      - ``tests/layout.test``; the pex check of ``signoff/line_combiner.toml``; CPU minutes in ``README.md``.
+   * - DR-31
+     - Every line deck carried the whole extracted combiner switching at 3.2 GHz, and its operating points
+       failed gmin stepping: the fit bench's bias deck ran 7.3 minutes at ss, and CI took 240 CPU minutes.
+     - serious for CI
+     - Line decks run the line view of the extraction (line, input pairs, muxes, bias and decode); the
+       combiner, drawn and transistor-cycle decks keep the whole block.
+     - Bench ``line`` at tt with and without ``TITDLL_LINE_WHOLE=1`` (``doc/notes/line_combiner-line-view.md``);
+       CPU minutes in ``README.md``.
+   * - DR-32
+     - The settling run stopped 54 cycles after pfd_en with its error still falling, so the slower entry
+       after the heavier taps left lock_tt at 18 cycles.
+     - moderate
+     - The run lasts 130 ns, some 66 cycles past pfd_en; the settling loop's low correction a cycle is open.
+     - Bench ``loop`` at every corner: ``lock_tt`` and ``lock_corners``.

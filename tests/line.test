@@ -141,9 +141,15 @@ test samples-2.2 {unknown edge direction fails} -body {
 } -returnCodes error -match glob -result {direction must be*}
 
 # DECK
-# A netlist file that holds only the named subcircuits stands in for the one that signoff writes.
+# A netlist file that holds only the named subcircuits stands in for the one that signoff writes; its
+# line_combiner is the schematic, with a combiner instance.
 proc netlist_with {cells} {
-    set path [makeFile [join [lmap cell $cells {string cat ".subckt $cell a b\n.ends $cell"}] \n] netlist.spice]
+    set body [dict create line_combiner "xcomb a b combiner\n"]
+    set path [makeFile [join [lmap cell $cells {
+        string cat ".subckt $cell a b\n" [expr {[dict exists $body $cell] ? [dict get $body $cell] : ""}] ".ends $cell"
+    }] \n] netlist.spice]
+    set line::view_path ""
+    set line::view_whole 0
     set ::env(SIGNOFF_NETLIST) $path
     set ::env(SIGNOFF_HEADER) header.spice
     set ::env(SIGNOFF_VCC) 2.5
@@ -256,5 +262,48 @@ test retry-2.3 {another failure is not retried} -setup {
 } -cleanup {
     real_runs
 } -result {1 1}
+
+# LINE VIEW
+# The line decks drop the combiner past its muxes from the extracted block and ground the far end of the wiring
+# that reached it.
+proc view_of {netlist} {
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_DIR) [tcltest::makeDirectory view]
+    set line::view_path ""
+    set line::view_whole 0
+    set path [line::view]
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    return [list $path $lines]
+}
+
+test view-1.1 {the view keeps the line, input pairs, muxes and output loads and drops the later levels} -body {
+    lassign [view_of [file join $here cases extraction line_view.spice]] path lines
+    lmap line [lsearch -all -inline -regexp $lines {^X}] {lindex $line 0}
+} -result {X1 Xst1_xq1 Xcomb_xin0_xq_p1 X2 Xcomb_xmuxa0_xq_xp X5 Xcload8_xq1}
+
+test view-1.2 {wiring to a dropped net goes to ground there; wiring between dropped nets goes} -body {
+    lassign [view_of [file join $here cases extraction line_view.spice]] path lines
+    lsearch -all -inline -regexp $lines {^C}
+} -result {{Cw0 t1n gnd 5.0e-15} {Cw1 xcomb_b0p t0p 1.2e-16} {Cw2 t2p gnd 3.0e-16} {Cw4 gnd t3n 4.0e-17} {Cw5 outp outn 2.0e-16}}
+
+test view-1.3 {the view is written to the run folder and names its source} -body {
+    lassign [view_of [file join $here cases extraction line_view.spice]] path lines
+    list [file tail $path] [string match "* with the line view of line_combiner, written by benches/line.tcl*" \
+        [lindex $lines 0]] [llength [lsearch -all $lines {.subckt line_combiner *}]] $line::view_whole
+} -result {line_view.spice 1 1 0}
+
+test view-1.4 {a schematic block with a combiner instance is passed on whole} -body {
+    set netlist [tcltest::makeFile ".subckt line_combiner t0p t0n outp outn vcc gnd
+xcomb t0p t0n outp outn vcc gnd combiner
+.ends line_combiner" schematic.spice]
+    lassign [view_of $netlist] path lines
+    list [expr {$path eq $netlist}] $line::view_whole
+} -result {1 1}
+
+test view-1.5 {an extraction whose names drop nothing fails} -body {
+    view_of [file join $here cases extraction line_combiner.spice]
+} -returnCodes error -match glob -result {line: the line view of * dropped no device*}
 
 cleanupTests

@@ -40,6 +40,8 @@ bias (xbias.xqr) at 0.5 ns, and ran at 0.25 ns in 46 CPU s. The line state decks
 retries (other shunts, then up to two halvings of the step), as the cycles' state runs take a 0.5 ns ramp first
 and a 0.1 ns ramp after a failure.
 
+In the CI run of b6eb1c0, five of the six line state ramps stopped the same way at 0.5 ns or 0.25 ns before a halved step served, and each stopped try cost 30 to 60 CPU s, so the ramp now starts at 0.125 ns.
+
 Reproduce with `signoff sim signoff/titdll.toml loop --corner tt`.
 
 ## Band search
