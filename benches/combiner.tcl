@@ -22,10 +22,10 @@ namespace eval combiner {
     variable vctrl_steps 6
 
     # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the lock points of the
-    # runs without mismatch on the extracted line_combiner, with the gain from the 4x runs at T - 8 ps and
-    # T + 8 ps of the schematic. A corner not listed starts from band 5 at 0.65 V. The search runs in full from
-    # there, so a start only saves search runs.
-    variable starts {tt {4 0.5343 -0.98e-9} ss {5 0.6033 -0.75e-9} ff {2 0.5783 -1.35e-9}}
+    # runs without mismatch on the extracted line_combiner in the CI run of 697e45a, with the gain from the
+    # secant of their search runs. A corner not listed starts from band 5 at 0.65 V. The search runs in full
+    # from there, so a start only saves search runs.
+    variable starts {tt {4 0.5470 -0.96e-9} ss {5 0.6375 -0.65e-9} ff {2 0.5977 -1.22e-9}}
 
     # The search deck runs at twice the time step of the 4x deck and without div8, so the 4x deck at the lock
     # point may read a few ps off. It is moved along the secant until it lands within this.

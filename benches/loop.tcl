@@ -57,7 +57,10 @@ namespace eval loop {
     # The model side starts within this of the transistor cycles' first error, in at most so many runs.
     variable model_match 1e-12
     variable model_tries 4
-    variable cycle_step 1.5e-12
+    # The cycles' largest time step. At tt the deck of the CI run of 697e45a ran 250 CPU s at 3 ps against 422 s
+    # at 1.5 ps, with its cycle errors within 0.02 ps, the static error at 4.312 against 4.308 ps, DJ at 6.446
+    # against 6.460 ps and the correction at 8.968 against 8.999 % (doc/notes/loop-cycle-step.md).
+    variable cycle_step 3e-12
     variable min_step 6e-12
 
     # whole transistor loop
@@ -532,7 +535,9 @@ proc loop::vctrl_for {code target} {
 # BIAS OF THE LOCK BAND
 # The line with its loads, the lock band and vctrl at a start value starts from supplies ramped up from 0 in
 # 1 us, with the reference at rest at its common mode, so every pair ends balanced and each HBT near its
-# running temperature. Its end state starts the transistor decks, and it is the node set of the bias run.
+# running temperature. Its end state starts the transistor decks, and it is the node set of the bias run
+# (a ramp of 0.2 us left a state from which the bias run at ss found no operating point at any shunt,
+# doc/notes/loop-cycle-step.md).
 # The combiner is behavioural in the ramp, because its HBTs near zero bias put a NaN in the solution while the
 # supplies rise (doc/notes/line_combiner-bench-decks.md). Its nodes, the output load's and the output's are
 # left out of the state. The search's trials and, on the line view, the bias run take those of the output path's

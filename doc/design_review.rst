@@ -234,9 +234,10 @@ the part stands in ``signoff/pending``.
        failed gmin stepping: the fit bench's bias deck ran 7.3 minutes at ss, and CI took 240 CPU minutes.
      - serious for CI
      - Line decks run the line view of the extraction (line, input pairs, muxes, bias and decode); the
-       combiner, drawn and transistor-cycle decks keep the whole block.
+       combiner, drawn and transistor-cycle decks keep the whole block. The transistor cycles take steps of
+       up to 3 ps.
      - Bench ``line`` at tt with and without ``TITDLL_LINE_WHOLE=1`` (``doc/notes/line_combiner-line-view.md``);
-       CPU minutes in ``README.md``.
+       the cycle step compared in ``doc/notes/loop-cycle-step.md``; CPU minutes in ``README.md``.
    * - DR-32
      - The settling run stopped 54 cycles after pfd_en with its error still falling, so the slower entry
        after the heavier taps left lock_tt at 18 cycles.

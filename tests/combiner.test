@@ -176,7 +176,7 @@ test start-1.1 {a listed corner starts from its lock point, another from band 5 
 } -cleanup {
     restore
     unset ::env(SIGNOFF_CORNER)
-} -result {{4 0.5343} {5 0.65}}
+} -result [list [lrange [dict get $combiner::starts tt] 0 1] {5 0.65}]
 
 test start-1.2 {a line too slow in every band fails the search} -setup {
     search_stand_in {{}}
