@@ -38,7 +38,7 @@ file mkdir $out
 gnuplot "
 set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out lock_tt.png]'
-set title 'Settling run at tt, 800 MHz: fitted behavioural line, transistor detector and pump, logic in d_cosim'
+set title noenhanced 'Settling run at tt, 800 MHz: fitted line, transistor detector and pump'
 set xlabel 'time (ns)'
 set ylabel 'phase error t8 - t0 (ps)'
 set grid
@@ -51,7 +51,7 @@ plot '$loop' using (\$1*1e9):(\$2*1e12) with linespoints pt 7 ps 0.4 title 'erro
 gnuplot "
 set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out tuning_tt.png]'
-set title 'Line delay against vctrl for each band at tt (extracted line and combiner)'
+set title 'Line delay against vctrl for each band at tt (extraction, line view)'
 set xlabel 'vctrl (V)'
 set ylabel 'line delay t8 - t0 (ns)'
 set grid

@@ -23,51 +23,52 @@ rtl/titdll_logic: clk_ref ÷ 8, bias wait, band search, lock and loss of lock, d
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit b6eb1c0, eight
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 65bc569, eight
 cores), each from the bench named beside it. "extraction" means transistor-level ngspice runs in which the
 drawn line and combiner is its capacitance extraction (`make layout`) and every other block its hand-written
-netlist in `circuits/` with junction areas and estimated wire loads; "schematic" means runs of those
-netlists alone; "model" means the behavioural model (`model/`: the Verilog-A line fitted at the corner,
-XSPICE blocks, the logic of `rtl/` in d_cosim); "settling run" means the fitted behavioural line, combiner
-and dividers with transistor converters, detector, pump and comparator and the logic in d_cosim; "transistor
-cycles" means ten reference cycles of the whole transistor deck with the extracted block. tt is 27 °C at 1.2 V
-and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and MIM models, ff −40 °C at
-1.26 V and 2.625 V with the fast ones.
+netlist in `circuits/` with junction areas and estimated wire loads; in the decks that measure the line (the
+line and fit benches, the model bench's line cards, the loop bench's band search, lock band curve and bias
+run) the extraction is its line view, which leaves out the combiner's followers, pulse and OR gates and
+output XOR, two levels and more from any tap (doc/notes/line_combiner-line-view.md); "schematic" means runs
+of the netlists alone; "model" means the behavioural model (`model/`: the Verilog-A line fitted at the
+corner, XSPICE blocks, the logic of `rtl/` in d_cosim); "settling run" means the fitted behavioural line,
+combiner and dividers with transistor converters, detector, pump and comparator and the logic in d_cosim;
+"transistor cycles" means ten reference cycles of the whole transistor deck with the whole extracted block.
+tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and MIM
+models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
 
 In that run `signoff run signoff/line_combiner.toml` ended SIGNOFF PASS with its planted layout fault caught,
-and `signoff run signoff/titdll.toml` ended SIGNOFF FAIL on one row, the model agreement at ss, which was not
-yet listed and now stands in `signoff/pending` with its cause; every other row that failed was listed, and
-the three planted faults of `tests/faults` were caught. After that run the layout script's leaf placement
-(moved into one procedure, the GDS compared equal), the combiner bench's copy of `spice::served_aid`, the
-pending list, the plots and this file changed, and `circuits/line.sp` gave the converter-side wire estimate
-of 5 fF to every tap, where it had given it to t0, t3 and t8 alone; the drawn bench at tt read 47.59 % after
-that change (`signoff sim signoff/line_combiner.toml drawn --corner tt`), against 47.58 % in the CI run.
+and `signoff run signoff/titdll.toml` ended SIGNOFF OPEN (not signed off): every row that it did not sign off
+stands in `signoff/pending` with its reason, and the three planted faults of `tests/faults` were caught.
+After that run only this file, the figures quoted in `signoff/pending`, and the titles in `doc/plots.tcl`
+changed; the plots in `doc/plots` (tuning curves and settling run at tt, layout) are drawn from that run's
+folders (`tclsh doc/plots.tcl build/signoff/titdll/spec`).
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | drawn block: DRC errors, LVS, area | 0, match | 0, match, 206,750 µm² | | | line_combiner.toml, layout |
-| drawn block: 3.2 GHz duty at its own lock point (%) | 45 to 55 | 47.58 | 45.52 | 48.03 | drawn, extraction |
-| lowest reference in the window (MHz) | ≤ 760 | 481.8 | 445.9 | 522.0 | line, extraction |
-| highest reference in the window (MHz) | ≥ 840 | 1177.9 | 1038.1 | 1298.9 | line, extraction |
-| overlap of adjacent bands | ≥ 0.333 | 0.465 | 0.412 | 0.479 | line, extraction |
-| tuning within a band (%) | ≤ 30 | 20.9 | 18.0 | 22.4 | line, extraction |
+| drawn block: 3.2 GHz duty at its own lock point (%) | 45 to 55 | 47.59 | 45.56 | 48.25 | drawn, extraction |
+| lowest reference in the window (MHz) | ≤ 760 | 475.5 | 441.2 | 514.1 | line, extraction |
+| highest reference in the window (MHz) | ≥ 840 | 1156.2 | 1021.2 | 1273.4 | line, extraction |
+| overlap of adjacent bands | ≥ 0.333 | 0.456 | 0.400 | 0.470 | line, extraction |
+| tuning within a band (%) | ≤ 30 | 20.5 | 17.6 | 22.1 | line, extraction |
 | vctrl-to-delay bandwidth (MHz) | ≥ 60 | 95.7 | 80.7 | 107.5 | line, extraction (own row) |
-| band and vctrl of lock at 800 MHz | | 3, 0.605 V | 5, 0.608 V | 2, 0.579 V | loop, extraction |
-| phase error the loop starts from (ps) | ≥ 100 | 125.0 | 125.1 | 125.3 | loop, settling run |
-| reference cycles in lock at the end (±20 ps) | ≥ 20 | 22 | 22 | 23 | loop, settling run |
+| band and vctrl of lock at 800 MHz | | 3, 0.627 V | 5, 0.638 V | 2, 0.593 V | loop, extraction |
+| phase error the loop starts from (ps) | ≥ 100 | 125.6 | 125.0 | 125.8 | loop, settling run |
+| reference cycles in lock at the end (±20 ps) | ≥ 20 | 30 | 32 | 32 | loop, settling run |
 | 4x edges in ten transistor cycles | 40 | 40 | 40 | 40 | loop, transistor cycles (own row) |
 | sign of the correction | 1 | 1 | 1 | 1 | loop, transistor cycles (own row) |
-| step the cycles start from, against the fitted e_s (ps) | ≥ 6 (bench check) | −13.5 | −16.9 | −13.5 | loop, transistor cycles |
-| static phase error, fitted e_s (ps) | ≤ 20 | 4.34 | 5.35 | 4.55 | loop, transistor cycles |
-| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 6.27 | 6.99 | 7.15 | loop, transistor cycles |
-| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 50.15 | 41.36 | 62.02 | loop, transistor cycles |
-| correction a cycle, transistors and model (%) | | 8.47, 9.97 | 5.04, 7.14 | 12.50, 12.02 | loop, transistor cycles and model |
-| model against transistors, correction a cycle (%) | ≤ 20 | 17.79 | 41.86 | 3.83 | loop, unmet at ss |
-| loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 12.7 to 14.1 | 8.9 to 10.3 | 16.6 to 17.9 | fit, extraction |
-| loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | 8.2 to 14.5 | 5.0 to 9.9 | 10.9 to 18.5 | fit (own row), unmet at ss |
-| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 40.68 to 54.30 | 36.18 to 42.71 | 41.97 to 53.96 | combiner, extraction, unmet (**) |
-| 3.2 GHz duty without mismatch, T − 8 ps to T + 8 ps (%) | | 46.37 | 44.55 | 46.77 | combiner, extraction |
-| 0.8 GHz duty without mismatch (%) | | 51.01 | 51.09 | 50.95 | combiner, extraction |
+| step the cycles start from, against the fitted e_s (ps) | ≥ 6 (bench check) | −13.8 | −16.6 | −11.1 | loop, transistor cycles |
+| static phase error, fitted e_s (ps) | ≤ 20 | 4.31 | 4.59 | 4.53 | loop, transistor cycles |
+| 3.2 GHz deterministic jitter, trend removed (ps pp) | ≤ 25 | 6.45 | 7.34 | 6.46 | loop, transistor cycles |
+| power in 4x mode, monitor included (mW) | ≤ 60 at tt | 50.28 | 41.53 | 62.12 | loop, transistor cycles |
+| correction a cycle, transistors and model (%) | | 8.97, 10.02 | 6.19, 7.74 | 13.11, 12.19 | loop, transistor cycles and model |
+| model against transistors, correction a cycle (%) | ≤ 20 | 11.68 | 24.99 | 7.00 | loop, unmet at ss |
+| loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 12.8 to 14.1 | 9.1 to 9.9 | 16.4 to 18.5 | fit, extraction |
+| loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | 8.05 to 14.2 | 4.84 to 9.68 | 10.6 to 18.2 | fit (own row), unmet at ss |
+| 3.2 GHz duty, worst cycle over six mismatch samples (%) | 45 to 55 | 41.19 to 46.00 | 36.33 to 42.83 | 42.39 to 53.56 | combiner, extraction, unmet (**) |
+| 3.2 GHz duty without mismatch, T − 8 ps to T + 8 ps (%) | | 46.84 | 45.11 | 47.26 | combiner, extraction |
+| 0.8 GHz duty without mismatch (%) | | 50.98 | 51.08 | 50.91 | combiner, extraction |
 | output in 1x, 2x, 4x at 800 MHz (GHz) | ±0.5 % | 0.800, 1.600, 3.201 | 0.800, 1.600, 3.201 | 0.800, 1.600, 3.201 | combiner, extraction |
 | PFD reset loop at 840 MHz (ns) | < 0.6 | 0.375 | 0.520 | 0.272 | pfd, schematic (own row) |
 | lock window edges, early and late (ps) | 30 to 100 | 65, 63 | 83, 79 | 45, 41 | pfd, schematic (own rows) |
@@ -76,9 +77,9 @@ that change (`signoff sim signoff/line_combiner.toml drawn --corner tt`), agains
 | pump headroom above saturation (mV) | ≥ 20 | 199.6 | 34.4 | 275.8 | pfd, schematic (own row) |
 | monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | 31.9992 | 31.9993 | divider, schematic |
 | comparator trips, low and high side, at −40 and 125 °C | 1 and 1 | 1, 1 | 1, 1 | 1, 1 | comparator, schematic |
-| lock flag after reset release, worst of 760, 800, 840 MHz (µs) | ≤ 5 | 2.064 | 2.035 | 2.064 | model |
+| lock flag after reset release, worst of 760, 800, 840 MHz (µs) | ≤ 5 | 2.282 | 2.271 | 2.271 | model |
 | lock flag falls through the −40 to 125 °C ramp and back | 0 | 0 | 0 | 0 | model |
-| phase error through the ramp (ps) | ≤ 40 | 2.9 | 2.3 | 4.3 | model (*) |
+| phase error through the ramp (ps) | ≤ 40 | 2.9 | 3.4 | 3.8 | model (*) |
 | monitor count in 1x, 2x, 4x | 64, 128, 256 ± 1 | 64, 128, 256 | 64, 128, 256 | 64, 128, 256 | model |
 | monitor flag, every mode clean | 0 | 0 | 0 | 0 | model |
 | monitor flag, each of 16 stuck taps at 49.5 and 50.5 % duty | 1 | 1 | 1 | 1 | model |
@@ -98,8 +99,10 @@ doc/notes/line_combiner-pulse-swing.md).
 The drawn block is 390 by 530 µm. Its taps carry about 80 fF of wiring each, evened out to 0.4 fF on total
 plus p to n capacitance, and that wiring is the stage's node capacitance (doc/notes/line_combiner-tap-loads.md).
 The ten transistor cycles start with the line 10 ps short of the lock point on the lock band's curve, and the
-bench fails when the step from their first fitted cycle to the fitted static error is under 6 ps. The model
-side of the agreement is the behavioural model of bench model started at the transistor cycles' first error.
+bench fails when the step from their first fitted cycle to the fitted static error is under 6 ps; they take
+time steps of up to 3 ps (doc/notes/loop-cycle-step.md). The settling run lasts 130 ns, some 66 reference
+cycles past the logic's pfd_en (doc/notes/loop-settle-length.md). The model side of the agreement is the
+behavioural model of bench model started at the transistor cycles' first error.
 
 Every figure that is not met, and every part of the specification that is not built, is listed with its
 reason in `signoff/pending`: the duty on the extraction, the bandwidth over the window edges, the model
@@ -140,22 +143,25 @@ cores, which is close to their CPU time:
 
 | Bench | a run at tt | all runs at tt, ss and ff |
 |---|---|---|
-| line | 6.1 | 20.3 |
-| loop | 22.1 | 73.1 |
-| combiner | 2.3 without mismatch, 1.1 to 2.5 a sample | 33.7 (21 runs) |
-| pfd | 0.9 | 3.5 |
-| fit | 3.1 | 20.6 |
-| model | 12.4 | 48.4 |
-| divider | 0.3 | 1.2 |
-| comparator | 0.7 for both temperatures | 1.8 |
+| line | 5.3 | 18.8 |
+| loop | 21.4 | 65.9 |
+| combiner | 2.5 without mismatch, 2.0 to 3.3 a sample | 54.1 (21 runs) |
+| pfd | 1.1 | 4.5 |
+| fit | 2.9 | 10.7 |
+| model | 12.4 | 38.1 |
+| divider | 0.4 | 1.3 |
+| comparator | 0.6 for both temperatures | 1.8 |
 | logic, reset | 0.5 | 0.5 |
-| drawn (signoff/line_combiner.toml) | 1.4 | 4.5 |
+| drawn (signoff/line_combiner.toml) | 1.1 | 3.8 |
 
-The whole CI run took 49.5 minutes of wall time and 229 CPU minutes (user and system time of all that
+The whole CI run took 40.0 minutes of wall time and 213 CPU minutes (user and system time of all that
 `.ci/run` ran, which it prints at its end), over the 200 CPU minutes that CI may take on a machine of two
-cores; the four planted faults took about 14 minutes of wall time of that. Every bench that holds the line now simulates the extracted block, whose combiner switches at 3.2 GHz
-in every deck, and the line, fit, model and loop benches each grew by a half or more against the schematic;
-CI time stands in `signoff/pending`.
+cores; the three planted faults of titdll took 7 minutes of wall time of that. The machine ran slower that day
+than in the CI run of b6eb1c0 that this file named before: the same ten transistor cycles at tt took 403 to
+416 CPU s in the CI run of 697e45a against 302 to 322 s then. That run, with the line decks on the line
+view (doc/notes/line_combiner-line-view.md) and the loop's bias and state runs without failed tries, took
+241 CPU minutes; the cycles at 3 ps (doc/notes/loop-cycle-step.md) and the combiner's search starting from
+the extraction's new lock points took this one to 213. CI time stands in `signoff/pending`.
 
 ## Files
 
