@@ -161,7 +161,8 @@ than in the CI run of b6eb1c0 that this file named before: the same ten transist
 416 CPU s in the CI run of 697e45a against 302 to 322 s then. That run, with the line decks on the line
 view (doc/notes/line_combiner-line-view.md) and the loop's bias and state runs without failed tries, took
 241 CPU minutes; the cycles at 3 ps (doc/notes/loop-cycle-step.md) and the combiner's search starting from
-the extraction's new lock points took this one to 213. CI time stands in `signoff/pending`.
+the extraction's new lock points took this one to 213. Eight busy cores add about a seventh to each deck's
+CPU against two (doc/notes/ci-time.md). CI time stands in `signoff/pending`.
 
 ## Files
 
