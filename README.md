@@ -23,26 +23,25 @@ rtl/titdll_logic: clk_ref ÷ 8, bias wait, band search, lock and loss of lock, d
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 65bc569, eight
-cores), each from the bench named beside it. "extraction" means transistor-level ngspice runs in which the
-drawn line and combiner is its capacitance extraction (`make layout`) and every other block its hand-written
-netlist in `circuits/` with junction areas and estimated wire loads; in the decks that measure the line (the
-line and fit benches, the model bench's line cards, the loop bench's band search, lock band curve and bias
-run) the extraction is its line view, which leaves out the combiner's followers, pulse and OR gates and
-output XOR, two levels and more from any tap (doc/notes/line_combiner-line-view.md); "schematic" means runs
-of the netlists alone; "model" means the behavioural model (`model/`: the Verilog-A line fitted at the
-corner, XSPICE blocks, the logic of `rtl/` in d_cosim); "settling run" means the fitted behavioural line,
-combiner and dividers with transistor converters, detector, pump and comparator and the logic in d_cosim;
-"transistor cycles" means ten reference cycles of the whole transistor deck with the whole extracted block.
-tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and MIM
-models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit b3de0a1, eight cores,
+at most four benches at once), each from the bench named beside it. "extraction" means transistor-level
+ngspice runs in which the drawn line and combiner is its capacitance extraction (`make layout`) and every
+other block its hand-written netlist in `circuits/` with junction areas and estimated wire loads; in the decks
+that measure the line (the line and fit benches, the model bench's line cards, the loop bench's band search,
+lock band curve and bias run) the extraction is its line view, which leaves out the combiner's followers,
+pulse and OR gates and output XOR, two levels and more from any tap (doc/notes/line_combiner-line-view.md);
+"schematic" means runs of the netlists alone; "model" means the behavioural model (`model/`: the Verilog-A
+line fitted at the corner, XSPICE blocks, the logic of `rtl/` in d_cosim); "settling run" means the fitted
+behavioural line, combiner and dividers with transistor converters, detector, pump and comparator and the
+logic in d_cosim; "transistor cycles" means ten reference cycles of the whole transistor deck with the whole
+extracted block. tt is 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar,
+resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
 
 In that run `signoff run signoff/line_combiner.toml` ended SIGNOFF PASS with its planted layout fault caught,
 and `signoff run signoff/titdll.toml` ended SIGNOFF OPEN (not signed off): every row that it did not sign off
 stands in `signoff/pending` with its reason, and the three planted faults of `tests/faults` were caught.
-After that run only this file, the figures quoted in `signoff/pending`, and the titles in `doc/plots.tcl`
-changed; the plots in `doc/plots` (tuning curves and settling run at tt, layout) are drawn from that run's
-folders (`tclsh doc/plots.tcl build/signoff/titdll/spec`).
+After that run only this file and `signoff/pending` changed; the plots in `doc/plots` (tuning curves and
+settling run at tt, layout) are drawn from that run's folders (`tclsh doc/plots.tcl build/signoff/titdll/spec`).
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -106,7 +105,7 @@ behavioural model of bench model started at the transistor cycles' first error.
 
 Every figure that is not met, and every part of the specification that is not built, is listed with its
 reason in `signoff/pending`: the duty on the extraction, the bandwidth over the window edges, the model
-agreement at ss, CI time, the noise budget, the logic's flow, the datasheet, sweeps and crossings.
+agreement at ss, the noise budget, the logic's flow, the datasheet, sweeps and crossings.
 
 ## Use
 
@@ -143,26 +142,26 @@ cores, which is close to their CPU time:
 
 | Bench | a run at tt | all runs at tt, ss and ff |
 |---|---|---|
-| line | 5.3 | 18.8 |
-| loop | 21.4 | 65.9 |
-| combiner | 2.5 without mismatch, 2.0 to 3.3 a sample | 54.1 (21 runs) |
-| pfd | 1.1 | 4.5 |
-| fit | 2.9 | 10.7 |
-| model | 12.4 | 38.1 |
-| divider | 0.4 | 1.3 |
-| comparator | 0.6 for both temperatures | 1.8 |
-| logic, reset | 0.5 | 0.5 |
-| drawn (signoff/line_combiner.toml) | 1.1 | 3.8 |
+| line | 4.3 | 14.9 |
+| loop | 18.1 | 57.4 |
+| combiner | 2.8 without mismatch, 1.5 to 2.6 a sample | 45.3 (21 runs) |
+| pfd | 1.3 | 4.0 |
+| fit | 2.3 | 8.7 |
+| model | 11.2 | 37.6 |
+| divider | 0.3 | 1.2 |
+| comparator | 0.5 for both temperatures | 1.6 |
+| logic, reset | 0.6 | 0.6 |
+| drawn (signoff/line_combiner.toml) | 0.8 | 2.9 |
 
-The whole CI run took 40.0 minutes of wall time and 213 CPU minutes (user and system time of all that
-`.ci/run` ran, which it prints at its end), over the 200 CPU minutes that CI may take on a machine of two
-cores; the three planted faults of titdll took 7 minutes of wall time of that. The machine ran slower that day
-than in the CI run of b6eb1c0 that this file named before: the same ten transistor cycles at tt took 403 to
-416 CPU s in the CI run of 697e45a against 302 to 322 s then. That run, with the line decks on the line
-view (doc/notes/line_combiner-line-view.md) and the loop's bias and state runs without failed tries, took
-241 CPU minutes; the cycles at 3 ps (doc/notes/loop-cycle-step.md) and the combiner's search starting from
-the extraction's new lock points took this one to 213. Eight busy cores add about a seventh to each deck's
-CPU against two (doc/notes/ci-time.md). CI time stands in `signoff/pending`.
+The whole CI run took 59.8 minutes of wall time, against the 30 that CI aims at, and 190 CPU minutes (user and
+system time of all that `.ci/run` ran, which it prints at its end), within the 200 CPU minutes that CI may
+take on a machine of two cores; the three planted faults of titdll took 11.8 minutes of wall time of that.
+`.ci/run` signs off with at most four benches at once: with all eight cores busy each deck took about a
+seventh more CPU than with two, and the CI run of 65bc569, the same code on eight busy cores, took 213 CPU
+minutes in 40.0 minutes (doc/notes/ci-time.md). The line decks on the line view
+(doc/notes/line_combiner-line-view.md), the loop's bias and state runs without failed tries, the transistor
+cycles at 3 ps (doc/notes/loop-cycle-step.md) and the combiner's search starting from the extraction's lock
+points took CI from 241 CPU minutes in the run of 697e45a to this.
 
 ## Files
 
