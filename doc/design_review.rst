@@ -235,9 +235,10 @@ the part stands in ``signoff/pending``.
      - serious for CI
      - Line decks run the line view of the extraction (line, input pairs, muxes, bias and decode); the
        combiner, drawn and transistor-cycle decks keep the whole block. The transistor cycles take steps of
-       up to 3 ps.
+       up to 3 ps, and CI signs off with at most four benches at once.
      - Bench ``line`` at tt with and without ``TITDLL_LINE_WHOLE=1`` (``doc/notes/line_combiner-line-view.md``);
-       the cycle step compared in ``doc/notes/loop-cycle-step.md``; CPU minutes in ``README.md``.
+       the cycle step compared in ``doc/notes/loop-cycle-step.md``; CI runs in ``doc/notes/ci-time.md``; CPU
+       minutes in ``README.md``.
    * - DR-32
      - The settling run stopped 54 cycles after pfd_en with its error still falling, so the slower entry
        after the heavier taps left lock_tt at 18 cycles.

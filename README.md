@@ -40,7 +40,7 @@ resistor and MIM models, ff −40 °C at 1.26 V and 2.625 V with the fast ones.
 In that run `signoff run signoff/line_combiner.toml` ended SIGNOFF PASS with its planted layout fault caught,
 and `signoff run signoff/titdll.toml` ended SIGNOFF OPEN (not signed off): every row that it did not sign off
 stands in `signoff/pending` with its reason, and the three planted faults of `tests/faults` were caught.
-After that run only this file and `signoff/pending` changed; the plots in `doc/plots` (tuning curves and
+After that run only this file, `signoff/pending` and `doc/notes/ci-time.md` changed; the plots in `doc/plots` (tuning curves and
 settling run at tt, layout) are drawn from that run's folders (`tclsh doc/plots.tcl build/signoff/titdll/spec`).
 
 | Row | Limit | tt | ss | ff | Bench, source |
@@ -105,7 +105,7 @@ behavioural model of bench model started at the transistor cycles' first error.
 
 Every figure that is not met, and every part of the specification that is not built, is listed with its
 reason in `signoff/pending`: the duty on the extraction, the bandwidth over the window edges, the model
-agreement at ss, the noise budget, the logic's flow, the datasheet, sweeps and crossings.
+agreement at ss, CI's wall time against its 30-minute aim, the noise budget, the logic's flow, the datasheet, sweeps and crossings.
 
 ## Use
 
