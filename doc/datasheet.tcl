@@ -1,0 +1,382 @@
+#!/usr/bin/env tclsh
+# Writes doc/datasheet.md from doc/datasheet.in.md and the results block of README.md from the folders of one
+# whole sign-off run: tclsh doc/datasheet.tcl COMMIT [RUNS [OUT]], with RUNS build/signoff by default. With OUT
+# both files are written there instead, the README from a copy of the project's.
+
+package require json
+
+namespace eval datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {tt ss ff}
+
+    # Where each row's figures come from, by row, else by bench
+    variable sources {
+        lock_tt "settling run"
+        lock_corners "settling run"
+        lock_start_error "settling run"
+        static_phase_error "transistor cycles, extraction"
+        dj_3g2 "transistor cycles, extraction"
+        power_4x "transistor cycles, extraction"
+        loop_count_4x "transistor cycles, extraction"
+        loop_correction_sign "transistor cycles, extraction"
+        model_agreement "0.1-period transistor cycles, extraction, against the model"
+        rj_3g2 "estimate from simulated sensitivities and device noise, extraction"
+        ripple_dj "transistors, extraction"
+    }
+    variable bench_sources {
+        line "extraction"
+        combiner "extraction"
+        drawn "extraction"
+        fit "loop gain from the extraction"
+        pfd "schematic"
+        divider "schematic"
+        comparator "schematic"
+        model "model"
+        logic "RTL"
+        reset "RTL"
+        flow "routed netlist"
+        noise "estimate, extraction"
+        ripple "extraction"
+    }
+}
+
+proc datasheet::read_text {path} {
+    if {![file exists $path]} {
+        error "datasheet: $path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc datasheet::write_text {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# SPECIFICATION ROWS
+# The [[spec]] tables of a configuration and of the files it includes, as a list of dicts in file order.
+# Only single-line values are read, which is how every row of the project is written.
+proc datasheet::parse_value {text} {
+    set text [string trim $text]
+    if {[regexp {^"(.*)"$} $text -> inner]} {
+        return $inner
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        return [lmap item [split $inner ,] {string trim [string trim $item] {"}}]
+    }
+    return $text
+}
+
+proc datasheet::spec_rows {config} {
+    variable root
+    set rows {}
+    set row {}
+    set text [read_text [file join $root $config]]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend rows {*}[spec_rows $included]
+            continue
+        }
+        if {[regexp {^\s*\[} $line]} {
+            if {[dict size $row]} {
+                lappend rows $row
+            }
+            set row {}
+            if {[regexp {^\s*\[\[spec\]\]} $line]} {
+                set row [dict create table spec]
+            }
+            continue
+        }
+        if {[dict size $row] && [regexp {^\s*(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set row $key [parse_value $value]
+        }
+    }
+    if {[dict size $row]} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# RUN FOLDERS
+# values.csv of a run: row -> list of {where value}
+proc datasheet::values {dir} {
+    set values [dict create]
+    set lines [split [string trim [read_text [file join $dir spec values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "datasheet: unexpected header in [file join $dir spec values.csv]"
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "datasheet: unparsed line in values.csv: $line"
+        }
+        dict lappend values [lindex $fields 0] [list [lindex $fields 1] [lindex $fields 2]]
+    }
+    return $values
+}
+
+proc datasheet::report {dir} {
+    return [json::json2dict [read_text [file join $dir report.json]]]
+}
+
+# Spec items of the report by row name: {status text}
+proc datasheet::items {report} {
+    set items [dict create]
+    if {![dict exists $report checks spec items]} {
+        error "datasheet: the report has no spec check"
+    }
+    foreach item [dict get $report checks spec items] {
+        dict set items [dict get $item name] [list [dict get $item status] [dict get $item text]]
+    }
+    return $items
+}
+
+# Every "name = number" line of each bench run: {bench where} -> {name value ...}
+proc datasheet::run_figures {dir} {
+    set figures [dict create]
+    foreach log [glob -nocomplain -directory [file join $dir spec] */*/run.log] {
+        set where [file tail [file dirname $log]]
+        set bench [file tail [file dirname [file dirname $log]]]
+        set found {}
+        foreach line [split [read_text $log] \n] {
+            if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+                dict set found $name $value
+            }
+        }
+        dict set figures [list $bench $where] $found
+    }
+    return $figures
+}
+
+# Wall minutes of each bench run, from the start of its command to its log's last write
+proc datasheet::run_minutes {dir} {
+    set minutes [dict create]
+    foreach log [glob -nocomplain -directory [file join $dir spec] */*/run.log] {
+        set command $log.cmd
+        set where [file tail [file dirname $log]]
+        set bench [file tail [file dirname [file dirname $log]]]
+        if {![file exists $command]} {
+            error "datasheet: $command is missing, so the run's start time is not known"
+        }
+        set span [expr {([file mtime $log] - [file mtime $command]) / 60.0}]
+        dict set minutes $bench $where $span
+    }
+    return $minutes
+}
+
+proc datasheet::pending {} {
+    variable root
+    set rows {}
+    foreach line [split [read_text [file join $root signoff pending]] \n] {
+        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            lappend rows [list $key $reason]
+        }
+    }
+    return $rows
+}
+
+# FORMATTING
+proc datasheet::number {value} {
+    if {abs($value) >= 1000} {
+        return [format %.0f $value]
+    }
+    return [format %.5g $value]
+}
+
+proc datasheet::limit {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "≥ [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "≤ [dict get $row max]"
+    }
+    if {[dict exists $row min] && [dict exists $row max] && [dict get $row min] == [dict get $row max]} {
+        return "= [dict get $row min]"
+    }
+    return [join $parts ", "]
+}
+
+proc datasheet::corner_of {where} {
+    variable corners
+    foreach corner $corners {
+        if {[string match $corner* $where]} {
+            return $corner
+        }
+    }
+    return $where
+}
+
+# min, typ and max over corners and samples; typ is the tt value, or the range of the tt samples
+proc datasheet::spread {entries} {
+    set all [lmap entry $entries {lindex $entry 1}]
+    set typical [lmap entry $entries {
+        if {[corner_of [lindex $entry 0]] ne "tt"} continue
+        lindex $entry 1
+    }]
+    set low [tcl::mathfunc::min {*}$all]
+    set high [tcl::mathfunc::max {*}$all]
+    if {[llength $typical] == 0} {
+        set typ "–"
+    } elseif {[llength $typical] == 1} {
+        set typ [number [lindex $typical 0]]
+    } else {
+        set typ "[number [tcl::mathfunc::min {*}$typical]] to [number [tcl::mathfunc::max {*}$typical]]"
+    }
+    return [list [number $low] $typ [number $high]]
+}
+
+proc datasheet::source {row} {
+    variable sources
+    variable bench_sources
+    set name [dict get $row name]
+    if {[dict exists $sources $name]} {
+        return [dict get $sources $name]
+    }
+    set bench [lindex [split [dict get $row figure] .] 0]
+    if {[dict exists $bench_sources $bench]} {
+        return [dict get $bench_sources $bench]
+    }
+    return "layout"
+}
+
+proc datasheet::status {row items pending config} {
+    set name [dict get $row name]
+    set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+    if {![dict exists $items $name]} {
+        return "not run"
+    }
+    lassign [dict get $items $name] status text
+    set listed 0
+    foreach entry $pending {
+        if {[string match [lindex $entry 0] $config:spec:$name]} {
+            set listed 1
+        }
+    }
+    if {$stretch} {
+        return [expr {$status eq "pass" ? "met (stretch)" : "unmet (stretch)"}]
+    }
+    switch -- $status {
+        pass {return met}
+        default {return [expr {$listed ? "unmet, pending" : "unmet"}]}
+    }
+}
+
+# The results table of both configurations
+proc datasheet::results {runs} {
+    set pending [pending]
+    set table "| Row | Limit | Min | Typ (tt) | Max | Unit | Source | Status |\n"
+    append table "|---|---|---|---|---|---|---|---|\n"
+    foreach {config file} {line_combiner signoff/line_combiner.toml titdll signoff/titdll.toml} {
+        set dir [file join $runs $config]
+        set values [values $dir]
+        set items [items [report $dir]]
+        foreach row [spec_rows $file] {
+            set name [dict get $row name]
+            set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+            if {[dict exists $values $name]} {
+                lassign [spread [dict get $values $name]] low typ high
+            } else {
+                lassign {"no value" "no value" "no value"} low typ high
+            }
+            set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+            append table "| $about (`$name`) | [limit $row] | $low | $typ | $high | $unit |\
+                [source $row] | [status $row $items $pending $config] |\n"
+        }
+    }
+    return $table
+}
+
+proc datasheet::runtime {runs} {
+    set table "| Bench | a run at tt | all runs | runs |\n|---|---|---|---|\n"
+    foreach config {titdll line_combiner} {
+        set minutes [run_minutes [file join $runs $config]]
+        foreach bench [lsort [dict keys $minutes]] {
+            set total 0.0
+            set typical {}
+            dict for {where span} [dict get $minutes $bench] {
+                set total [expr {$total + $span}]
+                if {$where eq "tt"} {
+                    set typical [format %.1f $span]
+                }
+            }
+            if {$typical eq ""} {
+                set typical "–"
+            }
+            append table "| $bench | $typical | [format %.1f $total] | [dict size [dict get $minutes $bench]] |\n"
+        }
+    }
+    return $table
+}
+
+proc datasheet::verdicts {runs} {
+    set lines {}
+    foreach config {line_combiner titdll} {
+        set report [report [file join $runs $config]]
+        set faults {}
+        if {[dict exists $report checks faults items]} {
+            foreach item [dict get $report checks faults items] {
+                lappend faults "[dict get $item name] [expr {[dict get $item status] eq "pass" ? "caught" : "not caught"}]"
+            }
+        }
+        set line "`signoff run signoff/$config.toml` ended SIGNOFF [dict get $report verdict]"
+        if {[llength $faults]} {
+            append line ", with its planted faults: [join $faults {, }]"
+        }
+        lappend lines "- $line."
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::pending_table {} {
+    set table "| Key | Reason |\n|---|---|\n"
+    foreach entry [pending] {
+        append table "| `[lindex $entry 0]` | [string map {| /} [lindex $entry 1]] |\n"
+    }
+    return $table
+}
+
+proc datasheet::main {argv} {
+    variable root
+    if {[llength $argv] < 1 || [llength $argv] > 3} {
+        error "usage: tclsh doc/datasheet.tcl COMMIT \[RUNS \[OUT\]\]"
+    }
+    lassign $argv commit runs out
+    if {$runs eq ""} {
+        set runs [file join $root build signoff]
+    }
+    set datasheet [file join $root doc datasheet.md]
+    set readme_path [file join $root README.md]
+    if {$out ne ""} {
+        set datasheet [file join $out datasheet.md]
+        set readme_path [file join $out README.md]
+    }
+    set map [list @COMMIT@ $commit @VERDICTS@ [verdicts $runs] @RESULTS@ [results $runs] \
+        @RUNTIME@ [runtime $runs] @PENDING@ [pending_table]]
+
+    set generated "<!-- Generated by doc/datasheet.tcl from the sign-off run of $commit; edit doc/datasheet.in.md. -->\n"
+    write_text $datasheet \
+        $generated[string map $map [read_text [file join $root doc datasheet.in.md]]]
+
+    set readme [read_text [file join $root README.md]]
+    set begin "<!-- results: generated by doc/datasheet.tcl -->"
+    set end "<!-- results end -->"
+    set first [string first $begin $readme]
+    set last [string first $end $readme]
+    if {$first < 0 || $last < $first} {
+        error "datasheet: README.md has no results block"
+    }
+    set block "$begin\n[string map $map [read_text [file join $root doc readme_results.in.md]]]"
+    write_text $readme_path \
+        [string range $readme 0 [expr {$first - 1}]]$block[string range $readme $last end]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
