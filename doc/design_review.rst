@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan.
 They worked concrete cases through it and reported the faults they could show. A second reading of the plan
-later added DR-12 to DR-14, the review of the first transistor loop added DR-15 to DR-26, and the drawn line
-and combiner added DR-27 to DR-30. Each row gives the failing case, its severity, the fix and the test or run
-that covers it now. Where the covering part is not built yet, the row names the run that will cover it, and
-the part stands in ``signoff/pending``.
+later added DR-12 to DR-14, the review of the first transistor loop added DR-15 to DR-26, the drawn line and
+combiner added DR-27 to DR-32, and the review of the drawn block added DR-33 to DR-41. Each row gives the
+failing case, its severity, the fix and the test or run that covers it now. Where the covering part is not
+built yet, the row says that it is open, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +245,68 @@ the part stands in ``signoff/pending``.
      - moderate
      - The run lasts 130 ns, some 66 cycles past pfd_en; the settling loop's low correction a cycle is open.
      - Bench ``loop`` at every corner: ``lock_tt`` and ``lock_corners``.
+   * - DR-33
+     - The model agreement was measured on a step of 10 to 17 ps, about 0.01 of a period, not on the
+       0.1-period step that the specification names, so vctrl moved a few mV and the v2i's curvature never
+       showed.
+     - serious
+     - Ten more transistor cycles from the line 0.1 period off the lock point on the lock band's curve,
+       towards the window centre, with the model started from the same error and vctrl.
+     - Bench ``loop`` at every corner: ``model_agreement`` from the 0.1-period cycles.
+   * - DR-34
+     - The loop bench took the nearer of the search's band and the next faster one, a rule that the logic
+       does not have, and the logic's pick can lock at up to x = 1.17 at code 0, past the upper trip.
+     - serious
+     - Search at vsearch, about half a band step below vmid, and the logic's own rule in the loop and fit
+       benches.
+     - Open: the search point and its logic cases come with the redesign of the line and combiner.
+   * - DR-35
+     - The duty budget did not close: the static terms added to 12 ps against the 8 ps used elsewhere, and
+       3 ps sigma from the line and 3 ps from the combiner give a short cycle of about 56.6 %.
+     - serious
+     - Static terms summing to 8 ps; 2.1 ps sigma an interval from the line and 2.1 ps from the paths.
+     - Open: the combiner bench's ``duty_3g2`` at every corner after the redesign; ``static_phase_error``.
+   * - DR-36
+     - More tail current at the same delay raises the pump's copy of it, and so the loop bandwidth and the
+       pump's peak current, with 34 mV of headroom at ss.
+     - serious
+     - Pump ratio and MIM set again from the final stage current, headroom checked again.
+     - Open: fit bench ``bandwidth`` and ``bandwidth_window``, pfd bench ``pump_headroom`` after the redesign.
+   * - DR-37
+     - At one vctrl the model's line card sat 22 to 55 ps from the whole deck, so the two sides of the
+       comparison could not start from both the same error and the same vctrl, and a start on the far side
+       of lock crosses a trip at ss.
+     - serious
+     - Card fitted on the loop's own reference and tap loads; the run fails when the two first errors at one
+       vctrl differ by more than 5 %; the step is towards the window centre and the model's drift tracking
+       is held.
+     - Bench ``loop`` at every corner: ``model_agreement``.
+   * - DR-38
+     - The second set of transistor cycles with its model side, the flow, the noise budget and the ripple
+       bench take CI past 200 CPU minutes.
+     - serious for CI
+     - The combiner's final runs start from the state of its lock run, and each new bench is kept short.
+     - CPU minutes of each bench and of the whole CI in ``README.md``, printed by ``.ci/run``.
+   * - DR-39
+     - The line has memory: a single-pole stage that delays T/8 cannot settle within T/2, so the tap duty
+       grows along the line, and in one of six mismatch samples no band reaches one period inside the
+       window at any corner. The combiner bench then stopped without a figure for that sample.
+     - serious
+     - Every sample gives a result, and one without a band is printed and fails the row. The line that
+       settles comes with the redesign.
+     - Bench ``combiner``: every sample reported, with its tap duties; the line itself is open.
+   * - DR-40
+     - Without mismatch the drawn block's duty reads 47.6, 45.6 and 48.3 % at tt, ss and ff, because each
+       pulse keeps one series-gated level's difference between its rising and falling delay.
+     - serious
+     - A combiner symmetric by structure, with the OR tree kept for the monitor.
+     - Open: bench ``drawn`` (``duty_3g2_drawn``) and the combiner bench's runs without mismatch after the
+       redesign.
+   * - DR-41
+     - In a run that the search sent to band 6 at ss, the bias deck's DC solution failed under every shunt
+       on a NaN in an HBT's self-heating node, and the loop bench ended without a figure.
+     - serious
+     - Bias and state decks of every band start from a supply ramp with uic or from node sets of the same
+       band.
+     - ``make bands``: the loop bench's bias and state decks in all eight bands at tt, ss and ff, recorded in
+       ``doc/results/bands.md``.
