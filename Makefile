@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCHES := line pfd combiner divider comparator fit model logic reset
 
-.PHONY: all setup test gds layout loop loop-whole signoff plots clean $(BENCHES) loop-closure
+.PHONY: all setup test gds layout loop loop-whole signoff plots clean $(BENCHES) loop-closure flow
 
 all: test loop
 
@@ -31,6 +31,11 @@ loop: layout
 
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The logic through the stock OpenROAD flow, timed at the slow and fast corners. It needs no layout, and its
+# work folders stay in build/flow.
+flow: setup
+	signoff sim $(CONFIG) flow --out build/flow/sim
 
 # The whole transistor loop, 80 ns at 1.5 ps, about 45 CPU minutes at tt: a long run kept out of CI, whose
 # results are recorded in doc/results.

@@ -29,6 +29,7 @@ module titdll_logic #(
   logic       ref_rst_n;
   logic [2:0] divide;
   logic [3:0] sampled;
+  logic [3:0] sampled_rise;
   logic [3:0] held;
 
   titdll_reset_sync ref_reset (
@@ -46,7 +47,9 @@ module titdll_logic #(
   assign clk_div8 = divide[2];
 
   // The samplers change just after the rising reference edge, so the falling edge takes them with half a
-  // period either side. The held copy changes four reference cycles away from each rising clk_div8 edge.
+  // period either side. A rising-edge copy follows, because the kit has no falling-edge flop and its clock
+  // inverter, a flop, the enable mux and setup do not fit in half a period at the slow corner. The held copy
+  // changes four reference cycles away from each rising clk_div8 edge.
   always_ff @(negedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n)
       sampled <= '0;
@@ -55,9 +58,15 @@ module titdll_logic #(
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n)
+      sampled_rise <= '0;
+    else
+      sampled_rise <= sampled;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n)
       held <= '0;
     else if (divide == 3'd7)
-      held <= sampled;
+      held <= sampled_rise;
 
   // LOGIC DOMAIN
   logic div_rst_n;
