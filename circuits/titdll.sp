@@ -1,6 +1,6 @@
 * TITDLL ANALOG TOP
-* The logic is not built yet, so band, mode, hold and the PFD enable are ports here, and the samplers and the
-* comparator outputs leave as ports for the logic to take.
+* The logic is its own block (rtl/, hardened by flow/), so band, mode, hold and the PFD enable are ports here,
+* and the samplers and the comparator outputs leave as ports for the logic to take.
 .subckt titdll_analog refp refn outp outn band0 band1 band2 m0 m1 hold en rst_n refclk el harm wa wb tlo thi
 + mon_clk vctrl vcc vdd gnd
 
