@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCHES := line pfd combiner divider comparator fit model logic reset
 
-.PHONY: all setup test gds layout loop loop-whole signoff plots clean $(BENCHES) loop-closure flow
+.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure flow
 
 all: test loop
 
@@ -41,6 +41,16 @@ flow: setup
 # results are recorded in doc/results.
 loop-whole: layout
 	TITDLL_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-whole/$(CORNER) -j 1
+
+# The loop bench's line state and bias runs in every band at tt, ss and ff, recorded in doc/results/bands.md.
+# A long run kept out of CI. Every corner runs, and a band without an operating point fails the target.
+bands: layout
+	@status=0; for corner in tt ss ff; do \
+		rm -rf build/bands/$$corner; \
+		signoff sim benches/bands.toml bands --corner $$corner --out build/bands/$$corner -j 1 || status=1; \
+	done; \
+	tclsh benches/bands.tcl report build/bands doc/results/bands.md || status=1; \
+	exit $$status
 
 # The behavioural-first closure: the loop at tt with every block behavioural, then with one block after another
 # swapped for its transistors. A run that fails stops the target.

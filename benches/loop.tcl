@@ -608,14 +608,34 @@ proc loop::line_state_only {path {output {}}} {
 
 # The operating point from that node set, the pump bias ibp over vctrl and the bandwidth from vctrl to the load
 # gates at vmid. ibp and the bandwidth go to the behavioural line.
+# The line state lacks the internal and thermal nodes of the combiner's input pairs, muxes and their resistors,
+# and with those left to Newton the operating points of bands 5, 6 and 7 at ss failed at every shunt on a NaN in
+# an HBT's self-heating node. A short transient of the bias deck's own circuit, whose operating point holds every node
+# of the state (.ic), therefore runs first here, and its end state is the node set (doc/notes/loop-bands.md).
 proc loop::bias_deck {dir code vctrl name state} {
     set vdd [env SIGNOFF_VDD]
     set vcc [env SIGNOFF_VCC]
     set text [line::head "loop bench: line bias, band $code, vctrl $vctrl V" $code "dc $vctrl ac 1"]
     regsub -line {^vrefp srcp 0 .*$} $text "vrefp srcp 0 [expr {$vcc - 0.3}]" text
     regsub -line {^vrefn srcn 0 .*$} $text "vrefn srcn 0 [expr {$vcc - 0.3}]" text
+
+    set settle [file join $dir $name.settle.sp]
+    set settled [file join $dir $name.settle.ic]
+    file delete $settled
+    regsub {^[^\n]*} $text "loop bench: line bias settling from the line state, band $code, vctrl $vctrl V" body
+    write $settle "$body
+.include $state
+.control
+set num_threads=1
+option klu
+option rshunt=1e12
+tran 1e-10 2e-08 0 1e-10
+wrnodev $settled
+.endc
+.end"
+    simulate_line bias $settle
     set nodeset [file join $dir $name.nodeset]
-    spice::keep_state $state $nodeset
+    spice::keep_state $settled $nodeset
     set deck [file join $dir $name.sp]
     write $deck "$text
 .include $nodeset
