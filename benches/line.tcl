@@ -406,9 +406,10 @@ proc line::simulate_deck {deck} {
                 error "line: no operating point for [file tail $deck] with a shunt of [join $shunts {, }] ohm"
             }
         } elseif {[regexp {Timestep too small; time = } $logged] && $halvings < $step_halvings &&
-                [regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step stop] && [string is double -strict $step]} {
+                [regexp -line {^tran (\S+) (\S+) 0 \S+( uic)?$} $text line step stop uic] &&
+                [string is double -strict $step]} {
             set half [format %.6g [expr {$step / 2}]]
-            set text [string map [list $line "tran $half $stop 0 $half"] $text]
+            set text [string map [list $line "tran $half $stop 0 $half$uic"] $text]
             incr halvings
         } else {
             error $result

@@ -237,6 +237,16 @@ test retry-1.2 {a stalled transient runs again at half the step} -setup {
 } -result {{tran 2e-11 5e-8 0 2e-11} {tran 1e-11 5e-8 0 1e-11}} -output {note: retry.sp ran with a shunt of 1e12 ohm after 1 halvings of its step
 }
 
+test retry-1.3 {a stalled transient with uic keeps uic at half the step} -setup {
+    fake_runs {{doAnalyses: TRAN:  Timestep too small; time = 4.1e-08, timestep = 4e-23} ok}
+} -body {
+    line::simulate_deck [makeFile "title\n.control\noption rshunt=1e12\ntran 2e-11 5e-8 0 2e-11 uic\n.endc" retry.sp]
+    lmap text $::fake_decks {lindex [regexp -inline -line {^tran .*$} $text] 0}
+} -cleanup {
+    real_runs
+} -result {{tran 2e-11 5e-8 0 2e-11 uic} {tran 1e-11 5e-8 0 1e-11 uic}} -output {note: retry.sp ran with a shunt of 1e12 ohm after 1 halvings of its step
+}
+
 test retry-2.1 {a third stall fails} -setup {
     set stall {doAnalyses: TRAN:  Timestep too small; time = 4.1e-08, timestep = 4e-23}
     fake_runs [list $stall $stall $stall ok]
