@@ -40,9 +40,10 @@ namespace eval combiner {
     variable offset_tolerance 1.5e-12
     variable offset_steps 3
 
-    # runs repeated at half the time step, and runs of each deck
+    # runs repeated at half the time step, runs of each deck, and runs that the lock search made on either
     variable step_retries 0
     variable run_counts {search 0 final 0}
+    variable search_count 0
 
     # convergence aids, tried in turn when ngspice loses the operating point. @NODESET@ takes the end state
     # of the last good run as a nodeset and is skipped before there is one. A nodeset costs about 30 s of gmin
@@ -166,28 +167,39 @@ proc combiner::line_delay {data from} {
 # LOCK SEARCH
 # Secant steps on vctrl within one band, from the corner's start. When a step leaves the comparator window,
 # the search moves one band the same way (a higher code gives more current and a shorter line) and starts
-# again from 0.65 V.
-proc combiner::lock {} {
+# again from 0.65 V. A move back into a band that the search left the other way ends it, since neither band
+# reaches one period. A search that ends without a lock point fails with the error code COMBINER NO_LOCK and
+# the run that came closest to one period.
+# On the 4x deck the search stops within the lock tolerance, so its last run is the lock run.
+proc combiner::lock {{deck search}} {
     variable start_code
     variable start_vctrl
     variable gain_guess
     variable starts
     variable tolerance
+    variable lock_tolerance
     variable period
     variable code_steps
     variable vctrl_steps
+    variable search_count
+    set name [expr {$deck eq "4x" ? "final4x" : "search"}]
+    set limit [expr {$deck eq "4x" ? $lock_tolerance : $tolerance}]
     set start [list $start_code $start_vctrl [expr {-$gain_guess}]]
     set corner [env SIGNOFF_CORNER]
     if {[dict exists $starts $corner]} {
         set start [dict get $starts $corner]
     }
     lassign $start code vctrl gain
+    set closest {}
+    set left {}
     for {set band_try 0} {$band_try <= $code_steps} {incr band_try} {
         if {$band_try > 0} {
             set vctrl $start_vctrl
             set gain [expr {-$gain_guess}]
         }
-        set run [run search $code $vctrl 4x]
+        set run [run $name $code $vctrl 4x]
+        incr search_count
+        set closest [closer $closest $run]
         set delay [dict get $run delay]
         set vwlo [dict get $run vwlo]
         set vwhi [dict get $run vwhi]
@@ -202,8 +214,8 @@ proc combiner::lock {} {
             if {$previous ne {}} {
                 set slope [secant $previous [list $vctrl $delay] $gain]
             }
-            if {abs($delay - $period) < $tolerance} {
-                return [list $code $vctrl $delay $slope]
+            if {abs($delay - $period) < $limit} {
+                return [list $code $vctrl $delay $slope $run]
             }
             set next [expr {$vctrl + ($period - $delay) / $slope}]
             if {$next > $vwhi || $next < $vwlo} {
@@ -212,18 +224,37 @@ proc combiner::lock {} {
             }
             set previous [list $vctrl $delay]
             set vctrl $next
-            set run [run search $code $vctrl 4x]
+            set run [run $name $code $vctrl 4x]
+            incr search_count
+            set closest [closer $closest $run]
             set delay [dict get $run delay]
         }
         if {!$moved} {
-            error "combiner: band $code did not reach one period in $vctrl_steps steps"
+            no_lock "band $code did not reach one period in $vctrl_steps steps" $closest
         }
+        dict set left $code $moved
         incr code $moved
-        if {$code < 0 || $code > 7} {
-            error "combiner: no band reaches one period inside the window"
+        if {$code < 0 || $code > 7 || [dict exists $left $code] && [dict get $left $code] == -$moved} {
+            no_lock "no band reaches one period inside the window" $closest
         }
     }
-    error "combiner: no band found in [expr {$code_steps + 1}] tries"
+    no_lock "no band found in [expr {$code_steps + 1}] tries" $closest
+}
+
+# Of two search runs, the one whose line is nearer one period. A run with no delay is never nearer.
+proc combiner::closer {best run} {
+    variable period
+    if {[dict get $run delay] eq {}} {
+        return $best
+    }
+    if {$best eq {} || abs([dict get $run delay] - $period) < abs([dict get $best delay] - $period)} {
+        return $run
+    }
+    return $best
+}
+
+proc combiner::no_lock {reason closest} {
+    error "combiner: $reason" "" [list COMBINER NO_LOCK $closest]
 }
 
 # FIGURES
@@ -243,7 +274,7 @@ proc combiner::run {name code vctrl mode} {
     set attempts [concat [list $first] [lsearch -all -inline -exact -not $aids $first]]
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
-    set saves "v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)"
+    set saves [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat "v(t${tap}p) v(t${tap}n)"}]]
     if {$name eq "search"} {
         lassign $search_run step stop from
     } else {
@@ -263,18 +294,13 @@ proc combiner::run {name code vctrl mode} {
     dict set served $kind [spice::served_aid $deck $attempts $first]
     set data [measure::read_wrdata [file join $dir $name.dat]]
 
-    # A search step in a band too slow to pass the reference finds no delay, and the search moves up a band.
+    # A run in a band too slow to pass the reference finds no delay, and the search moves up a band.
     if {[catch {line_delay $data $from} delay]} {
-        if {$name ne "search"} {
-            error $delay
-        }
         set delay {}
     }
-    if {$name eq "search"} {
-        puts "note: search run in band $code at [format %.4f $vctrl] V:\
-              [expr {$delay eq {} ? "no delay" : [format "%.1f ps" [expr {1e12 * $delay}]]}]"
-    }
-    return [dict create data $data mode $mode vctrl $vctrl from $from stop $stop delay $delay \
+    puts "note: $name run in band $code at [format %.4f $vctrl] V:\
+          [expr {$delay eq {} ? "no delay" : [format "%.1f ps" [expr {1e12 * $delay}]]}]"
+    return [dict create data $data mode $mode code $code vctrl $vctrl from $from stop $stop delay $delay \
         vwlo [spice::value $text level_vwlo] vwhi [spice::value $text level_vwhi]]
 }
 
@@ -314,7 +340,7 @@ proc combiner::offset_run {name code vctrl delay slope target} {
     for {set i 0} {$i < $offset_steps} {incr i} {
         set next [expr {[lindex $last 0] + ($target - [lindex $last 1]) / $slope}]
         set result [run $name $code $next 4x]
-        set reached [dict get $result delay]
+        set reached [measured_delay $result $name]
         if {abs($reached - $target) <= $offset_tolerance} {
             return $result
         }
@@ -333,7 +359,7 @@ proc combiner::lock_run {code vctrl slope} {
     set last {}
     for {set i 0} {$i < $lock_steps} {incr i} {
         set lock [run final4x $code $vctrl 4x]
-        set delay [dict get $lock delay]
+        set delay [measured_delay $lock final4x]
         if {abs($delay - $period) <= $lock_tolerance} {
             return [list $lock $vctrl $slope]
         }
@@ -347,14 +373,39 @@ proc combiner::lock_run {code vctrl slope} {
         in $lock_steps runs"
 }
 
+proc combiner::measured_delay {result name} {
+    set delay [dict get $result delay]
+    if {$delay eq {}} {
+        error "combiner: $name passed no edge from t0 to t8 after [format %.2f [expr {1e9 * [dict get $result from]}]] ns"
+    }
+    return $delay
+}
+
+# Mean duty of each tap t0 to t8 over the whole cycles of a run's window, in percent.
+proc combiner::tap_duties {result} {
+    set data [dict get $result data]
+    set from [dict get $result from]
+    set stop [dict get $result stop]
+    set duties {}
+    foreach tap {0 1 2 3 4 5 6 7 8} {
+        set rises [measure::between [edges $data t$tap rise] $from $stop]
+        set falls [measure::between [edges $data t$tap fall] $from $stop]
+        if {[llength $rises] < 2} {
+            error "combiner: [llength $rises] rising edges of t$tap in the window"
+        }
+        set cycles [measure::duty $rises $falls]
+        lappend duties [expr {100.0 * [tcl::mathop::+ {*}$cycles] / [llength $cycles]}]
+    }
+    return $duties
+}
+
 proc combiner::figures {} {
     variable period
     variable static_error
     file mkdir [env SIGNOFF_DIR]
-    lassign [lock] code vctrl delay slope
-    lassign [lock_run $code $vctrl $slope] lock vctrl slope
+    lassign [lock 4x] code vctrl delay slope lock
     set delay [dict get $lock delay]
-    set result [dict create lock_code $code lock_vctrl $vctrl]
+    set result [dict create lock_code $code lock_vctrl $vctrl taps [tap_duties $lock]]
 
     # The long run takes the secant through the lock and short runs.
     set short [offset_run final4x_short $code $vctrl $delay $slope [expr {$period - $static_error}]]
@@ -390,15 +441,41 @@ proc combiner::main {argv} {
     if {[llength $argv]} {
         error "combiner: takes no arguments"
     }
-    set result [figures]
+
+    # A sample without a lock point prints no duty_pct, so signoff counts it as a run of the row that gave
+    # no value, and prints the run of the search that came closest.
+    try {
+        set result [figures]
+        puts "lock_found = 1"
+    } trap {COMBINER NO_LOCK} {message options} {
+        set closest [lindex [dict get $options -errorcode] 2]
+        puts "lock_found = 0"
+        if {$closest eq {}} {
+            puts "note: $message, and no search run passed the reference"
+            set result {}
+        } else {
+            set delay [dict get $closest delay]
+            puts "note: $message; closest: band [dict get $closest code] at [format %.4f [dict get $closest vctrl]] V,\
+                line [format %.1f [expr {1e12 * $delay}]] ps"
+            set result [dict create closest_code [dict get $closest code] closest_vctrl [dict get $closest vctrl] \
+                closest_delay_ps [expr {1e12 * $delay}] taps [tap_duties $closest]]
+        }
+    }
     foreach name {duty_pct duty_lock_pct duty_short_pct duty_long_pct duty_1x_pct f1x_ghz f2x_ghz f4x_ghz
-            delay_lock_ps delay_short_ps delay_long_ps lock_code lock_vctrl} {
+            delay_lock_ps delay_short_ps delay_long_ps lock_code lock_vctrl closest_code closest_vctrl
+            closest_delay_ps} {
         if {[dict exists $result $name]} {
             puts "$name = [format %.6g [dict get $result $name]]"
         }
     }
-    puts "search_runs = [dict get $combiner::run_counts search]"
-    puts "final_runs = [dict get $combiner::run_counts final]"
+    if {[dict exists $result taps]} {
+        foreach tap {0 1 2 3 4 5 6 7 8} duty [dict get $result taps] {
+            puts "tap_duty_t${tap}_pct = [format %.6g $duty]"
+        }
+    }
+    set runs [tcl::mathop::+ {*}[dict values $combiner::run_counts]]
+    puts "search_runs = $combiner::search_count"
+    puts "final_runs = [expr {$runs - $combiner::search_count}]"
     puts "op_retries = $spice::retries"
     puts "step_retries = $combiner::step_retries"
 }

@@ -133,6 +133,17 @@ test offset-1.2 {an offset run that cannot land fails} -setup {
     restore
 } -returnCodes error -match glob -result {combiner: final4x_long missed 1258.0 ps*}
 
+test offset-2.1 {a try that passes no edge to t8 fails plainly} -setup {
+    rename combiner::run combiner::spice_run
+    proc combiner::run {name code vctrl mode} {
+        return [dict create vctrl $vctrl delay {} from 5e-9]
+    }
+} -body {
+    combiner::offset_run final4x_short 5 0.47 1250e-12 -1e-9 1242e-12
+} -cleanup {
+    restore
+} -returnCodes error -result {combiner: final4x_short passed no edge from t0 to t8 after 5.00 ns}
+
 # AIDS
 proc deck_with {aid} {
     set dir [makeDirectory combiner-aids]
@@ -160,8 +171,22 @@ proc search_stand_in {delay} {
     rename combiner::run combiner::spice_run
     proc combiner::run [list name code vctrl mode] [string map [list @DELAY@ $delay] {
         lappend ::runs [list $code $vctrl]
-        return [dict create vctrl $vctrl delay @DELAY@ vwlo 0.43 vwhi 0.78]
+        return [dict create code $code vctrl $vctrl delay @DELAY@ vwlo 0.43 vwhi 0.78]
     }]
+}
+
+# A line that falls 1 ns/V through 1050 ps at 0.65 V in band 3 and 900 ps in band 4, as in a sample whose line is
+# too short in every band. Band 3 passes no edge below 0.5 V.
+proc short_line_stand_in {} {
+    rename combiner::run combiner::spice_run
+    proc combiner::run {name code vctrl mode} {
+        lappend ::runs [list $name $code [format %.3f $vctrl]]
+        set delay [expr {(900 + 150 * (4 - $code)) * 1e-12 - 1e-9 * ($vctrl - 0.65)}]
+        if {$code == 3 && $vctrl < 0.5} {
+            set delay {}
+        }
+        return [dict create code $code vctrl $vctrl delay $delay vwlo 0.43 vwhi 0.78]
+    }
 }
 
 test start-1.1 {a listed corner starts from its lock point, another from band 5 at 0.65 V} -setup {
@@ -188,6 +213,143 @@ test start-1.2 {a line too slow in every band fails the search} -setup {
     restore
     unset ::env(SIGNOFF_CORNER)
 } -returnCodes error -result {combiner: no band reaches one period inside the window}
+
+test start-2.1 {a search sent back into a band it left the other way ends with the closest run} -setup {
+    short_line_stand_in
+    set ::runs {}
+    set ::env(SIGNOFF_CORNER) tt
+} -body {
+    set code [catch {combiner::lock} message options]
+    lassign [dict get $options -errorcode] class kind closest
+    list $code $message $class $kind [dict get $closest code] [format %.3f [dict get $closest vctrl]] \
+        [format %.1f [expr {1e12 * [dict get $closest delay]}]] [llength $::runs]
+} -cleanup {
+    restore
+    unset ::env(SIGNOFF_CORNER)
+} -result {1 {combiner: no band reaches one period inside the window} COMBINER NO_LOCK 3 0.650 1050.0 3}
+
+test start-2.2 {on the 4x deck the search stops within 3 ps, and its last run is the lock run} -setup {
+    stand_in
+    rename combiner::run combiner::stand_in_run
+    proc combiner::run {name code vctrl mode} {
+        return [dict merge [stand_in_run $name $code $vctrl $mode] {vwlo 0.43 vwhi 0.78}]
+    }
+    set ::runs {}
+    set ::env(SIGNOFF_CORNER) tt
+} -body {
+    lassign [combiner::lock 4x] code vctrl delay slope run
+    list $code [expr {abs($delay - 1250e-12) < 3e-12}] [expr {[dict get $run delay] == $delay}] \
+        [lsort -unique $::runs]
+} -cleanup {
+    rename combiner::run {}
+    rename combiner::stand_in_run combiner::run
+    restore
+    unset ::env(SIGNOFF_CORNER)
+} -result {4 1 1 final4x}
+
+test closer-1.1 {the run nearer one period wins in either order, a run without delay never} -body {
+    set near [dict create delay 1252e-12 vctrl 0.5]
+    set far [dict create delay 1240e-12 vctrl 0.6]
+    set none [dict create delay {} vctrl 0.7]
+    lmap pair [list [list $near $far] [list $far $near] [list $near $none] [list {} $none]] {
+        set best [combiner::closer {*}$pair]
+        expr {$best eq {} ? "none" : [dict get $best vctrl]}
+    }
+} -result {0.5 0.5 0.5 none}
+
+# TAP DUTIES
+# Taps t0 to t8 with 20 ps ramps, rising every 1250 ps at 10 ps past an offset of 100 ps a tap and high for the
+# given percent of the period. Every ramp is linear, so each crossing is found exactly.
+proc duty_taps {duties} {
+    set data [dict create time {}]
+    for {set i 0} {$i <= 1600} {incr i} {
+        set t [expr {$i * 5e-12}]
+        dict lappend data time $t
+        foreach tap {0 1 2 3 4 5 6 7 8} duty $duties {
+            set phase [expr {fmod($t - $tap * 100e-12 + 12500e-12, 1250e-12)}]
+            set high [expr {$duty * 12.5e-12}]
+            if {$phase < 20e-12} {
+                set level [expr {($phase - 10e-12) / 10e-12}]
+            } elseif {$phase < $high} {
+                set level 1.0
+            } elseif {$phase < $high + 20e-12} {
+                set level [expr {1.0 - ($phase - $high) / 10e-12}]
+            } else {
+                set level -1.0
+            }
+            dict lappend data v(t${tap}p) [expr {2.35 + 0.15 * $level}]
+            dict lappend data v(t${tap}n) [expr {2.35 - 0.15 * $level}]
+        }
+    }
+    return [dict create data $data from 1e-9 stop 7.9e-9]
+}
+
+test taps-1.1 {tap duties of a line whose duty grows a percent a stage} -body {
+    combiner::tap_duties [duty_taps {50 51 52 53 54 55 56 57 58}]
+} -match numbers -result {50 51 52 53 54 55 56 57 58}
+
+test taps-1.2 {a tap with p and n swapped reads the other side of 50 %} -body {
+    set run [duty_taps {50 51 52 53 54 55 56 57 58}]
+    set data [dict get $run data]
+    set p [dict get $data v(t3p)]
+    dict set data v(t3p) [dict get $data v(t3n)]
+    dict set data v(t3n) $p
+    dict set run data $data
+    lindex [combiner::tap_duties $run] 3
+} -match numbers -result 47
+
+test taps-2.1 {a missing tap column fails} -body {
+    set run [duty_taps {50 50 50 50 50 50 50 50 50}]
+    dict set run data [dict remove [dict get $run data] v(t5n)]
+    combiner::tap_duties $run
+} -returnCodes error -match glob -result {no column v(t5n)*}
+
+test taps-2.2 {a window with one rising edge fails} -body {
+    set run [duty_taps {50 50 50 50 50 50 50 50 50}]
+    dict set run from 2e-9
+    dict set run stop 3e-9
+    combiner::tap_duties $run
+} -returnCodes error -result {combiner: 1 rising edges of t0 in the window}
+
+# PRINTED FIGURES
+proc printed {figures} {
+    rename combiner::figures combiner::spice_figures
+    proc combiner::figures {} $figures
+    set ::printed {}
+    rename ::puts ::test_puts
+    proc ::puts {line} {
+        lappend ::printed $line
+    }
+    try {
+        combiner::main {}
+    } finally {
+        rename ::puts {}
+        rename ::test_puts ::puts
+        rename combiner::figures {}
+        rename combiner::spice_figures combiner::figures
+    }
+    return $::printed
+}
+
+test main-1.1 {a sample without a lock point prints the closest run and its taps, and no duty_pct} -body {
+    set ::closest [dict merge [duty_taps {51 52 53 54 55 56 57 58 60}] {code 3 vctrl 0.4412 delay 1089.2e-12}]
+    set lines [printed {
+        error "combiner: no band reaches one period inside the window" "" [list COMBINER NO_LOCK $::closest]
+    }]
+    list [lsearch -inline $lines {lock_found *}] [lsearch -inline $lines {note: *}] \
+        [lsearch -inline $lines {closest_delay_ps *}] [lsearch -inline $lines {tap_duty_t8_pct *}] \
+        [llength [lsearch -all $lines {tap_duty_t*}]] [lsearch -all $lines {duty_pct *}]
+} -result {{lock_found = 0} {note: combiner: no band reaches one period inside the window; closest: band 3 at 0.4412 V, line 1089.2 ps} {closest_delay_ps = 1089.2} {tap_duty_t8_pct = 60} 9 {}}
+
+test main-1.2 {a locked sample prints lock_found 1 and its duty} -body {
+    set lines [printed {return [dict create duty_pct 47.5 lock_code 4 taps {50 50 50 50 50 50 50 50 51}]}]
+    list [lsearch -inline $lines {lock_found *}] [lsearch -inline $lines {duty_pct *}] \
+        [lsearch -inline $lines {tap_duty_t8_pct *}]
+} -result {{lock_found = 1} {duty_pct = 47.5} {tap_duty_t8_pct = 51}}
+
+test main-2.1 {any other failure still ends the bench with an error} -body {
+    printed {error "combiner: the 4x run missed one period by more than 3.0 ps in 4 runs"}
+} -returnCodes error -result {combiner: the 4x run missed one period by more than 3.0 ps in 4 runs}
 
 # LOADS
 # A netlist file that holds only the named subcircuits stands in for the one that signoff writes.
