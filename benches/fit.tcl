@@ -174,6 +174,36 @@ proc fit::measure_band {dir code} {
     }
 }
 
+# A band from steady delays held at a few vctrl points. The table's fit then covers only their range, and the
+# curve is held flat to the rails beyond it.
+proc fit::held_curve {code points} {
+    variable ranges
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 3} {
+        error "fit: [llength $points] held points for band $code, three or more needed"
+    }
+    foreach point $points {
+        lassign $point volts delay
+        if {![string is double -strict $volts] || ![string is double -strict $delay] || !($delay > 0)} {
+            error "fit: the held point {$point} of band $code is no vctrl and delay"
+        }
+    }
+    set vdd [env SIGNOFF_VDD]
+    set curve $points
+    if {[lindex $curve 0 0] > 0} {
+        set curve [linsert $curve 0 [list 0.0 [lindex $curve 0 1]]]
+    }
+    if {[lindex $curve end 0] < $vdd} {
+        lappend curve [list $vdd [lindex $curve end 1]]
+    }
+    dict set line::curves $code [list $curve $curve $curve $curve]
+    dict set line::shifts $code {0 0}
+    dict set ranges $code [list [lindex $points 0 0] [lindex $points end 0]]
+    if {$code ni $line::codes} {
+        lappend line::codes $code
+    }
+}
+
 # The lag fit of line.tcl, over the range where both halves hold: 10 mV steps up to 300 mV, then 1 mV steps
 # around the best.
 proc fit::mismatch {up down shift first last} {
@@ -834,8 +864,10 @@ proc fit::line_card {dir corner runs ramp} {
 
 # One band at the corner's own temperature, for a run that stays in that band: one ramp and the bias run, with
 # the pole at the band's own point. The line bench's state is kept for a caller that has measured bands of its
-# own, and each band takes the reference of its own period as in line_card.
-proc fit::band_card {dir corner code volts} {
+# own, and each band takes the reference of its own period as in line_card. A caller that has measured the
+# band's steady delay itself, at its own reference and loads, passes those points ({vctrl delay} pairs), and
+# the card is fitted on them instead of on a ramp.
+proc fit::band_card {dir corner code volts {points ""}} {
     variable cover
     variable ranges
     set name [temperature_name [env SIGNOFF_TEMP]]
@@ -855,14 +887,21 @@ proc fit::band_card {dir corner code volts} {
         set_cover $window
         clear_line
         set line::levels [dict merge $window {supply_ma 0}]
-        measure_band $dir $code
+        if {$points eq ""} {
+            measure_band $dir $code
+        } else {
+            held_curve $code $points
+        }
         set bias [bias_run $dir [list $code] [list $code $volts]]
         lassign [band_tables [list $code] [dict get $bias sweeps]] bands error
         set path [file join $dir line_$corner.mod]
         write_card $path line_$corner [dict create $name $bands] \
             [dict create $name [dict filter $bias key vmid vwlo vwhi]] [lindex [dict get $bias points] 0 1] \
-            "line at corner $corner, band $code at [env SIGNOFF_TEMP] C only, written by benches/fit.tcl\
-            (delay fit error [format %.2f [expr {100 * $error}]] %)"
+            "line at corner $corner, band $code at [env SIGNOFF_TEMP] C only[expr {$points eq "" ? "" :\
+            ", on [llength $points] held points from\
+            [format %.3f [lindex [lsort -real -index 0 $points] 0 0]] to\
+            [format %.3f [lindex [lsort -real -index 0 $points] end 0]] V"}],\
+            written by benches/fit.tcl (delay fit error [format %.2f [expr {100 * $error}]] %)"
     } message options]
     foreach {variable value} $kept {
         set line::$variable $value

@@ -54,9 +54,15 @@ namespace eval loop {
     variable cycle_enable 4
     variable latency 3
 
-    # The model side starts within this of the transistor cycles' first error, in at most so many runs.
-    variable model_match 1e-12
-    variable model_tries 4
+    # Ten more transistor cycles start with the line a tenth of a period off the lock point on the lock band's
+    # curve, on the side of the window centre, so that neither they nor the model started from the same vctrl
+    # cross a comparator trip. They and the model side give the agreement.
+    variable tenth 0.1
+    variable tenth_step 3e-12
+
+    # The model side fails when its first error at the cycles' vctrl is this share away from theirs.
+    variable first_match 0.05
+
     # The cycles' largest time step. At tt the deck of the CI run of 697e45a ran 250 CPU s at 3 ps against 422 s
     # at 1.5 ps, with its cycle errors within 0.02 ps, the static error at 4.312 against 4.308 ps, DJ at 6.446
     # against 6.460 ps and the correction at 8.968 against 8.999 % (doc/notes/loop-cycle-step.md).
@@ -530,6 +536,109 @@ proc loop::vctrl_for {code target} {
         }
     }
     return [expr {0.5 * ($low + $high)}]
+}
+
+# STEADY DELAY FOR THE MODEL
+# The lock band's ramp sweeps vctrl rail to rail in 13 periods, and towards the window edge it reads shorter
+# than the same line held still (1375 against 1401 ps at 0.44 V at tt), because part of the line's delay
+# follows vctrl over several periods. The model's card therefore takes the steady delay: one run of the line
+# deck holds vctrl at each of a few points over the range of the cycles from a tenth of a period, and the
+# delay of each point is the mean over the last flights of its hold.
+namespace eval loop {
+    variable held_count 5
+    variable held_periods 12
+    variable held_read 4
+    variable held_margin 0.04
+}
+
+proc loop::held_points {low high} {
+    variable held_count
+    variable held_margin
+    set low [expr {$low - $held_margin}]
+    set high [expr {$high + $held_margin}]
+    set points {}
+    for {set i 0} {$i < $held_count} {incr i} {
+        lappend points [expr {$low + ($high - $low) * $i / ($held_count - 1)}]
+    }
+    return $points
+}
+
+proc loop::held_deck {dir code points} {
+    variable period
+    variable held_periods
+    variable search_state
+    set hold [expr {$held_periods * $period}]
+    set pwl [list 0 [lindex $points 0]]
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lappend pwl [format %.6g [expr {$k * $hold}]] [lindex $points [expr {$k - 1}]] \
+            [format %.6g [expr {$k * $hold + 50e-12}]] [lindex $points $k]
+    }
+    set reference $line::reference
+    set line::reference [reference 0]
+    set text [line::head "loop bench: lock band held at [llength $points] vctrl points, band $code" $code "pwl($pwl)"]
+    set line::reference $reference
+    set ic ""
+    foreach {node value} $search_state {
+        if {$node ni {band0 band1 band2}} {
+            append ic ".ic v($node)=$value\n"
+        }
+    }
+    set step [expr {$period / 50}]
+    set deck [file join $dir held.sp]
+    write $deck "$text
+$ic.control
+set num_threads=1
+option klu
+option rshunt=1e12
+tran $step [format %.6g [expr {[llength $points] * $hold}]] 0 $step
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata [file join $dir held.dat] v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)
+.endc
+.end"
+    return $deck
+}
+
+# {vctrl delay} of each point, from the flights that start and end inside its hold
+proc loop::held_delays {data points} {
+    variable period
+    variable held_periods
+    variable held_read
+    set hold [expr {$held_periods * $period}]
+    set flights [measure::flights [measure::tap_crossings $data {0 2 4 6 8} rise] 0]
+    set result {}
+    set k 0
+    foreach volts $points {
+        set end [expr {($k + 1) * $hold}]
+        set delays {}
+        foreach flight $flights {
+            lassign $flight first last
+            if {$first > $end - ($held_read + 1.5) * $period && $last < $end} {
+                lappend delays [expr {$last - $first}]
+            }
+        }
+        if {[llength $delays] < $held_read} {
+            error "loop: the line held at [format %.4f $volts] V passed [llength $delays] whole flights at the end of\
+                   its hold, $held_read needed"
+        }
+        set delays [lrange $delays end-[expr {$held_read - 1}] end]
+        lappend result [list $volts [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]]
+        incr k
+    }
+    return $result
+}
+
+proc loop::held_run {dir code low high} {
+    set points [held_points $low $high]
+    simulate_line held [held_deck $dir $code $points]
+    set result [held_delays [measure::read_wrdata [file join $dir held.dat]] $points]
+    set text [lmap pair $result {
+        lassign $pair volts delay
+        format "%.1f ps at %.3f V" [expr {1e12 * $delay}] $volts
+    }]
+    puts "note: the lock band held still reads [join $text {, }]"
+    return $result
 }
 
 # BIAS OF THE LOCK BAND
@@ -1378,6 +1487,9 @@ proc loop::prepare {dir} {
     if {$vlock < [dict get $levels vwlo] || $vlock > [dict get $levels vwhi]} {
         puts "note: the lock point of band $code lies outside the comparator window"
     }
+    set vtenth [tenth_vctrl $code $vlock $levels]
+    puts "tenth_vctrl = [format %.4f $vtenth]"
+    puts "tenth_expected_ps = [format %.1f [expr {1e12 * ([rise_delay $code $vtenth] - $period)}]]"
 
     set text [simulate_line line_state [line_state_deck $dir $code $voffset line_state]]
     set swing [expr {[env SIGNOFF_VCC] - [spice::value $text state_vsw]}]
@@ -1402,16 +1514,38 @@ proc loop::prepare {dir} {
         vwlo_level=[format %.4f [dict get $levels vwlo]] vwhi_level=[format %.4f [dict get $levels vwhi]]"
     puts "line_pole_mhz = [format %.1f [expr {1e-6 * $pole}]]"
     puts "line_swing_mv = [format %.1f [expr {1e3 * $swing}]]"
-    return [dict create code $code vlock $vlock vstart $vstart voffset $voffset \
+    return [dict create code $code vlock $vlock vstart $vstart voffset $voffset vtenth $vtenth \
         model [dict create functions $functions parameters $parameters]]
+}
+
+# vctrl of the cycles from a tenth of a period: the line long when the lock point lies above vmid, where the
+# centre is slower, and short below it. Neither these cycles nor the model side carry the logic, so a start on
+# a comparator threshold steps no band; the margin to the nearer threshold is printed, negative outside.
+proc loop::tenth_vctrl {code vlock levels} {
+    variable period
+    variable tenth
+    set long [expr {$vlock > [dict get $levels vmid]}]
+    set target [expr {$period * (1 + ($long ? $tenth : -$tenth))}]
+    set volts [vctrl_for $code $target]
+    if {$volts eq ""} {
+        error "loop: band $code does not reach [format %.0f [expr {1e12 * $target}]] ps for the cycles from a\
+               tenth of a period"
+    }
+    set margin [expr {min($volts - [dict get $levels vwlo], [dict get $levels vwhi] - $volts)}]
+    puts "note: the cycles from a tenth of a period start with the line [expr {$long ? "long" : "short"}]"
+    puts "tenth_margin_mv = [format %.1f [expr {1e3 * $margin}]]"
+    if {$margin < 0} {
+        puts "note: that start lies [format %.1f [expr {-1e3 * $margin}]] mV beyond a comparator threshold"
+    }
+    return $volts
 }
 
 # ENTRIES
 # loop: the split of the specification for a loop run over 30 minutes a corner. The settling run (behavioural
 # line, combiner, outbuf and dividers; transistor converters, detector, pump and comparator) gives lock and
 # the start error. Ten reference cycles of the whole transistor deck from the lock point with the line 10 ps
-# short give the count, the sign of the correction, the static error, DJ and power. The model's side of the
-# agreement starts from that same vctrl.
+# short give the count, the sign of the correction, the static error, DJ and power. Ten more from the line a
+# tenth of a period off, and the model started from the same vctrl, give the agreement.
 proc loop::two_runs {dir} {
     variable period
     variable rest
@@ -1421,6 +1555,7 @@ proc loop::two_runs {dir} {
     variable cycles
     variable cycle_enable
     variable cycle_step
+    variable tenth_step
     variable offset
     set point [prepare $dir]
     set code [dict get $point code]
@@ -1445,18 +1580,20 @@ proc loop::two_runs {dir} {
         puts "$name = [format %.4g [dict get $settle $name]]"
     }
     puts "logic_lock_end = [expr {[lindex [dict get $data v(lock)] end] > 0.5 * [env SIGNOFF_VDD]}]"
+    if {[catch {contraction [lrange [dict get $settle errors] 0 $cycles]} a]} {
+        puts "note: the settling run's first cycles give no correction a cycle: $a"
+    } else {
+        puts "settle_correction_pct = [format %.4g [expr {100 * (1 - $a)}]]"
+    }
 
     # ten transistor cycles
-    set state [state_for $dir cycles $code [dict get $point voffset] {} $model]
     set enable [expr {$cycle_enable + $rest / $period}]
     set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
-    set data [run_from $dir cycles $code [dict get $point voffset] $state $stop $cycle_step $cycle_enable {} $model]
+    set errors [cycles $dir cycles $code [dict get $point voffset] $stop $cycle_step $model]
     puts "note: count_4x_edges, correction_sign, static_error_ps, correction_pct, dj_pp_ps and power_mw come from\
           $cycles reference cycles of the whole transistor deck from the lock point with the line\
           [format %.0f [expr {1e12 * $offset}]] ps short on the lock band's curve"
-    set errors [lrange [errors $data [expr {$enable * $period}]] 0 $cycles]
-    save_errors [file join $dir cycles_errors.dat] $errors
-    puts "cycle_errors_ps = [join [lmap pair $errors {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
+    set data [measure::read_wrdata [file join $dir cycles.dat]]
     set fit [step $data $enable $cycles]
     set result [cycle_figures $data $fit]
     set landed [expr {[dict get $result e0_ps] - [dict get $result es_ps]}]
@@ -1467,64 +1604,121 @@ proc loop::two_runs {dir} {
         puts "$name = [format %.4g [dict get $result $name]]"
     }
 
-    # model side of the agreement
-    set model_fit [model_side $dir $point [lindex $errors 0 1]]
-    set transistor [expr {1 - [dict get $fit a]}]
-    set modelled [expr {1 - [dict get $model_fit a]}]
-    puts "note: model_correction_pct comes from the behavioural model of bench model (Verilog-A line, XSPICE\
-          detector, pump and comparator) started at the transistor cycles' first error, and step_agreement_pct\
-          compares its 1 - a with that of the transistor cycles"
-    puts "model_fit_start = [dict get $model_fit latency]"
-    puts "model_correction_pct = [format %.4g [expr {100 * $modelled}]]"
-    puts "step_agreement_pct = [format %.4g [expr {100 * abs($modelled - $transistor) / $transistor}]]"
+    # ten transistor cycles from a tenth of a period, and the model from the same vctrl
+    set errors [cycles $dir tenth $code [dict get $point vtenth] $stop $tenth_step $model]
+    puts "note: the tenth_ figures and step_agreement_pct come from $cycles reference cycles of the whole\
+          transistor deck with the line a tenth of a period off on the lock band's curve, and the model_ figures\
+          from the behavioural model of bench model (Verilog-A line card fitted on the lock band held at the\
+          loop's reference, XSPICE detector, pump and comparator, no logic) from the same vctrl"
+    puts "tenth_start_ps = [format %.2f [expr {1e12 * [lindex $errors 0 1]}]]"
+    set modelled [model_side $dir $point $errors]
+    set agreement [agreement $errors $modelled]
+    puts "tenth_correction_pct = [format %.4g [dict get $agreement transistor_pct]]"
+    puts "model_correction_pct = [format %.4g [dict get $agreement model_pct]]"
+    puts "step_agreement_pct = [format %.4g [dict get $agreement correction_pct]]"
+    puts "step_sequence_difference_pct = [format %.4g [dict get $agreement sequence_pct]]"
+}
+
+# A state run and cycles of the whole transistor deck from vctrl, with their errors from the first reference
+# edge at the detector's enable on.
+proc loop::cycles {dir name code vctrl stop step model} {
+    variable period
+    variable rest
+    variable cycles
+    variable cycle_enable
+    set state [state_for $dir $name $code $vctrl {} $model]
+    set data [run_from $dir $name $code $vctrl $state $stop $step $cycle_enable {} $model]
+    set errors [lrange [errors $data [expr {($cycle_enable + $rest / $period) * $period}]] 0 $cycles]
+    save_errors [file join $dir ${name}_errors.dat] $errors
+    set label [expr {$name eq "cycles" ? "cycle" : "${name}_cycle"}]
+    puts "${label}_errors_ps = [join [lmap pair $errors {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
+    return $errors
+}
+
+# From a tenth of a period neither side settles geometrically, since the loop gain changes with vctrl over
+# the step, so the correction a cycle is the mean contraction of the error from the cycle of the loop's
+# latency to the last, a = (e_N / e_L)^(1 / (N - L)). The static error of a few ps is left out against a step
+# of over 100 ps.
+proc loop::contraction {errors} {
+    variable latency
+    set values [measure::error_values $errors]
+    set last [expr {[llength $values] - 1}]
+    if {$last <= $latency} {
+        error "loop: [llength $values] phase errors, more than [expr {$latency + 1}] needed for a contraction"
+    }
+    set ratio [expr {[lindex $values end] / [lindex $values $latency]}]
+    if {!($ratio > 0 && $ratio < 1)} {
+        error "loop: the error goes from [format %.2f [expr {1e12 * [lindex $values $latency]}]] to\
+               [format %.2f [expr {1e12 * [lindex $values end]}]] ps, which is no correction"
+    }
+    return [expr {pow($ratio, 1.0 / ($last - $latency))}]
+}
+
+# The two sides compared: the correction a cycle, 1 - a, of the model against that of the transistor cycles,
+# and the largest difference of the two error sequences, cycle by cycle, against the transistor cycles' first
+# error.
+proc loop::agreement {transistor model} {
+    set ours [measure::error_values $transistor]
+    set theirs [measure::error_values $model]
+    if {[llength $ours] != [llength $theirs]} {
+        error "loop: [llength $ours] transistor errors against [llength $theirs] of the model"
+    }
+    set first [lindex $ours 0]
+    if {$first == 0} {
+        error "loop: the transistor cycles start at zero error"
+    }
+    set a [contraction $ours]
+    set b [contraction $theirs]
+    set largest 0.0
+    foreach e $ours m $theirs {
+        set largest [expr {max($largest, abs($m - $e))}]
+    }
+    return [dict create transistor_pct [expr {100 * (1 - $a)}] model_pct [expr {100 * (1 - $b)}] \
+        correction_pct [expr {100 * abs($a - $b) / (1 - $a)}] sequence_pct [expr {100 * $largest / abs($first)}]]
+}
+
+# The model's first error at the transistor cycles' vctrl must lie within first_match of theirs, so that both
+# sides answer the same step from the same point.
+proc loop::check_first {transistor model} {
+    variable first_match
+    set difference [expr {abs($model - $transistor) / abs($transistor)}]
+    if {$difference > $first_match} {
+        error "loop: at one vctrl the model starts at [format %.2f [expr {1e12 * $model}]] ps and the transistor\
+               cycles at [format %.2f [expr {1e12 * $transistor}]] ps, [format %.1f [expr {100 * $difference}]] %\
+               apart, over [format %.0f [expr {100 * $first_match}]] %"
+    }
+    return [expr {100 * $difference}]
 }
 
 # The behavioural model of bench model (Verilog-A line card of the lock band at the corner's temperature,
-# XSPICE detector, pump and comparator), with the detector enabled half a period before the same reference
-# edge as in the transistor cycles, fitted by the same rule. The card's curve lies some ps off the whole
-# deck's line, so the model starts from the vctrl at which its first error is the transistor cycles' first
-# error, found by secant steps from the cycles' vctrl, and both sides answer the same step.
-proc loop::model_side {dir point target} {
+# XSPICE detector, pump and comparator, band from sources and no logic, so no drift tracking), from the
+# transistor cycles' vctrl. The card is fitted on the lock band held at the loop's reference with the loop's
+# tap loads. The transistor deck's enable rises at a rising reference edge and is retimed at the next falling
+# edge, so the model's rises a quarter period before that rising edge, and both detectors compare first at
+# the edge after it.
+proc loop::model_side {dir point transistor} {
     variable cpu
     variable period
     variable cycles
     variable cycle_enable
-    variable model_match
-    variable model_tries
     source [file join $::benches model.tcl]
     set code [dict get $point code]
-    set enable [expr {($cycle_enable - 0.5) * $period}]
+    set volts [dict get $point vtenth]
+    set enable [expr {($cycle_enable - 0.25) * $period}]
     set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
+    set lock [dict get $point vlock]
+    set points [held_run $dir $code [expr {min($volts, $lock)}] [expr {max($volts, $lock)}]]
     set before [child_cpu]
-    set volts [dict get $point voffset]
-    set tried {}
-    for {set try 1} {1} {incr try} {
-        set errors [model::step_response [file join $dir model_step] $code $volts $enable $stop]
-        set first [lindex $errors 0 1]
-        lappend tried $volts $first
-        if {abs($first - $target) <= $model_match} {
-            break
-        }
-        if {$try == $model_tries} {
-            error "loop: the model starts [format %.2f [expr {1e12 * $first}]] ps off after $try tries, where the\
-                   transistor cycles start at [format %.2f [expr {1e12 * $target}]] ps"
-        }
-        set slope [expr {-[line::gain $code $volts]}]
-        if {[llength $tried] >= 4} {
-            lassign [lrange $tried end-3 end] v0 e0 v1 e1
-            if {$v1 != $v0 && ($e1 - $e0) / ($v1 - $v0) < 0} {
-                set slope [expr {($e1 - $e0) / ($v1 - $v0)}]
-            }
-        }
-        set volts [expr {$volts + ($target - $first) / $slope}]
-    }
+    set errors [lrange [model::step_response [file join $dir model_step] $code $volts $enable $stop "" $points] \
+        0 $cycles]
     dict set cpu model_step [expr {[child_cpu] - $before}]
+    save_errors [file join $dir model_errors.dat] $errors
     puts "model_vctrl = [format %.4f $volts]"
-    puts "model_start_ps = [format %.2f [expr {1e12 * $first}]]"
-    set fit [fit_errors $errors $cycles]
-    save_errors [file join $dir model_errors.dat] [dict get $fit errors]
-    puts "model_errors_ps = [join [lmap pair [dict get $fit errors] {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
-    return $fit
+    puts "model_start_ps = [format %.2f [expr {1e12 * [lindex $errors 0 1]}]]"
+    puts "model_errors_ps = [join [lmap pair $errors {format %.2f [expr {1e12 * [lindex $pair 1]}]}] { }]"
+    set difference [check_first [lindex $transistor 0 1] [lindex $errors 0 1]]
+    puts "model_start_difference_pct = [format %.3g $difference]"
+    return $errors
 }
 
 # whole: the whole transistor loop settling from the start error, a long run kept out of CI.

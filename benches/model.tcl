@@ -695,7 +695,8 @@ proc model::out_of_range_run {dir} {
 # detector enabled at enable, as bench loop drives its transistor deck. The reference may change its period
 # at the first reference edge after enable. The run takes steps of step_resolution, so that the detector
 # resolves a step of a few ps, and returns {time error} of each reference edge after enable, paired as
-# loop::errors pairs the transistor taps.
+# loop::errors pairs the transistor taps. With points, the steady delays of the band that the caller held at a
+# few vctrl points ({vctrl delay} pairs), the card is fitted on them and no ramp of the line bench is run.
 namespace eval model {
     variable step_resolution 0.5e-12
 
@@ -703,7 +704,7 @@ namespace eval model {
     variable step_characterised {}
 }
 
-proc model::step_response {dir code vctrl enable stop {period_after ""}} {
+proc model::step_response {dir code vctrl enable stop {period_after ""} {points ""}} {
     variable card
     variable figures
     variable step_characterised
@@ -723,7 +724,7 @@ proc model::step_response {dir code vctrl enable stop {period_after ""}} {
     } else {
         set sub [file join $dir line]
         file mkdir $sub
-        set file [open [fit::band_card $sub [env SIGNOFF_CORNER] $code $vctrl]]
+        set file [open [fit::band_card $sub [env SIGNOFF_CORNER] $code $vctrl $points]]
         set card [read $file]
         close $file
         block_figures $dir

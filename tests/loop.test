@@ -159,6 +159,172 @@ test landed-2.1 {a step of under a picosecond fails} -body {
     loop::check_step 0.74 3
 } -returnCodes error -match glob -result {loop: the transistor cycles start 0.74 ps from their fitted static error at cycle 3, under 6 ps*}
 
+# CYCLES FROM A TENTH OF A PERIOD
+# A band whose rising delay falls from 1.5 ns at 0 V by 0.5 ns/V, so the lock point of 1.25 ns lies at 0.5 V,
+# 1.375 ns at 0.25 V and 1.125 ns at 0.75 V.
+
+proc straight_band {} {
+    set curve {{0.0 1.5e-9} {1.2 0.9e-9}}
+    set line::curves [dict create 3 [list $curve $curve $curve $curve]]
+    set line::shifts [dict create 3 {0 0}]
+}
+
+test tenth-1.1 {a lock point above vmid starts the line long} -setup straight_band -body {
+    format %.6f [loop::tenth_vctrl 3 0.5 {vmid 0.45 vwlo 0.2 vwhi 0.8}]
+} -output "note: *line long\ntenth_margin_mv = 50.0\n" -match glob -result 0.250000
+
+test tenth-1.2 {a lock point below vmid starts the line short} -setup straight_band -body {
+    format %.6f [loop::tenth_vctrl 3 0.5 {vmid 0.55 vwlo 0.2 vwhi 0.85}]
+} -output "note: *line short\ntenth_margin_mv = 100.0\n" -match glob -result 0.750000
+
+test tenth-1.3 {a start beyond the low threshold reads a negative margin} -setup straight_band -body {
+    format %.6f [loop::tenth_vctrl 3 0.5 {vmid 0.45 vwlo 0.3 vwhi 0.8}]
+} -output "*tenth_margin_mv = -50.0\nnote: that start lies 50.0 mV beyond*" -match glob -result 0.250000
+
+test tenth-1.4 {a start beyond the high threshold reads a negative margin} -setup straight_band -body {
+    format %.6f [loop::tenth_vctrl 3 0.5 {vmid 0.55 vwlo 0.2 vwhi 0.7}]
+} -output "*tenth_margin_mv = -50.0\n*" -match glob -result 0.750000
+
+test tenth-2.3 {a band that does not reach the start fails} -setup {
+    set curve {{0.0 1.3e-9} {1.2 0.9e-9}}
+    set line::curves [dict create 3 [list $curve $curve $curve $curve]]
+    set line::shifts [dict create 3 {0 0}]
+} -body {
+    loop::tenth_vctrl 3 0.5 {vmid 0.45 vwlo 0.0 vwhi 1.2}
+} -returnCodes error -match glob -result {loop: band 3 does not reach 1375 ps*}
+
+# STEADY DELAY FOR THE MODEL
+# Taps of a line whose delay is 1300 ps for edges that enter before 14 ns and 1200 ps for later ones, with holds
+# of 12 periods (15 ns), sampled every 5 ps; each tap k is the reference sine delayed by k/8 of the line.
+
+proc held_case {} {
+    set period 1.25e-9
+    set data [dict create time {}]
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        dict lappend data time $t
+        foreach tap {0 2 4 6 8} {
+            set delay [expr {$t - $tap * 1300e-12 / 8 < 14e-9 ? 1300e-12 : 1200e-12}]
+            set level [expr {0.1 * sin(2 * acos(-1) * ($t - $tap * $delay / 8) / $period)}]
+            dict lappend data v(t${tap}p) $level
+            dict lappend data v(t${tap}n) [expr {-$level}]
+        }
+    }
+    return $data
+}
+
+test held-1.1 {the last four flights of each hold} -body {
+    concat {*}[lmap pair [loop::held_delays [held_case] {0.45 0.65}] {list [lindex $pair 0] [expr {1e12 * [lindex $pair 1]}]}]
+} -match numbers -result {0.45 1300 0.65 1200}
+
+test held-1.2 {points spread over the range with a margin either side} -body {
+    loop::held_points 0.44 0.62
+} -match numbers -result {0.4 0.465 0.53 0.595 0.66}
+
+test held-2.1 {a hold with too few flights fails} -body {
+    loop::held_delays [held_case] {0.45 0.55 0.65}
+} -returnCodes error -match glob -result {loop: the line held at 0.6500 V passed 0 whole flights at the end of its hold, 4 needed}
+
+test held-2.2 {a missing tap fails} -body {
+    loop::held_delays [dict remove [held_case] v(t8n)] {0.45 0.65}
+} -returnCodes error -match glob -result {*}
+
+# AGREEMENT OF THE TWO SIDES
+# Errors of eleven cycles as {time error} pairs; the contraction runs from cycle 3, the loop's latency.
+
+proc geometric {start a {count 11}} {
+    set pairs {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend pairs [list [expr {$n * 1.25e-9}] [expr {$start * pow($a, $n) * 1e-12}]]
+    }
+    return $pairs
+}
+
+proc largest_share {a b} {
+    set largest 0.0
+    for {set n 0} {$n <= 10} {incr n} {
+        set largest [expr {max($largest, abs(pow($a, $n) - pow($b, $n)))}]
+    }
+    return [expr {100 * $largest}]
+}
+
+test contraction-1.1 {a geometric step of 0.9 a cycle} -body {
+    loop::contraction [geometric 125 0.9]
+} -match numbers -result 0.9
+
+test contraction-1.2 {only cycles 3 and 10 count, a short line reads the same} -body {
+    set errors [geometric -125 0.9]
+    lset errors 1 1 -200e-12
+    lset errors 5 1 -1e-12
+    loop::contraction $errors
+} -match numbers -result 0.9
+
+test contraction-2.1 {an error that grows is no correction} -body {
+    loop::contraction [geometric 125 1.02]
+} -returnCodes error -match glob -result {loop: the error goes from 132.65 to 152.37 ps, which is no correction}
+
+test contraction-2.2 {an error that crosses zero is no correction} -body {
+    loop::contraction [geometric 125 -0.9]
+} -returnCodes error -match glob -result {*which is no correction}
+
+test contraction-2.3 {four errors are too few} -body {
+    loop::contraction [geometric 125 0.9 4]
+} -returnCodes error -match glob -result {loop: 4 phase errors, more than 4 needed for a contraction}
+
+test contraction-2.4 {a garbled error fails} -body {
+    set errors [geometric 125 0.9]
+    lset errors 10 1 12x
+    loop::contraction $errors
+} -returnCodes error -match glob -result {*}
+
+test agreement-1.1 {a model that corrects 12 % against 10 % is 20 % off} -body {
+    set result [loop::agreement [geometric 125 0.9] [geometric 125 0.88]]
+    lmap name {transistor_pct model_pct correction_pct sequence_pct} {dict get $result $name}
+} -match numbers -result [list 10 12 20 [largest_share 0.9 0.88]]
+
+test agreement-1.2 {the same sides the other way round} -body {
+    set result [loop::agreement [geometric 125 0.88] [geometric 125 0.9]]
+    lmap name {transistor_pct model_pct correction_pct sequence_pct} {dict get $result $name}
+} -match numbers -result [list 12 10 [expr {100 * 0.02 / 0.12}] [largest_share 0.9 0.88]]
+
+test agreement-1.3 {half the correction reads 50 %} -body {
+    dict get [loop::agreement [geometric -125 0.9] [geometric -125 0.95]] correction_pct
+} -match numbers -result 50
+
+test agreement-1.4 {the largest difference may come first} -body {
+    set model [geometric 125 0.9]
+    lset model 0 1 135e-12
+    dict get [loop::agreement [geometric 125 0.9] $model] sequence_pct
+} -match numbers -result 8
+
+test agreement-2.1 {a side that does not correct fails} -body {
+    loop::agreement [geometric 125 0.9] [geometric 125 1.02]
+} -returnCodes error -match glob -result {*which is no correction}
+
+test agreement-2.2 {sequences of other lengths fail} -body {
+    loop::agreement [geometric 125 0.9] [geometric 125 0.9 10]
+} -returnCodes error -match glob -result {loop: 11 transistor errors against 10 of the model}
+
+test agreement-2.3 {a start at zero error fails} -body {
+    loop::agreement [geometric 0 0.9] [geometric 0 0.9]
+} -returnCodes error -match glob -result {loop: the transistor cycles start at zero error}
+
+test first-1.1 {first errors 4.8 % apart pass} -body {
+    loop::check_first -125e-12 -119e-12
+} -match numbers -result 4.8
+
+test first-1.2 {a model start further out reads the same share} -body {
+    loop::check_first -125e-12 -131e-12
+} -match numbers -result 4.8
+
+test first-2.1 {first errors 8 % apart fail} -body {
+    loop::check_first 125e-12 135e-12
+} -returnCodes error -match glob -result {loop: at one vctrl the model starts at 135.00 ps and the transistor cycles at 125.00 ps, 8.0 % apart, over 5 %}
+
+test first-2.2 {a model start of the other sign fails} -body {
+    loop::check_first 125e-12 -125e-12
+} -returnCodes error -match glob -result {*200.0 % apart*}
+
 # LOGIC IN THE SETTLING RUN
 
 test logic-1.1 {the band override of band 3 goes to register 1} -body {

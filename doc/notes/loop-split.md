@@ -10,7 +10,8 @@ bench loop (`tclsh benches/loop.tcl loop`) is the split that the specification a
 | lock band | transistor line, vctrl ramped rail to rail at the loop's 800 MHz reference | lock, start and offset vctrl, start_error_expected_ps |
 | settling run | line_b fitted to the lock band, behavioural combiner, outbuf and dividers, transistor c2c, pfd, pump and wincomp, the logic in d_cosim, from 0.1 period off lock | lock_cycles, start_error_ps, logic_enable_ns, logic_lock_end |
 | transistor cycles | the whole transistor deck from the line 10 ps short, ten reference cycles | count_4x_edges, correction_sign, static_error_ps, correction_pct, dj_pp_ps, power_mw, step_ps |
-| model side | the behavioural model of bench model (Verilog-A line card of the lock band, XSPICE detector, pump and comparator) from the vctrl at which it starts at the transistor cycles' first error | model_correction_pct, step_agreement_pct |
+| cycles from a tenth of a period | the whole transistor deck from the line 0.1 period off on the lock band's curve, on the side of vmid, ten reference cycles | tenth_start_ps, tenth_correction_pct |
+| model side | the behavioural model of bench model (Verilog-A line card of the lock band held at the loop's reference, XSPICE detector, pump and comparator) from the same vctrl | model_start_difference_pct, model_correction_pct, step_agreement_pct, step_sequence_difference_pct |
 
 ## Logic in the settling run
 
@@ -100,14 +101,10 @@ over ten reference periods from the first error, with the window placed half a 4
 output phase. dj_pp_ps comes from measure::dj_detrended with the exponential trend a^(1/4) an edge. Power is
 the mean of both supplies over the same window.
 
-step_agreement_pct compares 1 - a of the transistor cycles with 1 - a of the behavioural model of bench model
-(model::step_response in benches/model.tcl), with its detector enabled half a period before the same reference
-edge and its errors fitted by the same rule. At the same vctrl the model's line card is not the transistor
-deck's line: the model side's first errors were +10.9, -66.1 and +32.7 ps at tt, ss and ff against -11.2,
--11.1 and -15.9 ps of the transistor cycles, so the two sides answered steps of other sizes and signs. The
-model side now starts from the vctrl at which its first error lies within 1 ps of the transistor cycles'
-first error, found by secant steps from the cycles' vctrl (at most four runs, a few seconds each once the
-card is made), and prints that vctrl and its first error as model_vctrl and model_start_ps.
+The agreement row no longer reads these cycles. It compares the cycles from a tenth of a period with the model
+started from the same vctrl (doc/notes/loop-tenth-cycles.md). Before that, the model side ran from the
+vctrl at which its first error met the first error of these cycles, because its card, fitted on the line
+bench's reference, sat 22 to 55 ps off the whole deck at one vctrl.
 
 ## Results
 

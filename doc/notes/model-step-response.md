@@ -15,6 +15,7 @@ changes at the first reference edge after the enable, for a frequency step.
 | enable | time at which the detector enable rises (s) |
 | stop | end of the run (s) |
 | period_after | reference period after the step (s), none by default |
+| points | steady delays of the band that the caller measured, as {vctrl delay} pairs, none by default |
 
 It returns {time error} for each reference edge after the enable. The error is the rising t8 crossing less
 the rising t0 crossing that measure::phase_error pairs with it, as loop::errors reads the transistor taps, so
@@ -24,7 +25,9 @@ a positive error is a late feedback edge. Any failed run or measure is a Tcl err
 
 The run characterises only what it uses. The line card holds the one band at the corner's temperature, from
 one ramp of line.tcl and the bias run of benches/fit.tcl (`fit::band_card`), with the replica pole taken at
-the band's own preset. The pump gain, the vctrl node, the detector window and the reset loop come from the same
+the band's own preset. Given points, the card's delay table is fitted on them instead of on a ramp, over
+their range only, and no ramp is run. Bench loop passes the lock band held at its own reference with its tap
+loads (doc/notes/loop-tenth-cycles.md). The pump gain, the vctrl node, the detector window and the reset loop come from the same
 decks as in model::characterize. The procedure keeps the state of the line bench, so that a caller that has
 measured bands of its own finds them unchanged. A second call with the same corner and band in the same
 process reuses the card and the block figures, with the pole of the first call's preset, and only runs its
@@ -71,3 +74,9 @@ the real combiner, and doc/notes/loop-split.md already saw 1.9 % between those t
 The agreement row compares 1 - a, the loop's gain, which this offset moves only through the slope of the
 curve at the other vctrl; the offset itself is not yet traced to its cause.
 
+
+Bench loop now starts the model from the vctrl of its cycles from a tenth of a period, with a card fitted on
+the lock band held at the loop's own reference and tap loads, and fails when the two first errors lie more
+than 5 % apart. In its runs at tt, ss and ff they lay 2.0, 1.97 and 1.99 % apart. It also enables the model a
+quarter period before the fourth reference edge, not half a period, because the transistor deck's detector
+first compares one edge after that (doc/notes/loop-first-cycles.md).
