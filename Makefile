@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCHES := line pfd combiner divider comparator fit model logic reset
 
-.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure flow
+.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure flow crossings
 
 all: test loop
 
@@ -68,6 +68,21 @@ loop-closure: layout
 		grep -E '^loop tt|^closure_' build/closure/$$i.log || true; \
 		if [ $$status -ne 0 ]; then cat build/closure/$$i.log; exit $$status; fi; \
 	done
+
+# The shortest bench of each block at the crossing corners of benches/crossings.corners.toml, one run at a time
+# and outside CI. A failed run is logged and the others still run, and the target then fails.
+CROSSINGS := slow_cold fast_hot_low slow_passives fast_passives
+CROSSING_BENCHES := line pfd divider comparator fit drawn
+
+crossings: layout
+	@failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		config=benches/crossings.toml; [ $$bench = drawn ] && config=benches/crossings_drawn.toml; \
+		mkdir -p build/crossings/$$corner; \
+		echo "=== $$bench at $$corner"; \
+		signoff sim $$config $$bench --corner $$corner --out build/crossings/$$corner/$$bench -j 1 \
+			> build/crossings/$$corner/$$bench.log 2>&1 || { failed=1; echo "failed, see build/crossings/$$corner/$$bench.log"; }; \
+		grep -E '^row ' build/crossings/$$corner/$$bench.log || true; \
+	done; done; exit $$failed
 
 signoff: layout
 	signoff run $(CONFIG)
