@@ -26,14 +26,16 @@ proc run_folder {base config verdict values {items {}} {logs {}}} {
     foreach {bench where text} $logs {
         set run [file join $dir spec $bench $where]
         file mkdir $run
-        set file [open [file join $run run.log.cmd] w]
+        # a deck's run writes run.log, a command's command.log
+        set log [expr {$bench in {divider comparator drawn} ? "run.log" : "command.log"}]
+        set file [open [file join $run $log.cmd] w]
         puts $file "tclsh benches/$bench.tcl"
         close $file
-        file mtime [file join $run run.log.cmd] 1000000
-        set file [open [file join $run run.log] w]
+        file mtime [file join $run $log.cmd] 1000000
+        set file [open [file join $run $log] w]
         puts $file $text
         close $file
-        file mtime [file join $run run.log] 1000150
+        file mtime [file join $run $log] 1000150
     }
     return $dir
 }
@@ -109,6 +111,20 @@ test figures-1.1 {figures and minutes of a bench run} -setup {
 } -cleanup {
     removeDirectory runs4
 } -result {{{loop tt} {static_error_ps 4.31 count 40}} {loop {tt 2.5}}}
+
+test extras-1.1 {figures that no row judges, by corner, from the runs without mismatch} -setup {
+    set base [makeDirectory runs7]
+    run_folder $base titdll OPEN {} {} {loop tt "lock_code = 3" loop ss "lock_code = 5" \
+        combiner tt "duty_pct = 46.84" combiner tt_sample_1 "duty_pct = 41.19" flow tt "cells = 743"}
+} -body {
+    set table [datasheet::extra_table $base]
+    list [regexp {\(`loop.lock_code`\) \| 3 \| 5 \| no value \|} $table] \
+        [regexp {\(`combiner.duty_pct`\) \| 46.84 \| no value \| no value \|} $table] \
+        [regexp {\(`flow.cells`\) \| 743 \| – \| – \|} $table] \
+        [regexp {\(`noise.rj_pump_ps`\) \| no value \| no value \| no value \|} $table]
+} -cleanup {
+    removeDirectory runs7
+} -result {1 1 1 1}
 
 # WHOLE
 test main-1.1 {both files from two run folders, every row in the table} -setup {

@@ -80,6 +80,10 @@ names the netlist behind each figure:
 
 @RESULTS@
 
+Figures of the same run that no row judges, from the runs without mismatch:
+
+@EXTRAS@
+
 ## Plots
 
 | Plot | Content |

@@ -6,6 +6,10 @@ written into this file by `tclsh doc/datasheet.tcl @COMMIT@` from that run's rep
 
 @RESULTS@
 
+Figures of the same run that no row judges, from the runs without mismatch:
+
+@EXTRAS@
+
 Wall minutes of each bench's single-threaded runs in that run, from the start of each run's command to its
 last output:
 
