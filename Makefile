@@ -4,9 +4,9 @@ CONFIG := signoff/titdll.toml
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
-BENCHES := line pfd combiner divider comparator fit model logic reset
+BENCHES := line pfd combiner divider comparator fit model noise ripple logic reset
 
-.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure flow crossings
+.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure crossings flow
 
 all: test loop
 
@@ -84,11 +84,28 @@ crossings: layout
 		grep -E '^row ' build/crossings/$$corner/$$bench.log || true; \
 	done; done; exit $$failed
 
+# Sweeps over the band, the reference and the mode, kept out of CI in benches/sweeps.toml. Each writes its table,
+# failing points too, to doc/results/sweep-NAME-CORNER.md, and fails after that if a point failed.
+SWEEPS := sweep-band sweep-reference sweep-mode
+
+.PHONY: sweeps $(SWEEPS)
+
+$(SWEEPS): sweep-%: layout
+	status=0; signoff sim benches/sweeps.toml sweep_$* --corner $(CORNER) --out build/sweeps/$*-$(CORNER) -j 1 \
+		|| status=$$?; \
+	tclsh benches/sweep.tcl record $* build/sweeps/$*-$(CORNER) doc/results/sweep-$*-$(CORNER).md && exit $$status
+
+sweeps: $(SWEEPS)
+
 signoff: layout
 	signoff run $(CONFIG)
 
+# The plots from the tt runs of make loop and make line, or from a whole sign-off's runs with RUNS set; the phase
+# noise comes from the noise bench at its worst corner, ff.
+RUNS ?=
 plots:
-	tclsh doc/plots.tcl
+	tclsh doc/plots.tcl $(RUNS)
+	tclsh doc/noise_plot.tcl $(if $(RUNS),$(RUNS)/noise/ff,build/signoff/titdll.sim.noise/spec/noise/ff) ff
 
 clean:
 	rm -rf build
