@@ -91,26 +91,6 @@ proc noise::write {path text} {
     close $file
 }
 
-proc noise::child_cpu {} {
-    set file [open /proc/self/stat]
-    set text [read $file]
-    close $file
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
-proc noise::timed {name script} {
-    variable cpu
-    set before [child_cpu]
-    set result [uplevel 1 $script]
-    set spent [expr {[child_cpu] - $before}]
-    if {[dict exists $cpu $name]} {
-        set spent [expr {$spent + [dict get $cpu $name]}]
-    }
-    dict set cpu $name $spent
-    return $result
-}
-
 # LOOP GAIN
 # The procedures of the fit bench: window levels, the lock band's ramp at 800 MHz, the pump bias that the line
 # sinks there, and the pump's current and vctrl capacitance at that bias. The band is the one nearest vmid of
@@ -1055,7 +1035,7 @@ $control.endc
     if {$part eq "output"} {
         set line::shunt_served [expr {[llength $line::shunts] - 1}]
     }
-    timed dc {line::simulate_deck $deck}
+    spice::timed noise::cpu dc {line::simulate_deck $deck}
     if {![file exists $state]} {
         error "noise: the operating point of the $part deck wrote no node voltages"
     }
@@ -1271,27 +1251,27 @@ proc noise::main {argv} {
     set grid [grid $band_low $band_high $points_per_decade]
 
     # loop gain at the lock point
-    set loop [timed loop_gain {loop_gain $dir}]
+    set loop [spice::timed noise::cpu loop_gain {loop_gain $dir}]
     set code [dict get $loop code]
     set vctrl [dict get $loop vctrl]
 
     # device noise at the bias points
     foreach part {line output} {
         set state [dc_state $dir $part $code $vctrl]
-        timed dc {spice::simulate [dc_deck $dir $part $code $vctrl $state]}
+        spice::timed noise::cpu dc {spice::simulate [dc_deck $dir $part $code $vctrl $state]}
     }
-    timed pump {spice::simulate [pump_deck $dir $loop]}
+    spice::timed noise::cpu pump {spice::simulate [pump_deck $dir $loop]}
 
     # Kicks: a run without them places the targets and settles the block, whose crossings drift by tenths of a
     # ps a period for some tens of ns after the operating point as the HBTs warm up. The run with the kicks
     # starts from its end state, a whole number of periods in.
     set stop [expr {$pre_periods * $period}]
     set deck [isf_deck $dir isf_plain $code $vctrl {} $stop]
-    timed isf {line::simulate_deck $deck}
+    spice::timed noise::cpu isf {line::simulate_deck $deck}
     set anchors [anchors [measure::read_wrdata [file join $dir isf_plain.dat]]]
     set plan [kick_plan $anchors]
     set deck [isf_deck $dir isf $code $vctrl $plan [expr {[periods_needed] * $period}] [settled_state $dir] $anchors]
-    timed isf {line::simulate_deck $deck}
+    spice::timed noise::cpu isf {line::simulate_deck $deck}
     write [file join $dir loop.txt] $loop
     report $dir $loop $grid
     dict for {name seconds} $cpu {

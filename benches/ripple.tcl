@@ -191,26 +191,6 @@ proc ripple::swing {means amplitudes} {
 }
 
 # FIGURES
-proc ripple::child_cpu {} {
-    set file [open /proc/self/stat]
-    set text [read $file]
-    close $file
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
-proc ripple::timed {part script} {
-    variable cpu
-    set before [child_cpu]
-    set result [uplevel 1 $script]
-    set spent [expr {[child_cpu] - $before}]
-    if {[dict exists $cpu $part]} {
-        set spent [expr {$spent + [dict get $cpu $part]}]
-    }
-    dict set cpu $part $spent
-    return $result
-}
-
 # Output rising edges of the last reference periods of a run
 proc ripple::output_edges {run} {
     variable period
@@ -229,8 +209,8 @@ proc ripple::lock {} {
     variable supply
     file mkdir [spice::env SIGNOFF_DIR]
     set supply ""
-    lassign [timed lock {combiner::lock}] code vctrl delay slope
-    lassign [timed lock {combiner::lock_run $code $vctrl $slope}] run vctrl slope
+    lassign [spice::timed ripple::cpu lock {combiner::lock}] code vctrl delay slope
+    lassign [spice::timed ripple::cpu lock {combiner::lock_run $code $vctrl $slope}] run vctrl slope
     return [list $code $vctrl $run]
 }
 
@@ -254,9 +234,9 @@ proc ripple::figures {} {
     set saved $combiner::runs
     dict set combiner::runs 4x [list $step $stop $settle]
     set supply "sin($vcc $amplitude [format %.6g $frequency] 0 0 -90)"
-    set rippled [timed ripple {combiner::run ripple $code $vctrl 4x}]
+    set rippled [spice::timed ripple::cpu ripple {combiner::run ripple $code $vctrl 4x}]
     set supply ""
-    set held [timed ripple {combiner::run held $code $vctrl 4x}]
+    set held [spice::timed ripple::cpu ripple {combiner::run held $code $vctrl 4x}]
     set combiner::runs $saved
 
     set spacing [expr {$period / $multiple}]
@@ -331,7 +311,7 @@ proc ripple::static_figures {} {
     set runs [dict create nominal $nominal]
     foreach name {crest trough} sign {1 -1} {
         set supply [format %.6g [expr {$vcc + $sign * $amplitude}]]
-        dict set runs $name [timed static {combiner::run $name $code $vctrl 4x}]
+        dict set runs $name [spice::timed ripple::cpu static {combiner::run $name $code $vctrl 4x}]
     }
     set supply ""
 

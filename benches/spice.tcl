@@ -11,6 +11,29 @@ proc spice::env {name} {
     return $::env($name)
 }
 
+# CPU seconds of the finished child processes of this tclsh
+proc spice::child_cpu {} {
+    set file [open /proc/self/stat]
+    set text [read $file]
+    close $file
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+# Runs a script in the caller's frame and adds the CPU seconds of the simulations that it ran to the entry name
+# of the dict variable table (a qualified name).
+proc spice::timed {table name script} {
+    upvar #0 $table cpu
+    set before [child_cpu]
+    set result [uplevel 1 $script]
+    set spent [expr {[child_cpu] - $before}]
+    if {[dict exists $cpu $name]} {
+        set spent [expr {$spent + [dict get $cpu $name]}]
+    }
+    dict set cpu $name $spent
+    return $result
+}
+
 proc spice::subckts {path} {
     set file [open $path]
     set text [read $file]
