@@ -285,7 +285,10 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - The second set of transistor cycles with its model side, the flow, the noise budget and the ripple
        bench take CI past 200 CPU minutes.
      - serious for CI
-     - The combiner's final runs start from the state of its lock run, and each new bench is kept short.
+     - The combiner's final runs were to start from the state of its lock run. Under mismatch the line still
+       drifts about 1 ps a period after 11.5 ns, so runs from that state read 4 to 9 ps short and the search
+       needed more of them (``doc/notes/combiner-chained-runs.md``). The combiner's search locks on its 4x
+       deck instead, in four runs a sample, and each new bench is kept short.
      - CPU minutes of each bench and of the whole CI in ``README.md``, printed by ``.ci/run``.
    * - DR-39
      - The line has memory: a single-pole stage that delays T/8 cannot settle within T/2, so the tap duty
@@ -294,7 +297,9 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - serious
      - Every sample gives a result, and one without a band is printed and fails the row. The line that
        settles comes with the redesign.
-     - Bench ``combiner``: every sample reported, with its tap duties; the line itself is open.
+     - Bench ``combiner``: every sample reported with its tap duties, and a sample without a band as a run
+       without a value, which fails ``duty_3g2``; the tap duties of sample 6 in
+       ``doc/notes/combiner-sample-offset.md``. The line itself is open.
    * - DR-40
      - Without mismatch the drawn block's duty reads 47.6, 45.6 and 48.3 % at tt, ss and ff, because each
        pulse keeps one series-gated level's difference between its rising and falling delay.
@@ -308,5 +313,6 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - serious
      - Bias and state decks of every band start from a supply ramp with uic or from node sets of the same
        band.
-     - ``make bands``: the loop bench's bias and state decks in all eight bands at tt, ss and ff, recorded in
-       ``doc/results/bands.md``.
+     - ``make bands``: the loop bench's line state and bias decks in all eight bands at tt, ss and ff, all 24
+       with an operating point, recorded in ``doc/results/bands.md``. The bias deck first settles its own
+       circuit from the line state (``doc/notes/loop-bands.md``).
