@@ -63,6 +63,10 @@ namespace eval loop {
     # The model side fails when its first error at the cycles' vctrl is this share away from theirs.
     variable first_match 0.05
 
+    # An edge crossing eight equal stages meets, on average, the control of half its flight before it
+    # arrives, so the model's line delay lags its control by half the delay in the step.
+    variable flight 0.5
+
     # The cycles' largest time step. At tt the deck of the CI run of 697e45a ran 250 CPU s at 3 ps against 422 s
     # at 1.5 ps, with its cycle errors within 0.02 ps, the static error at 4.312 against 4.308 ps, DJ at 6.446
     # against 6.460 ps and the correction at 8.968 against 8.999 % (doc/notes/loop-cycle-step.md).
@@ -865,6 +869,24 @@ proc loop::fit_line {dir code swing} {
     return $points
 }
 
+# ibp at a vctrl, from a table of loop::ibp_table
+proc loop::ibp_at {table volts} {
+    set curve {}
+    foreach {point current} $table {
+        if {![string is double -strict $point] || !($current > 0)} {
+            error "loop: the pump bias table holds {$point $current}"
+        }
+        lappend curve [list $point $current]
+    }
+    if {[llength $curve] < 2} {
+        error "loop: [llength $curve] points in the pump bias table, two or more needed"
+    }
+    if {[catch {line::interpolate $curve $volts} current]} {
+        error "loop: no pump bias at $volts V: $current"
+    }
+    return $current
+}
+
 # Pump bias current of the lock band over vctrl, from the dc sweep of the bias run.
 proc loop::ibp_table {dir name} {
     set data [measure::read_wrdata [file join $dir $name.dat]]
@@ -1609,7 +1631,8 @@ proc loop::two_runs {dir} {
     puts "note: the tenth_ figures and step_agreement_pct come from $cycles reference cycles of the whole\
           transistor deck with the line a tenth of a period off on the lock band's curve, and the model_ figures\
           from the behavioural model of bench model (Verilog-A line card fitted on the lock band held at the\
-          loop's reference, XSPICE detector, pump and comparator, no logic) from the same vctrl"
+          loop's reference with its delay half a flight behind vctrl, XSPICE detector, pump and comparator with\
+          the pump's gain from a transistor pump run at the step's start, no logic) from the same vctrl"
     puts "tenth_start_ps = [format %.2f [expr {1e12 * [lindex $errors 0 1]}]]"
     set modelled [model_side $dir $point $errors]
     set agreement [agreement $errors $modelled]
@@ -1695,12 +1718,17 @@ proc loop::check_first {transistor model} {
 # transistor cycles' vctrl. The card is fitted on the lock band held at the loop's reference with the loop's
 # tap loads. The transistor deck's enable rises at a rising reference edge and is retimed at the next falling
 # edge, so the model's rises a quarter period before that rising edge, and both detectors compare first at
-# the edge after it.
+# the edge after it. The pump gain comes from a run of the transistor detector and pump at the step's start
+# (vctrl, the lock band's ibp there from the bias run, a tenth of a period of error on the side of the start)
+# over as many compares as the cycles hold.
 proc loop::model_side {dir point transistor} {
     variable cpu
     variable period
     variable cycles
     variable cycle_enable
+    variable tenth
+    variable flight
+    variable levels
     source [file join $::benches model.tcl]
     set code [dict get $point code]
     set volts [dict get $point vtenth]
@@ -1708,10 +1736,14 @@ proc loop::model_side {dir point transistor} {
     set stop [expr {($cycle_enable + $cycles + 0.5) * $period}]
     set lock [dict get $point vlock]
     set points [held_run $dir $code [expr {min($volts, $lock)}] [expr {max($volts, $lock)}]]
+    set ibias [ibp_at [ibp_table $dir bias] $volts]
+    set error [expr {($lock > [dict get $levels vmid] ? 1 : -1) * $tenth * $period}]
+    puts "model_ibias_ua = [format %.2f [expr {1e6 * $ibias}]]"
     set before [child_cpu]
-    set errors [lrange [model::step_response [file join $dir model_step] $code $volts $enable $stop "" $points] \
-        0 $cycles]
+    set errors [lrange [model::step_response [file join $dir model_step] $code $volts $enable $stop "" $points \
+        [list $ibias $error $cycles] $flight] 0 $cycles]
     dict set cpu model_step [expr {[child_cpu] - $before}]
+    puts "model_pump_gain = [format %.4f [dict get $model::figures pump_gain]]"
     save_errors [file join $dir model_errors.dat] $errors
     puts "model_vctrl = [format %.4f $volts]"
     puts "model_start_ps = [format %.2f [expr {1e12 * [lindex $errors 0 1]}]]"

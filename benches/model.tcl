@@ -697,6 +697,8 @@ proc model::out_of_range_run {dir} {
 # resolves a step of a few ps, and returns {time error} of each reference edge after enable, paired as
 # loop::errors pairs the transistor taps. With points, the steady delays of the band that the caller held at a
 # few vctrl points ({vctrl delay} pairs), the card is fitted on them and no ramp of the line bench is run.
+# pump asks for the step's own pump gain (model::step_pump_gain), and flight is the line card's share of the
+# delay by which the line's delay lags its control.
 namespace eval model {
     variable step_resolution 0.5e-12
 
@@ -704,7 +706,7 @@ namespace eval model {
     variable step_characterised {}
 }
 
-proc model::step_response {dir code vctrl enable stop {period_after ""} {points ""}} {
+proc model::step_response {dir code vctrl enable stop {period_after ""} {points ""} {pump ""} {flight 0}} {
     variable card
     variable figures
     variable step_characterised
@@ -731,8 +733,11 @@ proc model::step_response {dir code vctrl enable stop {period_after ""} {points 
         dict set step_characterised $key [list $card $figures]
     }
     compile_line $dir
+    if {$pump ne ""} {
+        dict set figures pump_gain [step_pump_gain $dir $vctrl {*}$pump]
+    }
 
-    set deck [step_deck $dir $code $vctrl $enable $stop $period_after]
+    set deck [step_deck $dir $code $vctrl $enable $stop $period_after $flight]
     simulate $deck
     set data [measure::read_wrdata [file join $dir step.dat]]
     if {[catch {measure::tap_errors $data $enable} errors]} {
@@ -741,7 +746,78 @@ proc model::step_response {dir code vctrl enable stop {period_after ""} {points 
     return $errors
 }
 
-proc model::step_deck {dir code vctrl enable stop period_after} {
+# PUMP GAIN OF A STEP
+# The transistor pump's charge for a given ibias depends on the pulse width and on the pulses before it more
+# than its DC current shows, so with pump, {ibias error count}, the step's pump gain comes from a run of the
+# transistor converters, detector and pump at the model's reference with fb off by error at every edge and
+# vctrl starting at the step's preset. The enable rises at a rising reference edge, as in the loop's decks,
+# and the gain is the mean charge of the count compares after that edge against ibias times error, on the
+# vctrl node capacitance that the model's pump drives.
+proc model::step_pump_gain {dir vctrl ibias error count} {
+    variable figures
+    variable frequency
+    if {!($ibias > 0) || $error == 0 || $count < 1} {
+        error "model: no pump gain for ibias $ibias A, an error of $error s and $count compares"
+    }
+    set nodeset [file join $dir pfd pfd_nodeset.inc]
+    if {![file exists $nodeset]} {
+        error "model: no operating point of the pfd deck in [file dirname $nodeset]"
+    }
+    set saved [list $pfd::period $pfd::ibias]
+    set pfd::period [expr {1.0 / $frequency}]
+    set pfd::ibias $ibias
+    set period $pfd::period
+    set edges [expr {$count + 3}]
+    set errors [lrepeat $edges [expr {$error / $period}]]
+    set stop [expr {$pfd::start + $edges * $period}]
+    set control "option rshunt=1e12\ntran [expr {$period / 50}] $stop\n"
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        append control "meas tran level$k find v(vctrl) at=[expr {$pfd::start + ($k + 0.7) * $period}]\n"
+    }
+    set text [pfd::deck "* model bench: pump charge at a fixed error" $errors [expr {$pfd::start + $period}] $control]
+    lassign $saved pfd::period pfd::ibias
+
+    # hold stays low and vctrl starts at the preset, as in the loop's step
+    if {![regsub -line {^vhold hold 0 .*$} $text "vhold hold 0 0" text]} {
+        error "model: the pfd deck has no hold source"
+    }
+    set text [string map [list ".control\n" ".ic v(vctrl)=$vctrl\n.include $nodeset\n.control\n"] $text]
+    set deck [file join $dir pump_step.sp]
+    write $deck $text
+    set log [simulate $deck]
+    set levels {}
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        lappend levels [value $log level$k]
+    }
+    set gain [pump_step_figure $levels [expr {$error > 0 ? 1 : -1}] \
+        [expr {[dict get $figures loop_capacitance] / ($ibias * abs($error))}]]
+    puts "note: the step's pump moves vctrl [join [lmap before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+        format %.2f [expr {1e3 * ($after - $before)}]}] {, }] mV, [format %.3f $gain] x ibias"
+    return $gain
+}
+
+# vctrl after the enable's edge and after each compare gives the charges. Every one must move vctrl the
+# error's way (sign 1 for fb late, -1 for fb early), and scale turns their mean into the gain.
+proc model::pump_step_figure {levels sign scale} {
+    if {[llength $levels] < 2} {
+        error "model: [llength $levels] vctrl levels of the pump run, two or more needed"
+    }
+    set total 0.0
+    foreach before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+        if {![string is double -strict $before] || ![string is double -strict $after]} {
+            error "model: the pump run's vctrl levels $levels are not all numbers"
+        }
+        set change [expr {$sign * ($after - $before)}]
+        if {!($change > 0)} {
+            error "model: a compare of the pump run moved vctrl [format %.2f [expr {1e3 * $change}]] mV against the\
+                   error"
+        }
+        set total [expr {$total + $change}]
+    }
+    return [expr {$scale * $total / ([llength $levels] - 1)}]
+}
+
+proc model::step_deck {dir code vctrl enable stop period_after {flight 0}} {
     variable root
     variable figures
     variable frequency
@@ -785,6 +861,7 @@ vband1 band1 0 $b1
 vband2 band2 0 $b2
 nline phase vctrl band0 band1 band2 temp ibp $taps vmid vwlo vwhi vcc 0 line_fitted
 [line_card 0.505 265 0]
++ flight = $flight
 
 * CONVERTERS, DETECTOR, PUMP AND COMPARATOR
 xconvert0 t0p t0n d0 converter_model

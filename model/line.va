@@ -21,10 +21,11 @@ module line(
     electrical phase, vctrl, band0, band1, band2, temp, ibp, vcc, gnd;
     electrical t0p, t0n, t1p, t1n, t2p, t2n, t3p, t3n, t4p, t4n, t5p, t5n, t6p, t6n, t7p, t7n, t8p, t8n;
     electrical vmid, vwlo, vwhi;
-    electrical lagged, rate;
+    electrical lagged, rate, flown;
 
     // CONTROL AND TAPS
     parameter real pole = 150e6 from (0:inf);         // replica amplifier pole, vctrl to delay
+    parameter real flight = 0.0 from [0:1];           // lag of the delay behind the pole, x line delay
     parameter real centre = 0.6;                      // vctrl origin of the tables
     parameter real fit_low = 0.3;                     // tables hold from here
     parameter real fit_high = 0.9;                    // up to here
@@ -298,7 +299,7 @@ module line(
     parameter real bias_b7_hot_c3 = -1.76800e-04;
     parameter real bias_b7_hot_c4 = 0.00000e+00;
 
-    real celsius, cold, room, hot, control, delay, frequency, phase_now, edge_rate, bias;
+    real celsius, cold, room, hot, control, flown_control, delay, frequency, phase_now, edge_rate, bias;
     real next_crossing, theta;
     real d0, d1, d2, d3, d4, b0, b1, b2, b3, b4;
     integer code, k;
@@ -363,6 +364,7 @@ module line(
         I(lagged, gnd) <+ V(lagged, gnd) - V(vctrl, gnd) + ddt(V(lagged, gnd)) / (2.0 * `M_PI * pole);
         I(rate, gnd) <+ V(rate, gnd) - 1e-9 * ddt(V(phase, gnd));
         control = V(lagged, gnd) - centre;
+        flown_control = (flight > 0.0 ? V(flown, gnd) : V(lagged, gnd)) - centre;
         frequency = 1e9 * V(rate, gnd);
         phase_now = V(phase, gnd);
 
@@ -467,7 +469,7 @@ module line(
             end
         endcase
 
-        delay = max(quartic(control, fit_low - centre, fit_high - centre, soft, d0, d1, d2, d3, d4), 1e-12);
+        delay = max(quartic(flown_control, fit_low - centre, fit_high - centre, soft, d0, d1, d2, d3, d4), 1e-12);
         bias = max(quartic(control, fit_low - centre, fit_high - centre, soft, b0, b1, b2, b3, b4), 0.0);
 
         // TAPS
@@ -505,6 +507,15 @@ module line(
             end
             $bound_step(next_crossing / max(frequency, 1e6) + resolution);
         end
+
+        // FLIGHT
+        // An edge crosses the stages one by one and meets each stage's control as it passes, so with flight
+        // set the delay follows the lagged vctrl through a further lag of that share of the delay. The pump
+        // bias takes vctrl without it, as linebias does.
+        if (flight > 0.0)
+            I(flown, gnd) <+ V(flown, gnd) - V(lagged, gnd) + flight * delay * ddt(V(flown, gnd));
+        else
+            I(flown, gnd) <+ V(flown, gnd);
 
         // PUMP BIAS
         // The sink lets go below 50 mV, so the operating point has a way out.

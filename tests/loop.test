@@ -229,6 +229,33 @@ test held-2.2 {a missing tap fails} -body {
     loop::held_delays [dict remove [held_case] v(t8n)] {0.45 0.65}
 } -returnCodes error -match glob -result {*}
 
+# PUMP BIAS AT THE START
+# A table of the bias run, {vctrl ibp ...}, read between its points.
+
+test ibp-1.1 {ibp between two points} -body {
+    loop::ibp_at {0.4 120e-6 0.45 126e-6 0.5 134e-6} 0.44
+} -match numbers -result 124.8e-6
+
+test ibp-1.2 {ibp on a point, in the upper half of the table} -body {
+    loop::ibp_at {0.4 120e-6 0.45 126e-6 0.5 134e-6} 0.475
+} -match numbers -result 130e-6
+
+test ibp-2.1 {a vctrl beyond the table fails} -body {
+    loop::ibp_at {0.4 120e-6 0.45 126e-6} 0.52
+} -returnCodes error -match glob -result {loop: no pump bias at 0.52 V:*}
+
+test ibp-2.2 {a garbled current fails} -body {
+    loop::ibp_at {0.4 120e-6 0.45 nan 0.5 134e-6} 0.42
+} -returnCodes error -result {loop: the pump bias table holds {0.45 nan}}
+
+test ibp-2.3 {a current of the wrong sign fails} -body {
+    loop::ibp_at {0.4 -120e-6 0.45 126e-6} 0.42
+} -returnCodes error -result {loop: the pump bias table holds {0.4 -120e-6}}
+
+test ibp-2.4 {one point is too few} -body {
+    loop::ibp_at {0.4 120e-6} 0.4
+} -returnCodes error -result {loop: 1 points in the pump bias table, two or more needed}
+
 # AGREEMENT OF THE TWO SIDES
 # Errors of eleven cycles as {time error} pairs; the contraction runs from cycle 3, the loop's latency.
 

@@ -65,6 +65,10 @@ pump, which moves vctrl by 0.131 to 0.142 mV for each ps of error at the lock po
 where the model's pump carries 1.110 times ibp (doc/notes/loop-tenth-cycles.md). Attempts 3 and 4 would also
 need model/line.va or its card to change for every run of the model, so they stay out of the bench.
 
+The step from a tenth of a period now carries a lag of this kind in the model's line alone: the card's flight
+parameter, 0 in every other run of the model, makes the delay follow the lagged vctrl half a flight later.
+Its pump takes its gain from a pump run at the step's start (doc/notes/loop-tenth-cycles.md).
+
 Runs: `signoff sim signoff/titdll.toml loop --corner tt` for the closed cycles; the open-loop decks were the
 bench's cycles.sp and tenth.sp with `ven en 0 0`, run by hand with ngspice; the model attempts called
 model::step_response from a scratch script with the settings of that run, with model::converter_delay, the

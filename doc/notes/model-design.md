@@ -22,7 +22,9 @@ The pump delivers pump_gain · ibias, with ibias the current that the line sinks
 band, vctrl and temperature as in the transistor loop. pump_gain is the mean of the nine measured ratios. At
 tt the present pump gives 1.0 to 1.25 times ibias over those points (mean 1.11) into 1.48 pF. The reset delay
 of the detector is what the measured reset loop leaves after two flip-flop delays of 20 ps and two gate delays
-of 5 ps. Every XSPICE gate, flip-flop and bridge has its delay set.
+of 5 ps. Every XSPICE gate, flip-flop and bridge has its delay set. The loop bench's step response from a tenth of a period
+replaces pump_gain with the mean charge of a pump run at the step's own vctrl, ibias and error
+(model::step_pump_gain, doc/notes/loop-tenth-cycles.md).
 
 The logic runs under Verilator. Icarus gave the same lock time in a cold start at 800 MHz but cost about 1.6 s
 a simulated microsecond more, because d_cosim calls it on both edges of the 800 MHz reference. The Verilator build takes about 15 s a

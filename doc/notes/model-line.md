@@ -26,6 +26,10 @@ The phase node must be driven by a source, for example `bphase phase 0 v = 800e6
 The line delay D (t0 to t8, rising crossings, since the detector and the combiner time those alone) is a quartic in (vctrl − 0.6 V) for each band at −40, 27 and 125 °C, valid from 0.3 to 0.9 V. Beyond that range the quartic is continued with its end slope, flattening over 0.1 V as the v2i saturates. The three temperatures are blended by Lagrange weights, so the delay is smooth in temperature, and the temperature is clamped to −40 to 125 °C. The pump bias at ibp has the same form, and it falls to zero below 50 mV at ibp so that an operating point can always be found. vmid, vwlo and vwhi are blended from their values at the three temperatures.
 
 vctrl reaches the delay through a first-order lag at `pole`, the replica amplifier's pole from vctrl to the load gates.
+With `flight` above 0 the delay follows that lagged vctrl through a further first-order lag of flight times the
+present delay, because a transistor edge meets the control of each stage as it passes. The pump bias takes the
+lagged vctrl without it. The loop's step response sets 0.5, and every other run keeps the default of 0, which
+leaves the lag node tied to ground (doc/notes/loop-tenth-cycles.md).
 
 Card parameters (all have defaults, the tt line at 27 °C):
 
@@ -35,6 +39,7 @@ Card parameters (all have defaults, the tt line at 27 °C):
 | bias_bB_T_cK | pump bias coefficient, A/V^K |
 | vmid_T, vwlo_T, vwhi_T | window levels, V |
 | pole | vctrl to delay pole, Hz |
+| flight | further lag of the delay, as a share of the delay (0 for none) |
 | swing, rise_time | tap swing a side (0.25 V) and 10 to 90 % time (60 ps) |
 | duty, duty_step | duty of t0 and the duty added a stage |
 | stuck_tap, stuck_level | tap held static (−1 for none) and its level |
