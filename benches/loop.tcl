@@ -96,34 +96,13 @@ proc loop::write {path text} {
     close $file
 }
 
-# CPU seconds of the finished child processes of this tclsh
-proc loop::child_cpu {} {
-    set file [open /proc/self/stat]
-    set text [read $file]
-    close $file
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
 proc loop::simulate {name deck args} {
-    variable cpu
-    set before [child_cpu]
-    set text [spice::simulate $deck {*}$args]
-    set spent [expr {[child_cpu] - $before}]
-    if {[dict exists $cpu $name]} {
-        set spent [expr {$spent + [dict get $cpu $name]}]
-    }
-    dict set cpu $name $spent
-    return $text
+    return [spice::timed loop::cpu $name {spice::simulate $deck {*}$args}]
 }
 
 # A line deck, with the shunt and step retries of line.tcl
 proc loop::simulate_line {name deck} {
-    variable cpu
-    set before [child_cpu]
-    set text [line::simulate_deck $deck]
-    dict set cpu $name [expr {[child_cpu] - $before + ([dict exists $cpu $name] ? [dict get $cpu $name] : 0)}]
-    return $text
+    return [spice::timed loop::cpu $name {line::simulate_deck $deck}]
 }
 
 # TOP WITH BEHAVIOURAL SWAPS
@@ -1058,13 +1037,13 @@ proc loop::logic_library {dir} {
     if {![llength $sources]} {
         error "loop: no logic in rtl/"
     }
-    set before [child_cpu]
+    set before [spice::child_cpu]
     set here [pwd]
     cd $dir
     set failed [catch {exec ngspice vlnggen -- -Wno-fatal -GBIAS_CYCLES=1 --top-module titdll_logic_vector \
         [file join $::root model titdll_logic_vector.v] {*}$sources > vlnggen.log 2>@1} message]
     cd $here
-    dict set cpu logic_build [expr {[child_cpu] - $before}]
+    dict set cpu logic_build [expr {[spice::child_cpu] - $before}]
     if {$failed || ![file exists [file join $dir titdll_logic_vector.so]]} {
         error "loop: the logic did not build (see [file join $dir vlnggen.log]): $message"
     }
@@ -1739,10 +1718,10 @@ proc loop::model_side {dir point transistor} {
     set ibias [ibp_at [ibp_table $dir bias] $volts]
     set error [expr {($lock > [dict get $levels vmid] ? 1 : -1) * $tenth * $period}]
     puts "model_ibias_ua = [format %.2f [expr {1e6 * $ibias}]]"
-    set before [child_cpu]
+    set before [spice::child_cpu]
     set errors [lrange [model::step_response [file join $dir model_step] $code $volts $enable $stop "" $points \
         [list $ibias $error $cycles] $flight] 0 $cycles]
-    dict set cpu model_step [expr {[child_cpu] - $before}]
+    dict set cpu model_step [expr {[spice::child_cpu] - $before}]
     puts "model_pump_gain = [format %.4f [dict get $model::figures pump_gain]]"
     save_errors [file join $dir model_errors.dat] $errors
     puts "model_vctrl = [format %.4f $volts]"

@@ -46,9 +46,9 @@ proc sweep::megahertz {frequency} {
 # Each point is measured inside a catch, so a point that fails is kept with its reason and the sweep goes on.
 proc sweep::point {name fields script} {
     variable points
-    set before [loop::child_cpu]
+    set before [spice::child_cpu]
     set failed [catch {uplevel 1 $script} result]
-    set spent [expr {round([loop::child_cpu] - $before)}]
+    set spent [expr {round([spice::child_cpu] - $before)}]
     if {$failed} {
         set result [dict create failures [list [lindex [split $result \n] 0]]]
     }
@@ -446,7 +446,7 @@ proc sweep::save {sweep path} {
     variable points
     variable shared
     set file [open $path w]
-    puts $file [list sweep $sweep corner [env SIGNOFF_CORNER] cpu_total_s [expr {round([loop::child_cpu])}] \
+    puts $file [list sweep $sweep corner [env SIGNOFF_CORNER] cpu_total_s [expr {round([spice::child_cpu])}] \
         shared $shared]
     foreach result $points {
         puts $file $result
@@ -659,7 +659,7 @@ proc sweep::main {argv} {
     dict for {name seconds} $::loop::cpu {
         puts "cpu_${name}_s = [format %.0f $seconds]"
     }
-    puts "cpu_total_s = [format %.0f [loop::child_cpu]]"
+    puts "cpu_total_s = [format %.0f [spice::child_cpu]]"
     if {[print]} {
         exit 1
     }
