@@ -14,6 +14,9 @@ vband2 band2 0 0
 vibp ibp 0 0.7
 vlock vlock 0 0.6
 xref pbias nbias vcc 0 ireference
+* The reference's mirror gates start near their running levels. From zero, the self-heating node
+* of a core HBT went to NaN at -40 C with the wcs HBTs, and no stepping mode recovered.
+.nodeset v(pbias)={vcc-1.17} v(nbias)=0.94
 xdac ix iband band0 band1 band2 vdd 0 banddac
 xbias vlock vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 vstagelo stagelo 0 {vcc-0.25}

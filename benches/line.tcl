@@ -31,6 +31,7 @@ namespace eval line {
     # results of this run, filled by characterize
     variable curves {}
     variable shifts {}
+    variable floors {}
     variable levels {}
     variable bandwidths {}
     variable startup {}
@@ -472,6 +473,47 @@ proc line::check_curve {curve what code} {
     }
 }
 
+# A slow band may stop passing its reference near vctrl = 0 at a slow, cold corner, below any point that the
+# loop visits. The lowest vctrl from which the curve runs to vdd with no gap is the band's floor, and it must
+# lie below vwlo. A gap that ends inside the window or above it fails as in check_curve.
+proc line::curve_floor {curve what vwlo} {
+    variable ramp_periods
+    set vdd [env SIGNOFF_VDD]
+    set widest [expr {1.5 * $vdd / $ramp_periods}]
+    if {[llength $curve] < 12} {
+        error "line: $what has [llength $curve] delay points"
+    }
+    if {[lindex $curve end 0] != $vdd} {
+        error "line: $what does not reach vdd"
+    }
+    set floor [lindex $curve 0 0]
+    set previous 0.0
+    foreach point $curve {
+        set volts [lindex $point 0]
+        if {$volts - $previous > $widest} {
+            if {$volts >= $vwlo} {
+                error "line: $what has no delay point between [format %.3f $previous] and [format %.3f $volts] V"
+            }
+            set floor $volts
+        }
+        set previous $volts
+    }
+    return $floor
+}
+
+proc line::band_floor {code} {
+    variable floors
+    if {[dict exists $floors $code]} {
+        return [dict get $floors $code]
+    }
+    return 0.0
+}
+
+# a voltage held inside the measured range of a curve
+proc line::within {curve volts} {
+    return [expr {min([lindex $curve end 0], max([lindex $curve 0 0], $volts))}]
+}
+
 # Samples at one bias (the rails) are merged into their mean.
 proc line::curve {samples} {
     set curve {}
@@ -528,6 +570,7 @@ proc line::interpolate {curve volts} {
 proc line::characterize {} {
     variable codes
     variable curves
+    variable floors
     variable shifts
     variable levels
     variable bandwidths
@@ -559,26 +602,49 @@ proc line::characterize {} {
 
     # one ramp a band
     set curves [dict create]
+    set floors [dict create]
     foreach code $codes {
         measure_band $dir $code
     }
     return $curves
 }
 
+# Every curve of a band with a floor is cut there, so that the lag fit and the figures read only the part of
+# the band that passes its reference. The floor must stay below vwlo by the lag as well, because the delay at
+# vwlo reads the down ramp that far below it.
 proc line::measure_band {dir code} {
     variable curves
     variable shifts
+    variable floors
+    variable levels
+    if {![dict exists $levels vwlo]} {
+        error "line: band $code is measured before the window levels"
+    }
+    set vwlo [dict get $levels vwlo]
     simulate_deck [ramp_deck $dir $code]
     set data [measure::read_wrdata [file join $dir ramp$code.dat]]
-    set four {}
+    set halves {}
+    set floor 0.0
     foreach direction {rise fall} {
         foreach half [samples $data $direction $code] name {up down} {
-            check_curve $half "band $code, $direction edges, $name ramp" $code
-            lappend four $half
+            set floor [expr {max($floor, [curve_floor $half "band $code, $direction edges, $name ramp" $vwlo])}]
+            lappend halves $half
         }
     }
+    set four [lmap half $halves {lmap point $half {expr {[lindex $point 0] >= $floor ? $point : [continue]}}}]
+    set lags [list [lag {*}[lrange $four 0 1]] [lag {*}[lrange $four 2 3]]]
+    if {$floor > 0} {
+        set lag [tcl::mathfunc::max {*}$lags]
+        if {$floor + $lag > $vwlo} {
+            error "line: band $code passes its reference only above [format %.3f $floor] V, which with its lag of\
+                   [format %.3f $lag] V reaches vwlo ([format %.3f $vwlo] V)"
+        }
+        puts "note: band $code passes its [format %.0f [expr {1e-6 / [band_period $code]}]] MHz reference only\
+              above [format %.3f $floor] V of vctrl, below vwlo ([format %.3f $vwlo] V), and is measured from there"
+    }
     dict set curves $code $four
-    dict set shifts $code [list [lag {*}[lrange $four 0 1]] [lag {*}[lrange $four 2 3]]]
+    dict set shifts $code $lags
+    dict set floors $code $floor
 }
 
 proc line::ready {} {
@@ -596,13 +662,15 @@ proc line::clamp {volts} {
     return [expr {min([env SIGNOFF_VDD], max(0.0, $volts))}]
 }
 
+# The fit spans the middle 80 % of the range that both curves cover, rail to rail for a band with no floor.
 proc line::mismatch {up down shift} {
-    set vdd [env SIGNOFF_VDD]
+    set low [expr {max([lindex $up 0 0], [lindex $down 0 0])}]
+    set high [expr {min([lindex $up end 0], [lindex $down end 0])}]
     set sum 0.0
     for {set j 0} {$j <= 40} {incr j} {
-        set volts [expr {$vdd * (0.1 + 0.8 * $j / 40.0)}]
-        set difference [expr {[interpolate $up [clamp [expr {$volts + $shift}]]] -
-                              [interpolate $down [clamp [expr {$volts - $shift}]]]}]
+        set volts [expr {$low + ($high - $low) * (0.1 + 0.8 * $j / 40.0)}]
+        set difference [expr {[interpolate $up [within $up [expr {$volts + $shift}]]] -
+                              [interpolate $down [within $down [expr {$volts - $shift}]]]}]
         set sum [expr {$sum + $difference * $difference}]
     }
     return $sum
@@ -638,8 +706,8 @@ proc line::delay {code volts} {
     ready
     set sum 0.0
     foreach {up down} [dict get $curves $code] shift [dict get $shifts $code] {
-        set sum [expr {$sum + [interpolate $up [clamp [expr {$volts + $shift}]]] +
-                              [interpolate $down [clamp [expr {$volts - $shift}]]]}]
+        set sum [expr {$sum + [interpolate $up [within $up [expr {$volts + $shift}]]] +
+                              [interpolate $down [within $down [expr {$volts - $shift}]]]}]
     }
     return [expr {$sum / 4}]
 }
@@ -709,17 +777,21 @@ proc line::figures {} {
     set vwhi [level vwhi]
     set vmid [level vmid]
 
+    # A band with a floor is tuned from its floor up.
     set slowest 0.0
     set fastest Inf
     set overlap Inf
     set tuning 0.0
+    set highest_floor 0.0
     for {set code 0} {$code < 8} {incr code} {
         set long($code) [delay $code $vwlo]
         set short($code) [delay $code $vwhi]
         set slowest [expr {max($slowest, $long($code))}]
         set fastest [expr {min($fastest, $short($code))}]
         set centre [delay $code $vmid]
-        foreach volts [list 0.0 $vdd] {
+        set floor [band_floor $code]
+        set highest_floor [expr {max($highest_floor, $floor)}]
+        foreach volts [list $floor $vdd] {
             set tuning [expr {max($tuning, abs([delay $code $volts] - $centre) / $centre)}]
         }
         if {$code > 0} {
@@ -745,7 +817,8 @@ proc line::figures {} {
         k_ns_per_v [expr {1e9 * [dict get $lock gain]}] \
         vmid $vmid vwlo $vwlo vwhi $vwhi supply_ma [level supply_ma] \
         startup_vsw_mv [expr {1e3 * [dict get $startup vsw]}] \
-        startup_us [expr {1e6 * [dict get $startup time]}]]
+        startup_us [expr {1e6 * [dict get $startup time]}] \
+        floor_v $highest_floor]
 }
 
 # SELF-TEST
@@ -899,7 +972,7 @@ proc line::main {argv} {
     puts "note: supply_ma is the vcc current at the operating point of the bandwidth deck, which holds the line\
           and its bias with [expr {$view_whole ? "the whole combiner" : "the combiner's input pairs and muxes (line view)"}]"
     foreach name {f_low_mhz f_high_mhz overlap_frac tuning_pct vctrl_bw_mhz lock_code lock_vctrl k_ns_per_v
-                  vmid vwlo vwhi supply_ma startup_vsw_mv startup_us} {
+                  vmid vwlo vwhi supply_ma startup_vsw_mv startup_us floor_v} {
         puts "$name = [format %.6g [dict get $result $name]]"
     }
 

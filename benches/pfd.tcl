@@ -32,6 +32,9 @@ namespace eval pfd {
     # window search: bisection over 0 to 128 ps, to 2 ps
     variable window_range 128e-12
     variable window_steps 6
+
+    # node shunts tried in turn after a deck's own setting loses the operating point
+    variable retry_aids {{option rshunt=1e10} {option rshunt=1e9}}
 }
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 namespace eval pfd {
@@ -42,6 +45,26 @@ proc pfd::write {path text} {
     set file [open $path w]
     puts -nonewline $file $text
     close $file
+}
+
+# RETRY
+# body holds @AID@ where the deck's own option line goes, and first is that line, so a deck that solves runs
+# exactly as it did before. A deck that loses its operating point (a NaN in the self-heating node of an
+# npn13G2 in ireference) runs again with each shunt of retry_aids in turn. At slow_cold the bias deck lost
+# band 7 at vwhi with 1 Tohm and solved every point with 1 Gohm, which carries at most 2.5 nA.
+proc pfd::solve {deck body first} {
+    variable retry_aids
+    if {[string first @AID@ $body] < 0 || [string first "\n.endc" $body] < 0} {
+        error "pfd: [file tail $deck] has no place for a convergence aid"
+    }
+    set body [string map [list "\n.endc" "\nwrnodev @STATE@\n.endc"] $body]
+    set retries $spice::retries
+    set text [simulate $deck $body [concat [list $first] $retry_aids]]
+    if {$spice::retries > $retries} {
+        set served [spice::served_aid $deck $retry_aids $first]
+        puts "note: [file tail $deck] ran with '$served' after losing its operating point"
+    }
+    return $text
 }
 
 # CML SOURCES
@@ -168,13 +191,12 @@ proc pfd::operating_point {dir errors} {
     variable start_ibias
     set in_use $ibias
     set ibias $start_ibias
-    set solve "option klu\noption rshunt=1e12\nop"
+    set solve "option klu\n@AID@\nop"
     set start_ic [file join $dir pfd_op_inputs.ic]
     file delete $start_ic
     set deck [file join $dir pfd_op_inputs.sp]
-    write $deck [deck "* pfd bench: operating point of the converters and the pump" $errors "" \
-        "$solve\nwrnodev pfd_op_inputs.ic" inputs]
-    simulate $deck
+    solve $deck [deck "* pfd bench: operating point of the converters and the pump" $errors "" \
+        "$solve\nwrnodev pfd_op_inputs.ic" inputs] "option rshunt=1e12"
     if {![file exists $start_ic]} {
         error "pfd: the converters' operating point wrote no node voltages"
     }
@@ -187,8 +209,8 @@ proc pfd::operating_point {dir errors} {
     set ic [file join $dir pfd_op.ic]
     file delete $ic
     set deck [file join $dir pfd_op.sp]
-    write $deck [with_nodeset [deck "* pfd bench: operating point" $errors "" "$solve\nwrnodev pfd_op.ic"] $start]
-    simulate $deck
+    solve $deck [with_nodeset [deck "* pfd bench: operating point" $errors "" "$solve\nwrnodev pfd_op.ic"] $start] \
+        "option rshunt=1e12"
     if {![file exists $ic]} {
         error "pfd: the operating point wrote no node voltages"
     }
@@ -230,7 +252,7 @@ proc pfd::sign_run {dir nodeset} {
     set errors [sign_errors_list]
     set stop [expr {$start + [llength $errors] * $period}]
     set step [expr {$period / 50}]
-    set control "tran $step $stop\n"
+    set control "@AID@\ntran $step $stop\n"
     set cycles {}
     set k [llength $warm]
     set index 0
@@ -264,9 +286,8 @@ print late$name
     set first [expr {$start + 3 * $period}]
     append control "meas tran ipfd avg i(vvddp) from=$first to=[expr {$first + 6 * $period}]\n"
     set deck [file join $dir pfd_sign.sp]
-    write $deck [with_nodeset [deck "* pfd bench: sign of the charge and reset loop" $errors \
-        [expr {$start + 0.7 * $period}] $control] $nodeset]
-    set text [simulate $deck]
+    set text [solve $deck [with_nodeset [deck "* pfd bench: sign of the charge and reset loop" $errors \
+        [expr {$start + 0.7 * $period}] $control] $nodeset] ""]
 
     set result [dict create]
     set loop 0
@@ -309,12 +330,12 @@ proc pfd::window_probe {dir nodeset index ea eb} {
     set errors [lmap e $errors {expr {$e / $period}}]
     set stop [expr {$start + 4 * $period}]
     set step [expr {$period / 50}]
-    set control "tran $step $stop
+    set control "@AID@
+tran $step $stop
 meas tran va find v(wa) at=[expr {$start + 1.85 * $period}]
 meas tran vb find v(wb) at=[expr {$start + 3.85 * $period}]"
     set deck [file join $dir pfd_window$index.sp]
-    write $deck [with_nodeset [deck "* pfd bench: window probe" $errors "" $control] $nodeset]
-    set text [simulate $deck]
+    set text [solve $deck [with_nodeset [deck "* pfd bench: window probe" $errors "" $control] $nodeset] ""]
     set vdd [env SIGNOFF_VDD]
     return [list [expr {[value $text va] > $vdd / 2}] [expr {[value $text vb] > $vdd / 2}]]
 }
@@ -371,7 +392,7 @@ xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 .control
 set num_threads=1
 option klu
-option rshunt=1e12
+@AID@
 op
 let level_vmid = v(vmid)
 let level_vwlo = v(vwlo)
@@ -391,8 +412,7 @@ set level_vwhi = \$&level_vwhi
     }
     append text ".endc\n.end\n"
     set deck [file join $dir pfd_bias.sp]
-    write $deck $text
-    set log [simulate $deck]
+    set log [solve $deck $text "option rshunt=1e12"]
 
     set range [dict create]
     foreach level {vmid vwlo vwhi} {
@@ -446,6 +466,7 @@ iibias ibias 0 [lindex [dict get $range low] 0]
 xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
 .control
 set num_threads=1
+@AID@
 "
     set points {}
     set index 0
@@ -478,8 +499,7 @@ print idn$index sink$index
     }
     append text ".endc\n.end\n"
     set deck [file join $dir pfd_updn.sp]
-    write $deck $text
-    set log [simulate $deck]
+    set log [solve $deck $text ""]
 
     set worst 0
     set headroom ""

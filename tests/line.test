@@ -316,4 +316,210 @@ test view-1.5 {an extraction whose names drop nothing fails} -body {
     view_of [file join $here cases extraction line_combiner.spice]
 } -returnCodes error -match glob -result {line: the line view of * dropped no device*}
 
+# FLOOR
+# A band that stops passing its reference at low vctrl is measured from the top of its last gap, which must lie
+# below vwlo (0.43 V here). Points 50 mV apart, so a gap is anything wider than 138 mV.
+proc points_from {from {below {}}} {
+    set curve [lmap volts $below {list $volts 2e-9}]
+    for {set i 0} {$from + 0.05 * $i <= 1.2 + 1e-9} {incr i} {
+        lappend curve [list [expr {min(1.2, $from + 0.05 * $i)}] 1e-9]
+    }
+    return $curve
+}
+
+test floor-1.1 {a curve from rail to rail has no floor} -body {
+    line::curve_floor [points_from 0.0] whole 0.43
+} -match numbers -result 0
+
+test floor-1.2 {a gap below vwlo sets the floor at its top} -body {
+    line::curve_floor [points_from 0.25 {0.0 0.05}] low 0.43
+} -match numbers -result 0.25
+
+test floor-1.3 {of two gaps below vwlo the upper one counts} -body {
+    line::curve_floor [points_from 0.4 {0.0 0.2}] two 0.43
+} -match numbers -result 0.4
+
+test floor-1.4 {a curve that starts above 0 V without a gap starts there} -body {
+    line::curve_floor [points_from 0.1] late 0.43
+} -match numbers -result 0.1
+
+test floor-2.1 {a gap that ends inside the window fails} -body {
+    line::curve_floor [points_from 0.5 {0.0 0.05 0.1 0.15 0.2}] inside 0.43
+} -returnCodes error -result {line: inside has no delay point between 0.200 and 0.500 V}
+
+test floor-2.2 {a gap above the window fails} -body {
+    set curve [lmap point [points_from 0.0] {expr {abs([lindex $point 0] - 0.95) < 0.07 ? [continue] : $point}}]
+    line::curve_floor $curve high 0.43
+} -returnCodes error -result {line: high has no delay point between 0.850 and 1.050 V}
+
+test floor-2.3 {a curve that stops short of vdd fails} -body {
+    line::curve_floor [lrange [points_from 0.0] 0 end-1] short 0.43
+} -returnCodes error -result {line: short does not reach vdd}
+
+test floor-2.4 {a curve that starts inside the window fails} -body {
+    line::curve_floor [points_from 0.45] start 0.43
+} -returnCodes error -result {line: start has no delay point between 0.000 and 0.450 V}
+
+test floor-2.5 {too few points fail} -body {
+    line::curve_floor [points_from 0.7] few 0.43
+} -returnCodes error -result {line: few has 11 delay points}
+
+# The ramp, its data and the pairing are replaced by halves of a known band: the static delay of band 3 with
+# the up ramp 50 mV later and the down ramp 50 mV earlier, each from its own lowest point.
+proc lagged_half {from shift {below {}}} {
+    set curve {}
+    foreach point [points_from $from $below] {
+        set volts [lindex $point 0]
+        lappend curve [list $volts [line::synthetic_delay 3 [line::clamp [expr {$volts - $shift}]]]]
+    }
+    return $curve
+}
+
+proc with_band {halves script} {
+    set ::fake_halves $halves
+    foreach name {line::simulate_deck line::ramp_deck measure::read_wrdata line::samples} {
+        rename $name ${name}_bench
+    }
+    proc line::simulate_deck {deck} {return ok}
+    proc line::ramp_deck {dir code} {return ramp.sp}
+    proc measure::read_wrdata {path} {return {}}
+    proc line::samples {data direction code} {dict get $::fake_halves $direction}
+    set line::levels [dict create vmid 0.6 vwlo 0.43 vwhi 0.775]
+    set line::curves [dict create]
+    set line::shifts [dict create]
+    set line::floors [dict create]
+    set failed [catch {uplevel 1 $script} result options]
+    foreach name {line::simulate_deck line::ramp_deck measure::read_wrdata line::samples} {
+        rename $name {}
+        rename ${name}_bench $name
+    }
+    set line::levels {}
+    set line::curves {}
+    set line::shifts {}
+    set line::floors {}
+    return -options $options $result
+}
+
+proc band_halves {rise_floor fall_floor} {
+    set below {0.0 0.05}
+    return [dict create \
+        rise [list [lagged_half $rise_floor 0.05 $below] [lagged_half $rise_floor -0.05 $below]] \
+        fall [list [lagged_half $fall_floor 0.05 $below] [lagged_half $fall_floor -0.05 $below]]]
+}
+
+test band-1.1 {a band from rail to rail keeps every point, lag 50 mV} -body {
+    with_band [dict create rise [list [lagged_half 0.0 0.05] [lagged_half 0.0 -0.05]] \
+            fall [list [lagged_half 0.0 0.05] [lagged_half 0.0 -0.05]]] {
+        line::measure_band . 3
+        list [line::band_floor 3] {*}[lmap half [dict get $line::curves 3] {llength $half}] \
+            {*}[dict get $line::shifts 3]
+    }
+} -match numbers -result {0 25 25 25 25 0.05 0.05}
+
+test band-1.2 {the higher floor of the rising edges cuts all four curves} -body {
+    with_band [band_halves 0.3 0.2] {
+        line::measure_band . 3
+        lmap volts [list [line::band_floor 3] {*}[lmap half [dict get $line::curves 3] {lindex $half 0 0}]] {
+            format %.3f $volts
+        }
+    }
+} -result {0.300 0.300 0.300 0.300 0.300} -output {note: band 3 passes its 800 MHz reference only above 0.300 V of vctrl, below vwlo (0.430 V), and is measured from there
+}
+
+test band-1.3 {the higher floor of the falling edges in the other order} -body {
+    with_band [band_halves 0.2 0.3] {
+        line::measure_band . 3
+        lmap volts [list [line::band_floor 3] {*}[lmap half [dict get $line::curves 3] {lindex $half 0 0}]] {
+            format %.3f $volts
+        }
+    }
+} -result {0.300 0.300 0.300 0.300 0.300} -output {note: band 3 passes its 800 MHz reference only above 0.300 V of vctrl, below vwlo (0.430 V), and is measured from there
+}
+
+test band-1.4 {the cut band gives the delays and lag of the whole band in the window} -body {
+    set whole [with_band [dict create rise [list [lagged_half 0.0 0.05] [lagged_half 0.0 -0.05]] \
+            fall [list [lagged_half 0.0 0.05] [lagged_half 0.0 -0.05]]] {
+        line::measure_band . 3
+        list [line::delay 3 0.43] [line::delay 3 0.775] {*}[dict get $line::shifts 3]
+    }]
+    set cut [with_band [band_halves 0.3 0.2] {
+        line::measure_band . 3
+        list [line::delay 3 0.43] [line::delay 3 0.775] {*}[dict get $line::shifts 3]
+    }]
+    lmap a $whole b $cut {format %.2f [expr {1e12 * ($a - $b)}]}
+} -result {0.00 0.00 0.00 0.00} -output {note: band 3 passes its 800 MHz reference only above 0.300 V of vctrl, below vwlo (0.430 V), and is measured from there
+}
+
+test band-2.1 {a floor that the lag carries past vwlo fails} -body {
+    with_band [band_halves 0.4 0.2] {
+        line::measure_band . 3
+    }
+} -returnCodes error -match glob -result {line: band 3 passes its reference only above 0.400 V, which with its lag of 0.05* V reaches vwlo (0.430 V)}
+
+test band-2.2 {a gap inside the window fails the band} -body {
+    with_band [band_halves 0.5 0.2] {
+        line::measure_band . 3
+    }
+} -returnCodes error -result {line: band 3, rise edges, up ramp has no delay point between 0.050 and 0.500 V}
+
+test band-2.3 {no window levels fail} -body {
+    with_band [band_halves 0.3 0.2] {
+        set line::levels {}
+        line::measure_band . 3
+    }
+} -returnCodes error -result {line: band 3 is measured before the window levels}
+
+# FIGURES WITH A FLOOR
+# Eight synthetic bands as in the self-test. Band 0 tuned from 0.3 V changes less than from 0 V, and the
+# highest floor is printed.
+proc eight_bands {} {
+    set line::curves [dict create]
+    set line::shifts [dict create]
+    for {set code 0} {$code < 8} {incr code} {
+        set curve {}
+        for {set i 0} {$i <= 120} {incr i} {
+            set volts [expr {1.2 * $i / 120.0}]
+            lappend curve [list $volts [line::synthetic_delay $code $volts]]
+        }
+        dict set line::curves $code [list $curve $curve $curve $curve]
+        dict set line::shifts $code {0.0 0.0}
+    }
+    set line::levels [dict create vmid 0.6 vwlo 0.425 vwhi 0.775 supply_ma 2.0]
+    set line::bandwidths [dict create 3_vmid 8e7]
+    set line::startup [dict create vsw 0.25 time 5e-7]
+}
+
+proc tuning_of {floors} {
+    set tuning 0.0
+    for {set code 0} {$code < 8} {incr code} {
+        set centre [line::synthetic_delay $code 0.6]
+        set floor [expr {[dict exists $floors $code] ? [dict get $floors $code] : 0.0}]
+        foreach volts [list $floor 1.2] {
+            set tuning [expr {max($tuning, abs([line::synthetic_delay $code $volts] - $centre) / $centre)}]
+        }
+    }
+    return [expr {100 * $tuning}]
+}
+
+test figures-1.1 {bands from rail to rail are tuned rail to rail} -setup {
+    eight_bands
+    set line::floors [dict create]
+} -body {
+    set result [line::figures]
+    list [dict get $result tuning_pct] [dict get $result floor_v]
+} -cleanup {
+    foreach name {curves shifts levels bandwidths startup floors} {set line::$name {}}
+} -match numbers -result [list [tuning_of {}] 0]
+
+test figures-1.2 {a band with a floor is tuned from it} -setup {
+    eight_bands
+    set line::floors [dict create 0 0.3 5 0.1]
+} -body {
+    set result [line::figures]
+    list [dict get $result tuning_pct] [dict get $result floor_v]
+} -cleanup {
+    foreach name {curves shifts levels bandwidths startup floors} {set line::$name {}}
+} -match numbers -result [list [tuning_of {0 0.3 5 0.1}] 0.3]
+
+
 cleanupTests

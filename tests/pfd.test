@@ -192,5 +192,92 @@ test headroom-2.1 {missing margin fails} -body {
     }
 } -returnCodes error -match glob -result {no value for sink2*}
 
+# RETRY
+# ngspice is replaced by runs that give the logs in turn and record the shunt line of each deck they ran. A
+# good run writes the end state that spice::simulate keeps.
+set retry_dir [makeDirectory retry $scratch]
+makeFile "" .spiceinit $retry_dir
+
+proc fake_ngspice {logs} {
+    set ::fake_logs $logs
+    set ::fake_shunts {}
+    rename ::spice::run_once ::spice::run_once_bench
+    proc ::spice::run_once {deck} {
+        set file [open $deck]
+        set text [read $file]
+        close $file
+        lappend ::fake_shunts [lindex [regexp -inline -line {^option rshunt=\S+$} $text] 0]
+        set log [lindex $::fake_logs 0]
+        set ::fake_logs [lrange $::fake_logs 1 end]
+        if {$log eq "ok" && [regexp -line {^wrnodev (\S+)$} $text -> state]} {
+            set file [open $state w]
+            puts $file ".ic v(pbias) = 1.33"
+            close $file
+        }
+        return [list 0 "" $log [file rootname $deck].log]
+    }
+}
+
+proc real_ngspice {} {
+    rename ::spice::run_once {}
+    rename ::spice::run_once_bench ::spice::run_once
+}
+
+proc retry_body {} {
+    return "* retry\n.control\noption klu\n@AID@\nop\n.endc\n.end\n"
+}
+
+set lost {Error: The operating point could not be simulated successfully.}
+
+test retry-1.1 {a deck that solves runs once with its own shunt} -setup {
+    fake_ngspice {ok}
+} -body {
+    pfd::solve [file join $retry_dir bias.sp] [retry_body] "option rshunt=1e12"
+    set ::fake_shunts
+} -cleanup {
+    real_ngspice
+} -result {{option rshunt=1e12}} -output {}
+
+test retry-1.2 {a lost operating point runs again with smaller shunts, and the one that served is named} -setup {
+    fake_ngspice [list $lost $lost ok]
+} -body {
+    pfd::solve [file join $retry_dir bias.sp] [retry_body] "option rshunt=1e12"
+    set ::fake_shunts
+} -cleanup {
+    real_ngspice
+} -result {{option rshunt=1e12} {option rshunt=1e10} {option rshunt=1e9}} -output {note: bias.sp ran with 'option rshunt=1e9' after losing its operating point
+}
+
+test retry-1.3 {a deck with no shunt of its own gets one only on a retry} -setup {
+    fake_ngspice [list $lost ok]
+} -body {
+    pfd::solve [file join $retry_dir sign.sp] "* retry\n.control\n@AID@\ntran 1e-11 1e-8\n.endc\n.end\n" ""
+    set ::fake_shunts
+} -cleanup {
+    real_ngspice
+} -result {{} {option rshunt=1e10}} -output {note: sign.sp ran with 'option rshunt=1e10' after losing its operating point
+}
+
+test retry-2.1 {no operating point with any shunt fails} -setup {
+    fake_ngspice [list $lost $lost $lost ok]
+} -body {
+    pfd::solve [file join $retry_dir bias.sp] [retry_body] "option rshunt=1e12"
+} -cleanup {
+    real_ngspice
+} -returnCodes error -match glob -result {no operating point for *bias.sp with any aid}
+
+test retry-2.2 {another failure is not retried} -setup {
+    fake_ngspice {{Error: unknown subckt: pump} ok}
+} -body {
+    list [catch {pfd::solve [file join $retry_dir bias.sp] [retry_body] "option rshunt=1e12"}] \
+        [llength $::fake_shunts]
+} -cleanup {
+    real_ngspice
+} -result {1 1}
+
+test retry-2.3 {a deck with no place for the shunt fails} -body {
+    pfd::solve [file join $retry_dir bias.sp] "* retry\n.control\nop\n.endc\n.end\n" ""
+} -returnCodes error -result {pfd: bias.sp has no place for a convergence aid}
+
 removeDirectory pfd
 cleanupTests
