@@ -11,25 +11,25 @@ The corners of CI move process, passives, supplies and temperature together (ss 
 
 The two passive crossings sit at 27 °C and nominal supplies, so that only the models are crossed. The comparator row is run at −40 and 125 °C at every corner, so for the comparator these corners set only the models and supplies.
 
-Each run is `signoff sim CONFIG BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1`, with CONFIG `benches/crossings.toml`, or `benches/crossings_drawn.toml` for the drawn bench. The combiner ran with `--samples 0`, which leaves out the mismatch row. The benches and circuits were those of commit 763a992. "Extraction" means the drawn line_combiner, as its line view in the decks that measure the line, with the other blocks as schematics, as in the README.
+Each run is `signoff sim CONFIG BENCH --corner CORNER --out build/crossings/CORNER/BENCH -j 1`, with CONFIG `benches/crossings.toml`, or `benches/crossings_drawn.toml` for the drawn bench. The combiner ran with `--samples 0`, which leaves out the mismatch row. The benches and circuits were those of commit 763a992, except the runs marked (r), which were made again after the line, pfd and comparator benches were mended (commit 09ed301, the same circuits). "Extraction" means the drawn line_combiner, as its line view in the decks that measure the line, with the other blocks as schematics, as in the README.
 
 ## Results
 
 | Row | Limit | slow_cold | fast_hot_low | slow_passives | fast_passives | Bench, source |
 |---|---|---|---|---|---|---|
-| lowest reference in the window (MHz) | ≤ 760 | no figure (1) | 512.3 | 463.7 | 489.7 | line, extraction |
-| highest reference in the window (MHz) | ≥ 840 | no figure (1) | 1278.2 | 1122.4 | 1191.5 | line, extraction |
-| overlap of adjacent bands | ≥ 0.333 | no figure (1) | 0.519 | 0.440 | 0.467 | line, extraction |
-| tuning within a band (%) | ≤ 30 | no figure (1) | 22.4 | 19.8 | 21.2 | line, extraction |
-| vctrl-to-delay bandwidth (MHz) | ≥ 60 | no figure (1) | 109.2 | 94.3 | 95.6 | line, extraction |
-| band and vctrl of lock at 800 MHz | | no figure (1) | 3, 0.539 V | 4, 0.577 V | 3, 0.631 V | line, extraction |
-| PFD reset loop at 840 MHz (ns) | < 0.6 | no figure (2) | 0.336 | 0.301 | 0.458 | pfd, schematic |
-| lock window edges, early and late (ps) | 30 to 100 | no figure (2) | 47, 49 | 45, 49 | 75, 81 | pfd, schematic |
-| wrong-sign net charge | 0 | no figure (2) | 0 | 0 | 0 | pfd, schematic |
-| UP and DN mismatch (%) | ≤ 1 | no figure (2) | 0.556 | 0.235 | 0.087 | pfd, schematic |
-| pump headroom above saturation (mV) | ≥ 20 | no figure (2) | 40.6 | 212.1 | 182.4 | pfd, schematic |
+| lowest reference in the window (MHz) | ≤ 760 | 452.3 (r) | 512.3 | 463.7 | 489.7 | line, extraction |
+| highest reference in the window (MHz) | ≥ 840 | 1043.5 (r) | 1278.2 | 1122.4 | 1191.5 | line, extraction |
+| overlap of adjacent bands | ≥ 0.333 | **0.297** (r, 1) | 0.519 | 0.440 | 0.467 | line, extraction |
+| tuning within a band (%) | ≤ 30 | 18.3 (r) | 22.4 | 19.8 | 21.2 | line, extraction |
+| vctrl-to-delay bandwidth (MHz) | ≥ 60 | 81.5 (r) | 109.2 | 94.3 | 95.6 | line, extraction |
+| band and vctrl of lock at 800 MHz | | 5, 0.546 V (r) | 3, 0.539 V | 4, 0.577 V | 3, 0.631 V | line, extraction |
+| PFD reset loop at 840 MHz (ns) | < 0.6 | 0.519 (r) | 0.336 | 0.301 | 0.458 | pfd, schematic |
+| lock window edges, early and late (ps) | 30 to 100 | 85, 95 (r) | 47, 49 | 45, 49 | 75, 81 | pfd, schematic |
+| wrong-sign net charge | 0 | 0 (r) | 0 | 0 | 0 | pfd, schematic |
+| UP and DN mismatch (%) | ≤ 1 | 0.047 (r) | 0.556 | 0.235 | 0.087 | pfd, schematic |
+| pump headroom above saturation (mV) | ≥ 20 | 228.7 (r) | 40.6 | 212.1 | 182.4 | pfd, schematic |
 | monitor division ratio at 4 GHz | 31.99 to 32.01 | 31.9993 | 31.9993 | 31.9994 | 31.9992 | divider, schematic |
-| comparator trips at −40 and 125 °C | 2 and 2 | 2, 2 | 2, 2 | 2, 2 | no figure (2), 2 | comparator, schematic |
+| comparator trips at −40 and 125 °C | 2 and 2 | 2, 2 | 2, 2 | 2, 2 | 2, 2 (r) | comparator, schematic |
 | drawn block: 3.2 GHz duty at its own lock point (%) | 45 to 55 | 47.16 | 47.60 | 47.31 | 47.79 | drawn, extraction |
 | loop bandwidth at the lock points of 760, 800, 840 MHz (MHz) | 8 to 20 | 8.12 to 9.13 | 15.79 to 17.26 | 10.91 to 12.17 | 13.84 to 15.47 | fit, extraction |
 | loop bandwidth over vwlo, vmid, vwhi of the bands in use (MHz) | 8 to 20 | **5.12** to 9.26 | 8.84 to 17.09 | **6.61** to 12.56 | 9.89 to 16.05 | fit, extraction (3) |
@@ -44,22 +44,22 @@ Each run is `signoff sim CONFIG BENCH --corner CORNER --out build/crossings/CORN
 | 3.2 GHz deterministic jitter (ps pp) | ≤ 25 | no figure (4) | 7.45 | 6.47 | 7.90 | loop, transistor cycles |
 | power in 4x mode, monitor included (mW) | ≤ 60 at tt | no figure (4) | 51.04 | 48.14 | 52.79 | loop, transistor cycles |
 | model against transistors, correction a cycle (%) | ≤ 20 | no figure (4) | 0.02 | **20.29** | **47.96** | loop, transistor cycles and model (5) |
-| lock flag after reset release, worst of 760, 800, 840 MHz (µs) | ≤ 5 | no figure (2) | 2.271 | 2.250 | 2.250 | model |
-| lock flag falls through the −40 to 125 °C ramp and back | 0 | no figure (2) | 0 | 0 | 0 | model |
-| phase error through the ramp (ps) | ≤ 40 | no figure (2) | 1.5 | 4.2 | 3.2 | model |
-| monitor count in 1x, 2x, 4x | 64, 128, 256 ± 1 | no figure (2) | 64, 128, 256 | 64, 128, 256 | 64, 128, 256 | model |
-| monitor flag: every mode clean, stuck tap, dead output | 0, 1, 1 | no figure (2) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | model |
-| 1.4 GHz reference: cal_fail, lock | 1, 0 | no figure (2) | 1, 0 | 1, 0 | 1, 0 | model |
+| lock flag after reset release, worst of 760, 800, 840 MHz (µs) | ≤ 5 | 2.25 (r) | 2.271 | 2.250 | 2.250 | model |
+| lock flag falls through the −40 to 125 °C ramp and back | 0 | 0 (r) | 0 | 0 | 0 | model |
+| phase error through the ramp (ps) | ≤ 40 | 2.4 (r) | 1.5 | 4.2 | 3.2 | model |
+| monitor count in 1x, 2x, 4x | 64, 128, 256 ± 1 | 64, 128, 256 (r) | 64, 128, 256 | 64, 128, 256 | 64, 128, 256 | model |
+| monitor flag: every mode clean, stuck tap, dead output | 0, 1, 1 | 0, 1, 1 (r) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | model |
+| 1.4 GHz reference: cal_fail, lock | 1, 0 | 1, 0 (r) | 1, 0 | 1, 0 | 1, 0 | model |
 
 Figures in bold miss their limit. "No figure" is a run that stopped, which counts as a failing result.
 
-1. The line bench stops in the ramp of band 0, which does not pass its own 615 MHz reference below about 0.19 V of vctrl at this crossing (doc/notes/crossings-line-slow-cold.md). A copy of the bench without band 0 gave 515.3 MHz (from band 1), 1043.5 MHz, 0.430, 18.3 % and 81.5 MHz for the five rows, all inside their limits.
-2. ngspice found no operating point: in the pfd bench's bias deck (band 7 at vwhi), which the model bench runs too, and in the comparator deck at −40 °C. Both decks converge with smaller node shunts, and with them the pfd rows at slow_cold read 0.519 ns, 85 and 95 ps, 0, 0.047 % and 228.7 mV, and the comparator trips once on each side (doc/notes/crossings-operating-point.md).
+1. Band 0 passes its own 615 MHz reference only above 0.224 V of vctrl at this crossing, below vwlo at 0.460 V. The line bench first stopped on that gap; it now measures each band from its floor and stops only on a gap inside the window (doc/notes/crossings-line-slow-cold.md). Bands 0 and 1 then overlap by 0.297 of the narrower band, against 0.3333: band 0 spans 2210.8 to 1841.3 ps over the window and band 1 1940.7 to 1606.0 ps.
+2. In the first runs ngspice found no operating point in the pfd bench's bias deck (band 7 at vwhi), which the model bench runs too, and in the comparator deck at −40 °C. The pfd decks now run again with smaller node shunts when the operating point is lost, and the comparator deck sets the bias nodes of ireference (doc/notes/crossings-operating-point.md).
 3. The miss that is listed at ss, at two more corners (doc/notes/crossings-fit-bandwidth.md).
 4. The settling run locked (125.3 ps at the start, 35 cycles in lock), but the ten transistor cycles held their error for four cycles, and the bench found no geometric fit of them and stopped (doc/notes/crossings-loop.md).
 5. The lag of the transistor cycles that is listed at ss, at both passive crossings (doc/notes/crossings-loop.md).
 
-Every other row holds at every crossing. The least margins are the late window edge at slow_cold (95 ps in the bench copy, against 100), the lock-point bandwidth at slow_cold (8.12 MHz at 760 MHz) and the drawn block's lock point at fast_hot_low, band 4 at 0.396 V against vwlo of 0.379 V.
+Every other row holds at every crossing. The least margins are the late window edge at slow_cold (95 ps against 100), the lock-point bandwidth at slow_cold (8.12 MHz at 760 MHz) and the drawn block's lock point at fast_hot_low, band 4 at 0.396 V against vwlo of 0.379 V.
 
 ## Run time
 
@@ -67,15 +67,15 @@ CPU seconds (user and system time of `signoff sim`) of each run, on a machine sh
 
 | Bench | slow_cold | fast_hot_low | slow_passives | fast_passives |
 |---|---|---|---|---|
-| line | 47 (stopped) | 130 | 150 | 130 |
-| pfd | 12 (stopped) | 43 | 30 | 34 |
+| line | 47 (stopped), 123 (r) | 130 | 150 | 130 |
+| pfd | 12 (stopped), 56 (r) | 43 | 30 | 34 |
 | divider | 13 | 12 | 10 | 13 |
-| comparator, both temperatures | 18 | 17 | 17 | 15 (−40 °C stopped) |
+| comparator, both temperatures | 18 | 17 | 17 | 15 (−40 °C stopped), 13 (r) |
 | drawn | 33 | 36 | 32 | 30 |
 | fit | 87 | 59 | 130 | 198 |
 | combiner, no mismatch | 64 | 57 | 55 | 55 |
 | loop | 243 (stopped) | 305 | 283 | 282 |
-| model | 167 (stopped) | 377 | 375 | 357 |
+| model | 167 (stopped), 412 (r) | 377 | 375 | 357 |
 
 A complete set of the benches of `make crossings` took 5 to 7 CPU minutes a corner where every run finished.
 
