@@ -26,12 +26,14 @@ namespace eval datasheet {
     # Figures of the benches that no row judges, printed beside the rows: bench, figure, what it is, source.
     # They are read from the runs without mismatch.
     variable extras {
+        line floor_v "highest vctrl below the window under which a band does not pass its reference (V)" "extraction"
         loop lock_code "band of lock at 800 MHz" "band search, extraction"
         loop lock_vctrl "vctrl of lock at 800 MHz (V)" "lock band curve, extraction"
         loop settle_correction_pct "correction a cycle from a tenth of a period (%)" "settling run"
         loop correction_pct "correction a cycle from 10 ps (%)" "transistor cycles, extraction"
         loop tenth_correction_pct "correction a cycle from a tenth of a period (%)" "transistor cycles, extraction"
         loop model_correction_pct "correction a cycle from a tenth of a period (%)" "model"
+        loop model_pump_gain "pump gain of the model's step, from the detector and pump at the step's start" "schematic"
         loop step_sequence_difference_pct "largest difference of the two error sequences from a tenth of a period, share of the step (%)" "transistor cycles against the model"
         combiner duty_pct "3.2 GHz duty without mismatch, line at T - 8 ps and T + 8 ps (%)" "extraction"
         combiner duty_1x_pct "0.8 GHz duty without mismatch (%)" "extraction"
@@ -251,7 +253,11 @@ proc datasheet::spread {entries} {
     } elseif {[llength $typical] == 1} {
         set typ [number [lindex $typical 0]]
     } else {
-        set typ "[number [tcl::mathfunc::min {*}$typical]] to [number [tcl::mathfunc::max {*}$typical]]"
+        set typ [number [tcl::mathfunc::min {*}$typical]]
+        set most [number [tcl::mathfunc::max {*}$typical]]
+        if {$most ne $typ} {
+            append typ " to $most"
+        }
     }
     return [list [number $low] $typ [number $high]]
 }
@@ -270,9 +276,28 @@ proc datasheet::source {row} {
     return "layout"
 }
 
-proc datasheet::status {row items pending config} {
+# Whether every value lies within the row's bounds
+proc datasheet::within {row entries} {
+    foreach entry $entries {
+        set value [lindex $entry 1]
+        if {([dict exists $row min] && $value < [dict get $row min]) ||
+                ([dict exists $row max] && $value > [dict get $row max])} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The report judges no stretch row, so a stretch row is held to its bounds here.
+proc datasheet::status {row items pending config {entries {}}} {
     set name [dict get $row name]
     set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+    if {$stretch && ![dict exists $items $name]} {
+        if {![llength $entries]} {
+            return "not run (stretch)"
+        }
+        return [expr {[within $row $entries] ? "met (stretch)" : "unmet (stretch)"}]
+    }
     if {![dict exists $items $name]} {
         return "not run"
     }
@@ -292,6 +317,26 @@ proc datasheet::status {row items pending config} {
     }
 }
 
+# A row's figure from the run logs of its bench, where values.csv holds none because a run gave no value: the
+# values found as {where value}, and the count of runs without one. A row with samples reads its sample runs.
+proc datasheet::logged {row figures} {
+    lassign [split [dict get $row figure] .] bench name
+    set entries {}
+    set missing 0
+    dict for {key found} $figures {
+        lassign $key run where
+        if {$run ne $bench || ([dict exists $row samples] != [string match *_sample_* $where])} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            lappend entries [list $where [dict get $found $name]]
+        } else {
+            incr missing
+        }
+    }
+    return [list $entries $missing]
+}
+
 # The results table of both configurations
 proc datasheet::results {runs} {
     set pending [pending]
@@ -301,17 +346,29 @@ proc datasheet::results {runs} {
         set dir [file join $runs $config]
         set values [values $dir]
         set items [items [report $dir]]
+        set figures [run_figures $dir]
         foreach row [spec_rows $file] {
             set name [dict get $row name]
             set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+            set entries {}
+            set missing 0
             if {[dict exists $values $name]} {
-                lassign [spread [dict get $values $name]] low typ high
+                set entries [dict get $values $name]
+            } else {
+                lassign [logged $row $figures] entries missing
+            }
+            if {[llength $entries]} {
+                lassign [spread $entries] low typ high
             } else {
                 lassign {"no value" "no value" "no value"} low typ high
             }
+            set status [status $row $items $pending $config $entries]
+            if {$missing} {
+                append status ", $missing of [expr {$missing + [llength $entries]}] runs without a value"
+            }
             set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
             append table "| $about (`$name`) | [limit $row] | $low | $typ | $high | $unit |\
-                [source $row] | [status $row $items $pending $config] |\n"
+                [source $row] | $status |\n"
         }
     }
     return $table

@@ -68,6 +68,23 @@ test status-1.1 {a failing row on the pending list reads unmet, pending} -body {
         [datasheet::status {name rj_3g2} $items $pending titdll]
 } -result {{unmet, pending} met {unmet (stretch)} {not run}}
 
+test status-1.2 {a stretch row that the report does not judge is held to its bounds here} -body {
+    set row {name ripple_dj max 10 stretch true}
+    list [datasheet::status $row {} {} titdll {{tt 2.0} {ss 2.6}}] \
+        [datasheet::status $row {} {} titdll {{tt 2.0} {ss 10.5}}] [datasheet::status $row {} {} titdll {}]
+} -result {{met (stretch)} {unmet (stretch)} {not run (stretch)}}
+
+test logged-1.1 {a row with samples reads its sample runs and counts those without a value} -body {
+    set figures [dict create {combiner tt} {duty_pct 46.8} {combiner tt_sample_1} {duty_pct 41.2} \
+        {combiner ss_sample_2} {duty_pct 36.3} {combiner tt_sample_6} {lock_found 0} {loop tt} {duty_pct 1}]
+    datasheet::logged {figure combiner.duty_pct samples 6} $figures
+} -result {{{tt_sample_1 41.2} {ss_sample_2 36.3}} 1}
+
+test logged-1.2 {a row without samples reads the runs without mismatch} -body {
+    set figures [dict create {combiner tt} {duty_pct 46.8} {combiner tt_sample_1} {duty_pct 41.2}]
+    datasheet::logged {figure combiner.duty_pct} $figures
+} -result {{{tt 46.8}} 0}
+
 # SPECIFICATION ROWS
 test rows-1.1 {rows of the configuration and of its locked include, with their bounds} -body {
     set rows [datasheet::spec_rows signoff/titdll.toml]
