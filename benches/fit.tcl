@@ -304,38 +304,47 @@ proc fit::clear_line {} {
     set line::shifts {}
 }
 
-# Band that would hold the period at vmid, from a measured band and the measured delay law D ~ (6 + code)^-0.65.
-proc fit::guess_band {code period} {
-    variable levels
-    set delay [line::delay $code [dict get $levels vmid]]
-    set units [expr {(6 + $code) * pow($delay / $period, 1.0 / $line::exponent)}]
-    return [expr {min(7, max(0, round($units) - 6))}]
-}
-
-# Lock band at a reference: the band that reaches the period inside the window closest to vmid. When the
-# best measured band sits above vmid, the next faster band could sit closer below it, and the other way
-# round, so that neighbour is measured too before the band is taken.
+# Lock band at a reference, as the logic finds it. The search tries three bands at vmid from the top bit and
+# keeps a bit where the line is still slower than one period, which ends on the fastest band still slower than
+# the period. Drift tracking then steps one code towards the centre while the lock point lies beyond a window
+# edge (a higher code gives a shorter line), and a band that does not reach the period at all moves by the
+# rail that it pins vctrl to.
 proc fit::lock_band {dir frequency} {
     variable levels
     set period [expr {1.0 / $frequency}]
     set vmid [dict get $levels vmid]
-    for {set round 0} {$round < 8} {incr round} {
-        if {[catch {line::lock_point $frequency} point]} {
-            set code [guess_band [lindex $line::codes 0] $period]
-            if {$code in $line::codes} {
-                error "fit: no band reaches [format %.1f [expr {$period * 1e12}]] ps inside the window"
-            }
-            measure_band $dir $code
-            continue
+    set code 0
+    foreach bit {4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {$trial ni $line::codes} {
+            measure_band $dir $trial
         }
-        set code [dict get $point code]
-        set neighbour [expr {[dict get $point vctrl] > $vmid ? $code + 1 : $code - 1}]
-        if {$neighbour < 0 || $neighbour > 7 || $neighbour in $line::codes} {
-            return $point
+        if {[line::delay $trial $vmid] >= $period} {
+            set code $trial
         }
-        measure_band $dir $neighbour
     }
-    error "fit: the lock band at [format %.0f [expr {$frequency * 1e-6}]] MHz was not found in eight ramps"
+    set left {}
+    for {set step 0} {$step < 8} {incr step} {
+        if {$code ni $line::codes} {
+            measure_band $dir $code
+        }
+        set volts [line::vctrl_for_delay $code $period]
+        if {$volts eq ""} {
+            set move [expr {[line::delay $code [env SIGNOFF_VDD]] > $period ? 1 : -1}]
+        } elseif {$volts > [dict get $levels vwhi]} {
+            set move 1
+        } elseif {$volts < [dict get $levels vwlo]} {
+            set move -1
+        } else {
+            return [dict create code $code vctrl $volts gain [line::gain $code $volts]]
+        }
+        dict set left $code $move
+        incr code $move
+        if {$code < 0 || $code > 7 || ([dict exists $left $code] && [dict get $left $code] == -$move)} {
+            break
+        }
+    }
+    error "fit: no band reaches [format %.1f [expr {$period * 1e12}]] ps inside the window"
 }
 
 # BIAS AND POLE
@@ -937,20 +946,11 @@ proc fit::main {argv} {
     file mkdir $dir
     set begin [clock milliseconds]
 
-    # window levels, then the lock bands, starting from band 3. A slow band can stop passing the reference at
-    # low vctrl at the slow corner, so a faster band starts the search where band 3 fails, and band 3 is taken
-    # up again only if the search needs it (and then fails the run).
+    # window levels, then the lock bands as the logic's search and drift tracking find them
     set levels [dict remove [bias_run $dir {} {}] sweeps points]
     set line::levels [dict merge $levels {supply_ma 0}]
     set_cover $levels
     clear_line
-    foreach code {3 5 7} {
-        if {![catch {measure_band $dir $code} message]} break
-        puts "note: band $code as the start of the search: $message"
-        if {$code == 7} {
-            error "fit: no band to start the search from"
-        }
-    }
     set locks {}
     foreach frequency $frequencies {
         lappend locks $frequency [lock_band $dir $frequency]
@@ -1170,6 +1170,27 @@ proc fit::model_check {dir osdi card name code points} {
 # SELF-TEST
 # Known answers with no simulation: the polynomial fit, the bandwidth formula, the card, the search of the
 # lock band against line::lock_point over all eight bands, and inputs that must fail.
+# The logic's lock band over every band's curve at once, for the self-test: all eight delays at vmid give the
+# search's end, and the band whose lock point lies in the window nearest that end in the direction of the
+# drift is the lock band.
+proc fit::logic_lock {frequency levels} {
+    set period [expr {1.0 / $frequency}]
+    set slower [lmap code {0 1 2 3 4 5 6 7} {
+        expr {[line::delay $code [dict get $levels vmid]] >= $period ? $code : [continue]}
+    }]
+    set code [expr {[llength $slower] ? [tcl::mathfunc::max {*}$slower] : 0}]
+    set volts [line::vctrl_for_delay $code $period]
+    set up [expr {$volts eq "" ? [line::delay $code [env SIGNOFF_VDD]] > $period : $volts > [dict get $levels vwhi]}]
+    set order [expr {$up ? [lrange {0 1 2 3 4 5 6 7} $code end] : [lreverse [lrange {0 1 2 3 4 5 6 7} 0 $code]]}]
+    foreach candidate $order {
+        set volts [line::vctrl_for_delay $candidate $period]
+        if {$volts ne "" && $volts >= [dict get $levels vwlo] && $volts <= [dict get $levels vwhi]} {
+            return [dict create code $candidate vctrl $volts]
+        }
+    }
+    error "fit: no band holds [format %.1f [expr {$period * 1e12}]] ps inside the window"
+}
+
 proc fit::selftest {} {
     variable levels
     if {![info exists ::env(SIGNOFF_VDD)]} {
@@ -1272,11 +1293,11 @@ proc fit::selftest {} {
         foreach code {0 1 2 3 4 5 6 7} {
             measure_band . $code
         }
-        set best [line::lock_point $frequency]
+        set best [logic_lock $frequency $levels]
         set mhz [expr {round($frequency * 1e-6)}]
         check lock-band-$mhz [dict get $found code] [dict get $best code] 0
         check lock-vctrl-$mhz [dict get $found vctrl] [dict get $best vctrl] 1e-9
-        if {$ramps > 3} {
+        if {$ramps > 5} {
             lappend failures "lock-ramps-$mhz: $ramps ramps"
         }
     }

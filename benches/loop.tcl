@@ -391,9 +391,9 @@ proc loop::trial {dir code} {
     return [line_delay $data [expr {($trial_periods - $trial_read - 2) * $period}]]
 }
 
-# Three-bit successive approximation from the top bit. The early/late flop reads too fast when the delay at
-# vmid is below one period, and the bit is then cleared. Of the result and the next faster band, the one
-# nearer to one period at vmid is kept.
+# The logic's search: three-bit successive approximation from the top bit. The early/late flop reads too fast
+# when the delay at vmid is below one period, and the bit is then cleared, so the search keeps the fastest band
+# that is still slower than one period at vmid.
 proc loop::search {dir} {
     variable period
     variable search_state
@@ -418,19 +418,39 @@ proc loop::search {dir} {
     if {![dict exists $delays $code]} {
         dict set delays $code [trial $dir $code]
     }
-    if {$code < 7 && [dict get $delays $code] >= $period} {
-        set faster [expr {$code + 1}]
-        if {![dict exists $delays $faster]} {
-            dict set delays $faster [trial $dir $faster]
-        }
-        if {abs([dict get $delays $faster] - $period) < abs([dict get $delays $code] - $period)} {
-            set code $faster
-        }
-    }
     dict for {trial delay} $delays {
         puts "search_delay_$trial = [format %.1f [expr {1e12 * $delay}]] ps at vmid"
     }
     return $code
+}
+
+# Drift tracking after the search: while the lock point of the band lies beyond a window edge, the comparator
+# trips there and the logic steps the band one code towards the centre, a higher code being a shorter line.
+# A band that does not reach one period pins vctrl at the rail that shortens or lengthens its line.
+proc loop::drift_band {dir code} {
+    variable period
+    variable levels
+    set left {}
+    for {set step 0} {$step < 8} {incr step} {
+        measure_band $dir $code
+        set volts [vctrl_for $code $period]
+        if {$volts eq ""} {
+            set move [expr {[rise_delay $code [env SIGNOFF_VDD]] > $period ? 1 : -1}]
+        } elseif {$volts > [dict get $levels vwhi]} {
+            set move 1
+        } elseif {$volts < [dict get $levels vwlo]} {
+            set move -1
+        } else {
+            puts "drift_steps = $step"
+            return $code
+        }
+        dict set left $code $move
+        incr code $move
+        if {$code < 0 || $code > 7 || ([dict exists $left $code] && [dict get $left $code] == -$move)} {
+            error "loop: no band holds one period inside the comparator window after $step drift steps"
+        }
+    }
+    error "loop: drift tracking did not settle in eight band steps"
 }
 
 # LOCK BAND CURVE
@@ -1457,8 +1477,9 @@ proc loop::prepare {dir} {
     set line::shifts [dict create]
 
     set code [search $dir]
+    puts "search_code = $code"
+    set code [drift_band $dir $code]
     puts "lock_code = $code"
-    measure_band $dir $code
     set line::reference ""
 
     set vlock [vctrl_for $code $period]

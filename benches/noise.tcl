@@ -93,8 +93,8 @@ proc noise::write {path text} {
 
 # LOOP GAIN
 # The procedures of the fit bench: window levels, the lock band's ramp at 800 MHz, the pump bias that the line
-# sinks there, and the pump's current and vctrl capacitance at that bias. The band is the one nearest vmid of
-# those ramped, without the fit bench's check of the neighbour.
+# sinks there, and the pump's current and vctrl capacitance at that bias. The band is the one that the logic's
+# search and drift tracking lock in.
 proc noise::loop_gain {dir} {
     variable frequency
     set levels [dict remove [fit::bias_run $dir {} {}] sweeps points]
@@ -102,28 +102,7 @@ proc noise::loop_gain {dir} {
     set line::levels [dict merge $levels {supply_ma 0}]
     fit::set_cover $levels
     fit::clear_line
-    foreach code {3 5 7} {
-        if {![catch {fit::measure_band $dir $code} message]} break
-        puts "note: band $code as the start of the search: $message"
-        if {$code == 7} {
-            error "noise: no band to start the search from"
-        }
-    }
-    set point ""
-    for {set round 0} {$round < 4} {incr round} {
-        if {![catch {line::lock_point $frequency} found]} {
-            set point $found
-            break
-        }
-        set code [fit::guess_band [lindex $line::codes 0] [expr {1.0 / $frequency}]]
-        if {$code in $line::codes} {
-            error "noise: no band reaches one period inside the window"
-        }
-        fit::measure_band $dir $code
-    }
-    if {$point eq ""} {
-        error "noise: no lock band at [expr {$frequency * 1e-6}] MHz in four ramps"
-    }
+    set point [fit::lock_band $dir $frequency]
 
     set code [dict get $point code]
     set vctrl [dict get $point vctrl]

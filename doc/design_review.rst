@@ -259,7 +259,10 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - serious
      - Search at vsearch, about half a band step below vmid, and the logic's own rule in the loop and fit
        benches.
-     - Open: the search point and its logic cases come with the redesign of the line and combiner.
+     - Benches ``loop``, ``fit`` and ``noise`` pick the band by the logic's search and drift tracking
+       (``loop::search``, ``loop::drift_band``, ``fit::lock_band``; ``tests/loop.test`` and the fit
+       bench's self-test). Open: the search point vsearch with its logic cases, and the combiner, drawn and
+       ripple benches, which start from a band of their own (``signoff/pending``).
    * - DR-35
      - The duty budget did not close: the static terms added to 12 ps against the 8 ps used elsewhere, and
        3 ps sigma from the line and 3 ps from the combiner give a short cycle of about 56.6 %.

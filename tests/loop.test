@@ -459,4 +459,53 @@ test aid-1.1 {the aid that a trial deck was written with is the one that served}
     removeDirectory aids
 } -result {{.option rshunt=1e10} fallback {.option rshunt=1e12 @NODESET@}}
 
+# DRIFT AFTER THE SEARCH
+# Each band's curve is a line: rise delay = base(code) - 0.4 ns/V * vctrl, with the window from 0.4 to 0.8 V.
+proc drift_setup {bases} {
+    set ::drift_bases $bases
+    set ::drift_measured {}
+    set loop::period 1.25e-9
+    set loop::levels [dict create vwlo 0.4 vwhi 0.8 vmid 0.6]
+    set ::env(SIGNOFF_VDD) 1.2
+    foreach name {measure_band rise_delay} {
+        rename loop::$name loop::real_$name
+    }
+    proc loop::measure_band {dir code} {lappend ::drift_measured $code}
+    proc loop::rise_delay {code volts} {expr {[lindex $::drift_bases $code] - 0.4e-9 * $volts}}
+}
+
+proc drift_cleanup {} {
+    foreach name {measure_band rise_delay} {
+        rename loop::$name {}
+        rename loop::real_$name loop::$name
+    }
+}
+
+test drift-1.1 {a lock point inside the window keeps the searched band} -setup {
+    drift_setup {2.0e-9 1.8e-9 1.6e-9 1.49e-9 1.3e-9 1.2e-9 1.1e-9 1.0e-9}
+} -body {
+    list [loop::drift_band . 3] $::drift_measured
+} -cleanup {
+    drift_cleanup
+} -result {3 3} -output "drift_steps = 0\n"
+
+test drift-1.2 {a lock point above vwhi steps to the shorter band, one below vwlo to the longer} -setup {
+    drift_setup {2.0e-9 1.8e-9 1.6e-9 1.58e-9 1.45e-9 1.2e-9 1.1e-9 1.0e-9}
+} -body {
+    set up [loop::drift_band . 3]
+    set ::drift_bases {2.0e-9 1.8e-9 1.6e-9 1.45e-9 1.35e-9 1.2e-9 1.1e-9 1.0e-9}
+    set down [loop::drift_band . 4]
+    list $up $down $::drift_measured
+} -cleanup {
+    drift_cleanup
+} -result {4 3 {3 4 4 3}} -output "drift_steps = 1\ndrift_steps = 1\n"
+
+test drift-1.3 {a band out of reach at both rails moves by its delay, and a band pair that hands back fails} -setup {
+    drift_setup {2.0e-9 1.8e-9 1.6e-9 1.9e-9 1.0e-9 1.2e-9 1.1e-9 1.0e-9}
+} -body {
+    loop::drift_band . 3
+} -cleanup {
+    drift_cleanup
+} -returnCodes error -result {loop: no band holds one period inside the comparator window after 1 drift steps}
+
 cleanupTests

@@ -2,7 +2,6 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases]
 
 test noise-0 {benches/noise.tcl sources} -body {
     source [file join $here .. benches noise.tcl]
@@ -246,24 +245,67 @@ test dbc-1 {1e-30 s^2/Hz of timing at 3.2 GHz} -body {
 } -result -96.94
 
 # RAW FILES
+# A small ascii noise plot in ngspice's raw format, written for these tests: two devices at a node, one with a
+# flicker part, at three frequencies.
+set noise_plot {Title: noise bench case: two devices at a node
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 3
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	current-density
+	2	onoise_spectrum	voltage-density
+	3	onoise_q.xs1.xq1.qnpn13g2	voltage-density
+	4	onoise_q.xs1.xq1.qnpn13g2_ic	voltage-density
+	5	onoise_n.xs2.xmp1.nsg13_hv_pmos	voltage-density
+	6	onoise_n.xs2.xmp1.nsg13_hv_pmos_flicker	voltage-density
+Values:
+ 0	1.000000000000000e+04
+	2.000000000000000e-12
+	4.000000000000000e-09
+	3.000000000000000e-09
+	3.000000000000000e-09
+	2.645751311064591e-09
+	1.000000000000000e-09
+ 1	1.000000000000000e+06
+	1.000000000000000e-12
+	2.000000000000000e-09
+	1.200000000000000e-09
+	1.200000000000000e-09
+	1.600000000000000e-09
+	0.000000000000000e+00
+ 2	1.000000000000000e+08
+	5.000000000000000e-13
+	1.000000000000000e-09
+	6.000000000000000e-10
+	6.000000000000000e-10
+	8.000000000000000e-10
+	0.000000000000000e+00
+}
+
+proc noise_plot {} {
+    return [makeFile $::noise_plot noise_plot.raw]
+}
 test raw-1 {an ascii noise plot is read whole} -body {
-    set data [noise::read_raw [file join $cases noise_plot.raw]]
+    set data [noise::read_raw [noise_plot]]
     list [llength [dict keys $data]] [dict get $data frequency]
 } -result {7 {1.000000000000000e+04 1.000000000000000e+06 1.000000000000000e+08}}
 
 test raw-2 {devices are the vectors that are no part of another} -body {
-    noise::devices [dict keys [noise::read_raw [file join $cases noise_plot.raw]]]
+    noise::devices [dict keys [noise::read_raw [noise_plot]]]
 } -result {q.xs1.xq1.qnpn13g2 n.xs2.xmp1.nsg13_hv_pmos}
 
 test raw-3 {the chosen devices' noise is referred to the injected current} -body {
-    set data [noise::read_raw [file join $cases noise_plot.raw]]
+    set data [noise::read_raw [noise_plot]]
     lassign [noise::referred $data {^[a-z]+\.xs1\.}] frequencies spectrum count
     list $count [near 2.25e-24 [lindex $spectrum 0] 1e-36] [near 3.6e-25 [lindex $spectrum 1] 1e-37] \
         [near 9e-26 [lindex $spectrum 2] 1e-38]
 } -result {1 1 1 1}
 
 test raw-4 {a pattern that matches no device fails} -body {
-    noise::referred [noise::read_raw [file join $cases noise_plot.raw]] {^[a-z]+\.xpump\.}
+    noise::referred [noise::read_raw [noise_plot]] {^[a-z]+\.xpump\.}
 } -returnCodes error -result {noise: no device matches ^[a-z]+\.xpump\. in the noise plot}
 
 test raw-5 {a binary plot is read as the ascii one} -body {

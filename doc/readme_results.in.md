@@ -10,7 +10,9 @@ Figures of the same run that no row judges, from the runs without mismatch:
 
 @EXTRAS@
 
-Wall minutes of each bench's single-threaded runs in that run, from the start of each run's command to its
-last output:
+Minutes of each bench in that run, from the start of each run's command to its last output. Every run is a
+single thread, and CI runs at most four at once on eight cores, so a run's wall time stands for its CPU time;
+the benches, the planted faults, the tests and the layout add up to the CPU minutes that `.ci/run` prints at
+its end:
 
 @RUNTIME@
