@@ -10,6 +10,7 @@ CI may take 200 CPU minutes, so that a machine of two cores finishes it within 1
 | b3de0a1 | 190 | 59.8 | the same code, signed off with at most four benches at once |
 | f9fd606 | 86.8 | 25.6 | flow, noise and ripple benches, tenth-period cycles, combiner search on the 4x deck |
 | 65caea4 | 89.2 | 25.9 | the model's step pump gain and line flight, crossing mends of the pfd, comparator and line benches |
+| 37b1d5a | 84.5 | 24.5 | loop, fit and noise benches pick the band by the logic's rule |
 
 Cause: every deck that holds the line carried the extracted combiner switching at 3.2 GHz (doc/notes/line_combiner-line-view.md), and on the day of the last two runs the machine ran the same decks about a third slower than on the day of the first: the ten transistor cycles at tt took 403 to 416 CPU s in the run of 697e45a against 302 to 322 s in the run of b6eb1c0, on the same netlist and step.
 
@@ -21,6 +22,6 @@ Fix: `.ci/run` signs off with at most four benches at once. The run of b3de0a1, 
 
 The last two runs took less than half the CPU of the run of b3de0a1 although they hold more benches. Most of that is the machine: the loop bench of b3de0a1's code ran 391 CPU s at tt on the machine of these runs (`signoff sim signoff/titdll.toml loop --corner tt`), against 18.1 minutes in the CI run of b3de0a1. The combiner's search on its 4x deck saved about a quarter of that bench (doc/notes/combiner-bench-time.md). Starting the combiner's final runs from its lock run's state was tried and dropped, because under mismatch the line still drifts after 11.5 ns (doc/notes/combiner-chained-runs.md).
 
-In the run of 65caea4 the benches took these wall minutes over all their runs: model 19.1, loop 18.5, combiner 14.5, noise 8.2, line 5.4, flow 5.1, ripple 4.3, fit 3.9, pfd 1.4, drawn 1.1, the rest under one minute; the three planted faults of titdll took 4.2 minutes. On a slower machine of the kind of b3de0a1's, the same run would take about 2.8 times the CPU, some 250 minutes, past the 200 allowed.
+In the run of 37b1d5a the benches took the wall minutes that README.md lists, from the file times of each run; the three planted faults of titdll took 4.0 minutes. On a slower machine of the kind of b3de0a1's, the same run would take about 2.8 times the CPU, some 250 minutes, past the 200 allowed.
 
 Runs: `bash .ci/run` on a clean clone of each commit; the side-by-side copies were the 4x deck of that run's combiner folder at tt, rerun by hand with ngspice.
