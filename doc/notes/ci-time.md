@@ -25,3 +25,9 @@ The last two runs took less than half the CPU of the run of b3de0a1 although the
 In the run of 37b1d5a the benches took the wall minutes that README.md lists, from the file times of each run; the three planted faults of titdll took 4.0 minutes. On a slower machine of the kind of b3de0a1's, the same run would take about 2.8 times the CPU, some 250 minutes, past the 200 allowed.
 
 Runs: `bash .ci/run` on a clean clone of each commit; the side-by-side copies were the 4x deck of that run's combiner folder at tt, rerun by hand with ngspice.
+
+## Bench time-outs on a smaller machine
+
+The CI run of 0c6aeb5 on a machine of the project's kind took 148 CPU minutes in 44.8 minutes of wall time and ended SIGNOFF FAIL for titdll, where the run of 37b1d5a here ended SIGNOFF OPEN on the same benches. The part of its log that we have shows only the two listed rows failing, with the faults passing, and the same CPU spread over fewer and slower cores, 1.75 times the CPU of the run here. The benches' own time-outs (minutes) had been set near twice the time of one run on eight cores, 4 minutes for ripple and 7 for noise against 1.0 and 2.8 CPU minutes a run here, so a run on a core shared by two benches at that speed passes them. A time-out counts as a failed check, which is our reading of the FAIL.
+
+Fix: every bench's time-out is now set for a machine 2.8 times slower than this one with two benches a core, about six times a run's CPU here, and never under 10 minutes (noise 40, ripple 20, flow 40, loop and model 80). A time-out is a guard against a run that hangs, not a gate on the design.
