@@ -131,7 +131,7 @@ vband2 band2 0 $b2
 vctl vctrl 0 $vctrl
 vibp ibp 0 $line::ibp_volts
 [line::mode_sources $mode]
-xline refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 outp_c outn_c vcc vdd 0 line
+xline refp refn $taps vctrl band0 band1 band2 vmid vsearch vwlo vwhi ibp m0 m1 outp_c outn_c vcc vdd 0 line
 [loads $kind]
 .control
 set num_threads=1

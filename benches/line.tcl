@@ -232,7 +232,7 @@ vband2 band2 0 $b2
 vctl vctrl 0 $vctrl_source
 vibp ibp 0 $ibp_volts
 [mode_sources 4x]
-xdut refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
+xdut refp refn $taps vctrl band0 band1 band2 vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
 $load_lines"
 }
 

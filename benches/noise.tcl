@@ -915,7 +915,7 @@ vctl vctrl 0 dc $vctrl ac 1
 vibp ibp 0 $ibp_volts
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 cw_vpg vpg 0 5f
 cw_vtb vtb 0 5f
 vrefp srcp 0 [expr {$vcc - 0.3 + 0.5 * $first}]

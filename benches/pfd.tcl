@@ -388,7 +388,7 @@ vctl vctrl 0 0.6
 vibp ibp 0 $ibp_volts
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 .control
 set num_threads=1
 option klu

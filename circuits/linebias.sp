@@ -1,4 +1,4 @@
-.subckt linebias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc gnd
+.subckt linebias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc gnd
 
 * V2I
 * x I_v = fixed share + the vmid side of the pair, 2.5 I_u at vmid, into the band DAC at ix.
@@ -21,7 +21,8 @@ xcm vmid gnd cap_cmim w=20u l=20u                          $ 0.6 pF against hold
 * WINDOW THRESHOLDS
 xpw vwhi pbias vcc vcc sg13_hv_pmos w=10u l=2u ng=2        $ one unit down the string
 xrwh vwhi vmid gnd rppd w=1u l=41.5u b=0                   $ 10.7 kohm, 0.7 V_lin, 175 mV at 27 C
-xrwl vmid vwlo gnd rppd w=1u l=41.5u b=0                   $ same as xrwh
+xrwl1 vmid vsearch gnd rppd w=1u l=20.63u b=0              $ half of xrwh, so vsearch sits at x = 0.93
+xrwl2 vsearch vwlo gnd rppd w=1u l=20.63u b=0              $ same as xrwl1
 xnw vwlo nbias gnd gnd sg13_hv_nmos w=8u l=2u ng=2         $ one unit back out, so vmid carries none of it
 
 * SWING REFERENCE

@@ -6,7 +6,7 @@
 
 * LINE
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 band2
-+ vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd line
++ vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd line
 
 * TAP LOADS
 * Every tap carries one converter input, real or dummy, so that all taps see the same load.
