@@ -22,7 +22,7 @@ xconvload7 t7p t7n vcc gnd c2c_load
 
 * DETECTOR AND PUMP
 xpfd ref fb h en up upb dn dnb el harm wa wb refclk vdd gnd pfd
-xpump up upb dn dnb hold vctrl vmid ibp vdd gnd pump
+xpump up upb dn dnb hold vctrl vsearch ibp vdd gnd pump
 xwin vctrl vwlo vwhi tlo thi vdd gnd wincomp
 
 * OUTPUT AND MONITOR

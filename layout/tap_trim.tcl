@@ -3,7 +3,7 @@
 # shortfall of total capacitance plus p-n capacitance against the heaviest tap, over the capacitance of a
 # bus level per um, and the lightest trim is taken back to zero.
 #
-#   tclsh layout/tap_trim.tcl build/extracted/line_combiner.spice "CURRENT TAP_TRIM" 0.07
+#   tclsh layout/tap_trim.tcl build/extracted/line_combiner.spice "CURRENT TAP_TRIM" 0.1
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh layout/tap_trim.tcl NETLIST TRIMS FF_PER_UM"
