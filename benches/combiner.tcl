@@ -26,7 +26,7 @@ namespace eval combiner {
     # two-pole line (signoff sim signoff/titdll.toml fit --corner tt, ss, ff). A corner not listed starts from
     # band 5 at 0.65 V. The search runs in full from there, so a start only saves search runs, and a sample whose
     # lock point leaves the window steps a band.
-    variable starts {tt {3 0.5756 -1.07e-9} ss {6 0.5765 -0.78e-9} ff {1 0.6076 -1.33e-9}}
+    variable starts {tt {3 0.5737 -1.21e-9} ss {5 0.5381 -0.91e-9} ff {2 0.5479 -1.56e-9}}
 
     # The search deck runs at twice the time step of the 4x deck and without div8, so the 4x deck at the lock
     # point may read a few ps off. It is moved along the secant until it lands within this.

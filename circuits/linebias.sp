@@ -2,12 +2,12 @@
 
 * V2I
 * x I_v = fixed share + the vmid side of the pair, 2.5 I_u at vmid, into the band DAC at ix.
-xpt vt pbias vcc vcc sg13_hv_pmos w=14u l=2u ng=7          $ tail, seven 2 um fingers, 0.56 of I_v steered
+xpt vt pbias vcc vcc sg13_hv_pmos w=13.36u l=2u ng=7       $ tail, 0.53 of I_v steered, so that a settled line tunes under 30 % at ff
 xm1 gnd vctrl s1 s1 sg13_hv_pmos w=40u l=0.5u ng=4          $ weak inversion, own well so the body does not add to the degeneration
 xm2 ix vmid s2 s2 sg13_hv_pmos w=40u l=0.5u ng=4            $ same as xm1, output side
 xrs1 vt s1 gnd rppd w=1u l=14u b=0                         $ 3.67 kohm, with the pair gm 1.2 / V at vmid
 xrs2 vt s2 gnd rppd w=1u l=14u b=0                         $ same as xrs1
-xpf ix pbias vcc vcc sg13_hv_pmos w=18u l=2u ng=9           $ nine fingers fixed, x = 0.72 to 1.28
+xpf ix pbias vcc vcc sg13_hv_pmos w=18.32u l=2u ng=9        $ fixed share, x = 0.73 to 1.27
 
 * VMID
 * vmid = 0.42 Vbe + I_u (17.8 k || 25.2 k), flat within 12 mV over temperature

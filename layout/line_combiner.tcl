@@ -347,12 +347,13 @@ proc join_tracks {net table x} {
     wire m4 $x $low $x $high $drop_width
 }
 
-proc label_ports {ports table x} {
+proc label_ports {ports table x {left {}}} {
     global track_width
     set index 1
     foreach net $ports {
         set y [lindex [dict get $table $net] 0]
-        port_label $net m3 $x [expr {$y - $track_width / 2}] [expr {$x + 0.4}] [expr {$y + $track_width / 2}] $index
+        set at [expr {$net in $left ? 0.2 : $x}]
+        port_label $net m3 $at [expr {$y - $track_width / 2}] [expr {$at + 0.4}] [expr {$y + $track_width / 2}] $index
         incr index
     }
 }
@@ -440,7 +441,8 @@ proc cell_stage {} {
     foreach y [dict get $table ptail] {set spans [widen_span $spans [list ptail $y] $x]}
     join_tracks ptail $table $x
 
-    # Tracks. Supply and bias run the whole width. Each tap track runs from its pair to the right edge,
+    # Tracks. Supply and vpg run the whole width. vtb stops past its last base drop, because over the
+    # tap tracks it gave inn 1.5 fF more than inp. Each tap track runs from its pair to the right edge,
     # p from where n starts, so that both carry the same length. mn runs on past its left end as a
     # dead end, because the base drop of xq1 runs beside a tail drop down to mp and leaves mp heavier.
     foreach {p n} {outp outn inp inn} {
@@ -453,9 +455,12 @@ proc cell_stage {} {
     dict for {key span} $spans {
         lassign $key net y
         lassign $span low high
-        if {$net in {vpg vtb vcc gnd}} {
+        if {$net in {vpg vcc gnd}} {
             set low 0
             set high $right
+        } elseif {$net eq "vtb"} {
+            set low 0
+            set high [expr {$high + 0.5}]
         } elseif {$net in {outp outn inp inn}} {
             set high $right
         } else {
@@ -464,7 +469,7 @@ proc cell_stage {} {
         }
         rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
     }
-    label_ports {inp inn outp outn vpg vtb vcc gnd} $table [expr {$right - 0.6}]
+    label_ports {inp inn outp outn vpg vtb vcc gnd} $table [expr {$right - 0.6}] vtb
 }
 
 # Devices placed left to right from x, each {name placer arguments gap}. Returns the terminals of each by
@@ -843,6 +848,9 @@ set line_pitch 2.0;  # p to n, 1.6 um apart, a quarter of the coupling at minimu
 set pair_pitch 4.0;  # pair to pair, so that neighbouring taps, whose risers end on different levels, hardly couple
 set channel_margin 1.0
 
+# Stages whose p tracks carry the tap's n nets, as in circuits/line_combiner.sp
+set crossed_stages {xst1 xst3 xst5 xst7 xdummy}
+
 # Full rectangles of a placed child's labels, {name {x1 y1 x2 y2}} in the cell's coordinates, for
 # an instance that may be turned half round (turned 1) or upside down (turned 2). child_offset
 # only returns lower left corners and assumes no turn.
@@ -908,7 +916,7 @@ proc place_stage {name x y turn} {
 }
 
 proc cell_line_stages {} {
-    global stage_gap line_pitch pair_pitch channel_margin stage_straps
+    global stage_gap line_pitch pair_pitch channel_margin stage_straps crossed_stages
     start_cell line_stages
     load stage
     select top cell
@@ -953,12 +961,14 @@ proc cell_line_stages {} {
         incr level -1
     }
 
-    # Tap wiring, {instance track net}
+    # Tap wiring, {instance track net}. A crossed stage swaps its spurs between the two lines of a
+    # pair, and since every spur reaches the same point of the channel, p and n keep equal lengths.
     set taps {}
     set previous ref
     foreach name {xrefbuf xst1 xst2 xst3 xst4 xst5 xst6 xst7 xst8 xdummy} tap {t0 t1 t2 t3 t4 t5 t6 t7 t8 {}} {
-        lappend taps [list $name inp ${previous}p] [list $name inn ${previous}n]
-        if {$tap ne ""} {lappend taps [list $name outp ${tap}p] [list $name outn ${tap}n]}
+        lassign [expr {$name in $crossed_stages ? {n p} : {p n}}] p n
+        lappend taps [list $name inp $previous$p] [list $name inn $previous$n]
+        if {$tap ne ""} {lappend taps [list $name outp $tap$p] [list $name outn $tap$n]}
         set previous $tap
     }
 
@@ -1063,7 +1073,7 @@ set bus_pitch 2.0;  # 1.6 um apart, where a level and a riser carry about the sa
 # Dead ends (um) added to the levels so that every tap carries the same load, fitted by
 # layout/tap_trim.tcl to the tt extraction of the whole block. The channel ends, t8's way up to
 # combiner_load and the combiner's rows of inputs leave the taps up to about 4 fF apart without them.
-set tap_trim {t0p 54.7 t0n 24.0 t1p 30.3 t1n 25.4 t2p 20.6 t2n 32.8 t3p 32.1 t3n 29.0 t4p 42.8 t4n 57.3 t5p 40.6 t5n 56.5 t6p 56.7 t6n 47.4 t7p 47.1 t7n 64.8 t8p 8.8 t8n 0.0}
+set tap_trim {t0p 53.9 t0n 33.3 t1p 31.5 t1n 39.6 t2p 24.2 t2n 46.0 t3p 34.1 t3n 35.7 t4p 47.4 t4n 68.8 t5p 42.5 t5n 74.0 t6p 57.1 t6n 58.1 t7p 49.8 t7n 80.1 t8p 0.0 t8n 17.0}
 set supply_width 2.0
 
 # Row of vias between two metals across a strap, on pads joined into one bar

@@ -180,3 +180,80 @@ Runs, in a folder of our own so that build/layout stays untouched:
 where build/layout_work/line_combiner.toml is signoff/line_combiner.toml with the gds and extracted paths in that folder. The bench runs use signoff/titdll.toml with the same two paths changed:
 
     signoff sim build/layout_work/titdll_dev.toml combiner --corner tt --samples 0
+
+## Stage polarity
+
+On the extraction every stage crossed its rising tap later than its falling one, by 1.3 to 2.6 ps, so the tap duty fell by about 0.16 % a stage, from 50.28 % at t0 to 49.01 % at t8, and tap_duty read 1.49 % against its limit of 1 %. The extraction showed p and n tap nets that differ in the same way at every tap. The p net took 0.9 fF more from vpg (the stage's outp track lies nearest it) and the n net 1.5 fF more from vtb (the inn track lay under it) and 0.6 fF more from the tail of the combiner input. The tap trims had made up these differences to ground, so the ground part of p and n alternated by about 3 fF from tap to tap.
+
+Scratch decks on the line bench's duty deck showed where the delay difference comes from. Making every coupling of a tap net to other nets even between p and n, or every coupling between taps, moved the per-stage difference by less than 0.3 ps. Making the couplings of mn and mp even removed the part that follows the stage cell. mp takes 1.46 fF more than mn from the output pair's tail, which dips at every crossing, and mn makes up its total with its dead end to ground. The rest, about 0.6 ps a stage, is in the schematic too. With 58 fF to ground a side and 27.5 fF from p to n on every tap, the schematic line reads 0.4 to 0.9 ps a stage and a duty of 50.48 % at t0 and 50.05 % at t8.
+
+We now cross every other stage. xst1, xst3, xst5, xst7 and xdummy take their inputs and give their outputs crossed, so that the cell's p side carries the tap's n net, and whatever differs between the cell's two sides acts on the rising crossing in one stage and on the falling crossing in the next. Every tap is then driven by a cell of one kind and loaded by a cell of the other, and refbuf and xst8 stay straight, so that t0 and t8 keep their sides. In layout/line_combiner.tcl a crossed stage only swaps its spurs between the two lines of a pair (crossed_stages). Every spur already reaches the middle of the channel, or both sides for t4, so p and n keep the same spur and line lengths. The crossing costs no area.
+
+The vtb track of the stage now stops past its last base drop instead of running the whole width. It no longer runs over the tap tracks, and both nets of every tap take 0.10 fF from it. The dummy's inn track, which carries t8p, is then the outermost track of the right column and sits over the supply straps, so t8p gained 0.6 fF, and after tap_trim every tap carries 114.1 to 114.3 fF against 113.6 fF before. tap_trim took five passes at 0.1 fF/um, three after the crossing and two after the vtb cut.
+
+The vpg difference remains (3.43 against 2.56 fF), but it now falls on p at even taps and on n at odd ones. We tried to even the coupling to the combiner input's tail by running its tail track between inp and inn. This turned the 0.6 fF more on inn into 1.3 fF more on inp, so the input keeps its old tracks.
+
+### Results
+
+Extraction at tt, line bench duty deck (band 3 at 0.569 V). The per-stage delays are the mean spacing of the tap's differential crossings from those of the tap before it, over the six measured periods.
+
+| Stage | Straight, rise − fall (ps) | Crossed, rise − fall (ps) | Crossed with vtb cut, rise (ps) | fall (ps) | rise − fall (ps) | Schematic, rise − fall (ps) |
+|---|---|---|---|---|---|---|
+| xst1 | 1.64 | −0.76 | 156.39 | 156.66 | −0.27 | 0.49 |
+| xst2 | 1.47 | 1.24 | 156.37 | 154.83 | 1.54 | 0.43 |
+| xst3 | 1.63 | −0.44 | 156.08 | 156.45 | −0.37 | 0.66 |
+| xst4 | 1.27 | 1.36 | 157.00 | 155.31 | 1.69 | 0.60 |
+| xst5 | 1.83 | −0.11 | 155.72 | 156.31 | −0.59 | 0.54 |
+| xst6 | 2.63 | 1.86 | 156.51 | 154.90 | 1.61 | 0.47 |
+| xst7 | 2.50 | −0.34 | 156.29 | 156.65 | −0.36 | 0.85 |
+| xst8 | 2.51 | 2.00 | 157.69 | 156.05 | 1.64 | 0.68 |
+
+The schematic column comes from the same deck with the schematic block and even tap capacitors, and is a scratch run, not a bench figure.
+
+| Tap duty (%) | t0 | t1 | t2 | t3 | t4 | t5 | t6 | t7 | t8 | tap_duty_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| straight, tt | 50.283 | 50.153 | 50.035 | 49.895 | 49.794 | 49.647 | 49.437 | 49.214 | 49.014 | 1.486 |
+| straight, ss | 50.310 | 50.150 | 50.033 | 49.899 | 49.800 | 49.668 | 49.470 | 49.245 | 49.029 | 1.471 |
+| straight, ff | 50.296 | 50.190 | 50.100 | 49.955 | 49.805 | 49.679 | 49.466 | 49.285 | 49.090 | 1.410 |
+| crossed, tt | 50.310 | 50.371 | 50.272 | 50.297 | 50.188 | 50.197 | 50.048 | 50.053 | 49.894 | 0.606 |
+| crossed with vtb cut, tt | 50.331 | 50.353 | 50.230 | 50.249 | 50.114 | 50.161 | 50.033 | 50.039 | 49.908 | 0.592 |
+| crossed with vtb cut, ss | 50.356 | 50.378 | 50.272 | 50.288 | 50.168 | 50.222 | 50.073 | 50.074 | 49.969 | 0.531 |
+| crossed with vtb cut, ff | 50.332 | 50.360 | 50.251 | 50.271 | 50.108 | 50.192 | 50.046 | 50.098 | 49.966 | 0.534 |
+
+The part of the cell now cancels in pairs. At tt the straight stages read 1.5 to 1.7 ps and the crossed ones −0.6 to −0.3 ps. Their mean, about 0.6 ps a stage, is the schematic's own difference. refbuf stays straight, so its cell part still sets t0 about 0.15 % below the schematic's 50.48 %. The scratch deck with even mn and mp couplings puts t0 at 50.46 % and the error at 0.47 %, so evening mp's coupling to the tail inside the cell is what is left to gain. Running the tail track between mn and mp did even it (3.11 against 2.91 fF), but mp then lay beside vcc and took 4.8 fF more than mn, and the mn to mp capacitance fell from 2.08 to 0.53 fF, which moves the pre-stage pole, so that drawing was not kept.
+
+Tap capacitance of the extraction at tt, where ground is every capacitance of the net except that to its partner and the load is the total plus p to n:
+
+| Tap | p to ground (fF) | n to ground (fF) | p to n (fF) | vpg, p and n (fF) | vtb, p and n (fF) | Load p (fF) | Load n (fF) |
+|---|---|---|---|---|---|---|---|
+| t0 | 58.1 | 58.1 | 28.04 | 3.43, 2.56 | 0.10, 0.10 | 114.20 | 114.23 |
+| t1 | 58.3 | 58.2 | 27.97 | 2.56, 3.43 | 0.10, 0.10 | 114.22 | 114.16 |
+| t2 | 59.5 | 59.5 | 27.35 | 3.43, 2.56 | 0.10, 0.10 | 114.22 | 114.21 |
+| t3 | 58.7 | 58.8 | 27.74 | 2.56, 3.43 | 0.10, 0.10 | 114.22 | 114.27 |
+| t4 | 61.5 | 61.5 | 26.37 | 3.43, 2.56 | 0.10, 0.10 | 114.22 | 114.26 |
+| t5 | 62.2 | 62.1 | 26.03 | 2.56, 3.43 | 0.10, 0.10 | 114.23 | 114.19 |
+| t6 | 59.7 | 59.7 | 27.27 | 3.43, 2.56 | 0.10, 0.10 | 114.22 | 114.25 |
+| t7 | 60.0 | 60.0 | 27.10 | 2.56, 3.43 | 0.10, 0.10 | 114.23 | 114.18 |
+| t8 | 58.0 | 57.9 | 28.13 | 3.44, 2.56 | 0.10, 0.10 | 114.23 | 114.13 |
+
+Before the crossing every p net took 3.50 fF from vpg and 0.10 fF from vtb and every n net 2.48 and 1.59 fF, at a load of 113.64 to 113.65 fF.
+
+| Figure | Straight | Crossed with vtb cut |
+|---|---|---|
+| line_combiner.area_um2 | 260,112 | 260,110 |
+| CPU s: drawing, extraction, joining | 6.5, 7.0, 0.11 | 8.7, 7.6, 0.12 |
+| CPU s: DRC and LVS (two runs) | 36.6, 36.9 | 29.4, 32.4 |
+| CPU s: line bench at tt, ss, ff | 317, 436, 461 | 324, 394, 474 |
+
+The combiner bench at tt without mismatch reads path_high_ps −1.39, path_error_ps 2.29, path_rms_ps 1.49 and duty_lock_pct 49.24 in 223 CPU s, against −1.43, 2.40, 1.54 and 49.21 in 231 CPU s before.
+
+DRC and LVS pass. The planted fault tests/faults/layout_load_on_wrong_output.patch applies one line lower and fails LVS as before (132 rppd in the layout against 142), now with t0p, t1n, t2p and so on each lacking an rppd end.
+
+Runs, with build/layout_work/titdll_dev.toml a copy of signoff/titdll.toml whose line_combiner layout and extracted paths point into build/layout_work:
+
+    LAYOUT_OUT=build/layout_work/layout magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/line_combiner.tcl < /dev/null
+    signoff extract build/layout_work/line_combiner.toml line_combiner -D extracted= --to build/layout_work/extracted --out build/layout_work/signoff_extract
+    tclsh layout/extraction.tcl build/layout_work/extracted/line_combiner.spice build/layout_work/layout/line_combiner.spice
+    tclsh layout/tap_trim.tcl build/layout_work/layout/line_combiner.spice "CURRENT TAP_TRIM" 0.1
+    signoff run build/layout_work/line_combiner.toml --only drc,lvs --out build/layout_work/signoff
+    signoff sim build/layout_work/titdll_dev.toml line --corner tt --out build/layout_work/runs/line_tt
