@@ -107,8 +107,10 @@ xcfilt vdd vbmain cap_cmim w=10u l=10u ; main source gate filter
 * the branch midpoint sits at the ibias pin, and so at vctrl, and the main sink carries what the main
 * source carries. With both amplifiers on vctrl itself, an operating point with both switches on and
 * vctrl fed through a resistor did not converge.
-* The main sink gate is filtered over about 40 cycles, because a fast vctrl step moves the replica's
-* gate. Behind a 3.7 ns filter it fell by 19 mV at ss and gave the wrong charge sign after -0.4 T.
+* The main sink gate is filtered over about eight cycles, because a fast vctrl step moves the replica's
+* gate. Behind a 3.7 ns filter it fell by 19 mV at ss and gave the wrong charge sign after -0.4 T. Behind
+* 50 ns the sink lagged the source after the settling run's first cycles, and the loop crept from 33 to
+* 24 ps over 60 cycles (doc/notes/loop-pump-state.md).
 xpssrc reps vbmain vdd vdd sg13_lv_pmos w=24u l=0.25u ng=6 ; 1/8 of xpsrc
 xpssw rep gnd reps reps sg13_lv_pmos w=2u l=0.13u ng=1 ; 1/8 of xpup
 xnrsw rep vdd repn gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/8 of xndn
@@ -116,8 +118,8 @@ xnrsnk repn vbrsnk gnd gnd sg13_lv_nmos w=6u l=0.5u ng=2 ; 1/8 of xnsnk
 xasnk rep ibias vbrsnk pbias nbias vcp vcn vdd gnd pump_ota ; about 24 uA, to the pin, which sits at vctrl
 xrmiln vbrsnk millern gnd rppd w=1u l=8u ; about 1/gm of xnrsnk at 19 uA
 xcmiln millern rep cap_cmim w=8u l=8u ; 0.1 pF, small so that rep follows vctrl with little extra sink current
-xrfiltn vbrsnk vbsnk gnd rppd w=0.5u l=192u ; about 100 kohm, 50 ns with xcfiltn
-xcfiltn vbsnk gnd cap_cmim w=18u l=18u ; 0.5 pF, main sink gate filter
+xrfiltn vbrsnk vbsnk gnd rppd w=0.5u l=96u ; about 50 kohm, 10 ns with xcfiltn
+xcfiltn vbsnk gnd cap_cmim w=11.5u l=11.5u ; 0.2 pF, main sink gate filter
 
 * DUMMY NODE BUFFER
 xadum vctrl dummy dummy pbias nbias vcp vcn vdd gnd pump_ota size=4 ; follower, fast for the sign after 0.4 T

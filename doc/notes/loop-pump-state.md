@@ -1,17 +1,29 @@
 # Pump state at the start of the loop runs
 
-The settling run, the cycles from 10 ps and the cycles from a tenth of a period all start from a state run: the supplies ramp with uic, vctrl is held by a bench source, and the pump's switches are off. The run then hands every node voltage to the loop run as .ic.
+The settling run, the cycles from 10 ps and the cycles from a tenth of a period all start from a state run: the supplies ramp with uic, vctrl is held by a bench source, and the pump's switches are off. The run then hands every node voltage to the loop run as .ic. The pump that copies ibias exactly sets its main sink's gate through a replica amplifier and an RC filter, and the first loop runs on the two-pole line showed that this filter's time constant matters twice.
 
-## What failed
+## The cycles ran away
 
-With the pump that copies ibias exactly, the first loop bench on the two-pole line (`signoff sim signoff/titdll.toml loop --corner tt` at commit e0fbb4f, extraction) did not lock. The settling run ended 29 ps off with lock_cycles = 0, and the cycles from 10 ps held their error for three cycles, then ran away to a fitted static error of 367 ps. We reran the cycles deck of that run with the pump's nodes saved:
+With the filter at 100 kohm and 0.5 pF (50 ns), the first loop bench on the two-pole line (`signoff sim signoff/titdll.toml loop --corner tt` at commit e0fbb4f, extraction) gave cycles from 10 ps that held their error for three cycles and then ran away, to a fitted static error of 367 ps. We reran the cycles deck of that run with the pump's nodes saved:
 
-- Before the enable, the dummy node sat at 1.11 V and the main source's drain (srcp) at 1.12 V, against vctrl at 0.583 V. The dummy follower could not hold the dummy node at vctrl.
-- The main sink's gate (vbsnk) read 0.279 V at the start and rose by about 1 mV a ns. The sink replica's gate, which it follows through its 100 kohm and 0.5 pF filter, read 0.35 V. The main sink therefore carried a small part of the source's current, and the rest went into the dummy node, more than the follower could sink.
-- At the first enabled cycle (UP 6.902 to 7.129 ns, DN 6.887 to 7.129 ns) srcp fell from 1.12 to 0.76 V into vctrl. vctrl rose by 74 mV in one cycle, about 78 fC, and each later cycle added more.
+- Before the enable, the dummy node sat at 1.11 V and the main source's drain (srcp) at 1.12 V, against vctrl at 0.583 V.
+- The main sink's gate (vbsnk) read 0.279 V and rose by about 1 mV a ns towards the replica's 0.35 V. The main sink carried a small part of the source's current, and the rest went into the dummy node, more than its follower could sink.
+- At the first enabled cycle srcp fell from 1.12 to 0.76 V into vctrl, which rose by 74 mV, about 78 fC, in one cycle.
 
-Cause: the state run stopped 0.1 us after the 0.2 us supply ramp, two time constants of the sink gate filter. The filter is there on purpose: at 3.7 ns a fast vctrl step moved the sink gate enough to give a wrong charge sign (doc/notes/pump-exact-copy.md). On the die the sequencer waits 1 us with the pump held before the search, so the filter has settled long before the loop closes.
+The state run had stopped 0.1 us after the 0.2 us supply ramp, two time constants of the filter. With the state runs lengthened to 0.5 us the cycles settled (static error read from the cycles, correction 6.2 % a cycle at tt).
+
+## The settling run crept
+
+With the state runs at 0.5 us, the settling run (behavioural line, transistor pump) still ended 26 ps off with no cycle in lock: after its first fast cycles vctrl crept by about 0.15 mV a cycle, from 33 to 24 ps of error over 60 cycles. The sink gate lagged the source gate (about 4 ns) through its 50 ns filter while vctrl moved, and the dummy follower, which crosses over at 5 to 30 MHz, could not hold the dummy node at vctrl against the difference. Reruns of that settling deck with the pump changed (tt, phase error at the converters every third cycle from the enable):
+
+| Pump | error at 130 ns (ps) | cycles within 20 ps |
+|---|---|---|
+| sink filter 50 ns | 24 | 0 |
+| sink filter 50 ns, dummy follower twice as wide | 22 | 0 |
+| sink filter 10 ns (50 kohm, 0.2 pF) | 10 | about 30 |
 
 ## Fix
 
-The state runs now last 0.5 us, 0.3 us past the ramp (six time constants of the filter). This adds about 44 CPU s to each state run at tt.
+The sink gate filter is 50 kohm and 0.2 pF, about 10 ns, between the 3.7 ns that gave a wrong charge sign after a -0.4 T step at ss (doc/notes/pump-exact-copy.md) and the 50 ns that made the loop creep. The state runs stay at 0.3 us, ten time constants past the ramp.
+
+Runs: the settling and cycles decks of `signoff sim signoff/titdll.toml loop --corner tt`, rerun by hand with ngspice in a copy of their folder, with the pump lines of their cells.spice changed.
