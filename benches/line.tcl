@@ -285,14 +285,9 @@ proc line::ramp_at {time code} {
     return [lindex $points end]
 }
 
-proc line::ramp_deck {dir code} {
-    set step [expr {[band_period $code] / 50}]
-    set stop [stop_time $code]
-    set source "pwl([ramp_points $code])"
-    set deck [file join $dir ramp$code.sp]
-    set file [open $deck w]
-    puts $file [head "line delay against vctrl, band $code" $code $source]
-    puts $file ".control
+# Control block of a line transient at a fixed step, writing the saved vectors to data
+proc line::tran_control {step stop data saves} {
+    return ".control
 set num_threads=1
 option klu
 option rshunt=1e12
@@ -300,9 +295,20 @@ tran $step $stop 0 $step
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata [file join $dir ramp$code.dat] v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)
+wrdata $data $saves
 .endc
 .end"
+}
+
+proc line::ramp_deck {dir code} {
+    set step [expr {[band_period $code] / 50}]
+    set stop [stop_time $code]
+    set source "pwl([ramp_points $code])"
+    set deck [file join $dir ramp$code.sp]
+    set file [open $deck w]
+    puts $file [head "line delay against vctrl, band $code" $code $source]
+    puts $file [tran_control $step $stop [file join $dir ramp$code.dat] \
+        "v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)"]
     close $file
     return $deck
 }
@@ -358,17 +364,7 @@ proc line::duty_deck {dir code vctrl} {
     set file [open $deck w]
     puts $file [head "line tap duty, band $code at [format %.4f $vctrl] V" $code "dc $vctrl" 1 $duty_reference \
         $duty_edge]
-    puts $file ".control
-set num_threads=1
-option klu
-option rshunt=1e12
-tran $step $stop 0 $step
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata [file join $dir duty.dat] $saves
-.endc
-.end"
+    puts $file [tran_control $step $stop [file join $dir duty.dat] $saves]
     close $file
     return $deck
 }

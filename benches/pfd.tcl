@@ -455,14 +455,12 @@ set level_vwhi = \$&level_vwhi
     return $range
 }
 
-# UP AND DN MATCH AND HEADROOM
-# The pump alone at the lowest and highest ibias of the corner, with vctrl forced to either window edge.
-# Headroom is the drain-source voltage of the main source (UP on) and of the main sink (DN on) less the
-# saturation voltage that the PSP model gives it (vdss), the least of the two over the four points.
-proc pfd::pump_points {dir range} {
+# Head of a deck of the pump alone, its switches and hold off, vctrl forced to vmid and ibias at the range's
+# lowest, up to the start of the control block.
+proc pfd::pump_alone {title range} {
     set vdd [env SIGNOFF_VDD]
     set vmid [dict get $range vmid]
-    set text "* pfd bench: pump up and dn currents and headroom at the window edges\n"
+    set text "* pfd bench: $title\n"
     append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
     if {![has_subckt sg13g2_inv_1]} {
         append text ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
@@ -484,6 +482,16 @@ xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
 set num_threads=1
 @AID@
 "
+    return $text
+}
+
+# UP AND DN MATCH AND HEADROOM
+# The pump alone at the lowest and highest ibias of the corner, with vctrl forced to either window edge.
+# Headroom is the drain-source voltage of the main source (UP on) and of the main sink (DN on) less the
+# saturation voltage that the PSP model gives it (vdss), the least of the two over the four points.
+proc pfd::pump_points {dir range} {
+    set vdd [env SIGNOFF_VDD]
+    set text [pump_alone "pump up and dn currents and headroom at the window edges" $range]
     set values [file join $dir pfd_updn_values.txt]
     set points {}
     set index 0
@@ -562,29 +570,7 @@ proc pfd::pump_ratio_points {dir range} {
     variable pump_ratio
     variable ratio_levels
     set vdd [env SIGNOFF_VDD]
-    set vmid [dict get $range vmid]
-    set text "* pfd bench: pump current over ibias at every code and window edge\n"
-    append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
-    if {![has_subckt sg13g2_inv_1]} {
-        append text ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
-    }
-    if {![has_subckt pump]} {
-        error "pfd: the pump is not in the netlist"
-    }
-    append text "vvdd vdd 0 $vdd
-vup up 0 0
-vupb upb 0 $vdd
-vdn dn 0 0
-vdnb dnb 0 $vdd
-vhold hold 0 0
-vforce vctrl 0 $vmid
-vmid vmid 0 $vmid
-iibias ibias 0 [lindex [dict get $range low] 0]
-xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
-.control
-set num_threads=1
-@AID@
-"
+    set text [pump_alone "pump current over ibias at every code and window edge" $range]
     set values [file join $dir pfd_ratio_values.txt]
     set points {}
     foreach point [dict get $range points] {

@@ -5,25 +5,8 @@ if {[llength $argv] != 3} {
 lassign $argv path old slope
 
 # NET LOADS
-set file [open $path]
-set total [dict create]
-set between [dict create]
-foreach line [split [read $file] \n] {
-    if {[string index $line 0] ne "C"} continue
-    lassign $line name first second value
-    if {![string is double -strict $value]} {
-        error "net_trim: unreadable capacitor $line"
-    }
-    foreach net [list $first $second] {
-        set sum [expr {[dict exists $total $net] ? [dict get $total $net] : 0.0}]
-        dict set total $net [expr {$sum + $value * 1e15}]
-    }
-    if {[regexp {^xcomb_(.+)[pn]$} $first -> stem] && $second in [list xcomb_${stem}p xcomb_${stem}n]} {
-        set sum [expr {[dict exists $between $stem] ? [dict get $between $stem] : 0.0}]
-        dict set between $stem [expr {$sum + $value * 1e15}]
-    }
-}
-close $file
+source [file join [file dirname [info script]] pair_loads.tcl]
+lassign [pair_loads $path {^(xcomb_.+)[pn]$} net_trim] total between
 
 # KINDS
 # Each side of a net carries its total capacitance plus that to its partner, since the pair swings
@@ -32,11 +15,11 @@ close $file
 set kinds [dict create]
 foreach net [lsort [dict keys $total]] {
     if {![regexp {^xcomb_(([abcpq])[0-9]+(l?))([pn])$} $net -> stem letter shifted side]} continue
-    if {![dict exists $between $stem]} {
+    if {![dict exists $between xcomb_$stem]} {
         error "net_trim: no capacitance between ${stem}p and ${stem}n"
     }
     set kind [string map {a ac c ac} $letter]$shifted
-    dict set kinds $kind [string range $net 6 end] [expr {[dict get $total $net] + [dict get $between $stem]}]
+    dict set kinds $kind [string range $net 6 end] [expr {[dict get $total $net] + [dict get $between xcomb_$stem]}]
 }
 
 # TRIMS

@@ -98,3 +98,12 @@ The plain deck with the kit's mismatch sections and seeds 1 to 6 gives 3.92 ps f
 - The combiner bench's operating point at ss (sample 4 and the run without mismatch).
 - The tuning reads 28.1 to 28.4 % at tt and ff against the 30 % limit.
 - The layout. build/layout/line_combiner.spice no longer matches the schematic, so every bench that holds the extraction stops until the block is drawn again. The internal node must stay light in the layout (5 fF of wiring was allowed for it here), and an extraction will be slower than this schematic with the tap wiring added. The stage has no capacitor of its own, so on the bare schematic of circuits/ (no tap wiring) every band is faster than one period inside the window at tt and the line bench stops without a lock point (`signoff sim signoff/titdll.toml line --corner tt --schematic`).
+
+## On the extraction
+
+The first extraction of the two-pole line (`make layout`, then `signoff sim signoff/titdll.toml line --corner tt`, and ss, ff) missed two rows:
+
+- tap_duty read 1.52, 1.98 and 1.16 % at tt, ss and ff. Every stage's rising crossing came about 2 ps after its falling one, from a side difference of the drawn stage cell. The odd stages are now crossed, so the difference cancels in pairs, and the row reads 0.59, 0.53 and 0.53 % (doc/notes/line_combiner-redraw.md).
+- line_vctrl_bandwidth read 63.1, 58.6 and 67.9 MHz. An .ac run of that deck at band 0 and vwlo at ss put the pole at vtb (60.9 MHz against 177 MHz at iband): vtb carries the bases of fifty tail copies, about 0.9 pF, against the degenerated master. A follower now drives vtb from the master's collector, compensated by 0.1 pF there, and the row reads 111.8, 106.0 and 109.1 MHz with no peaking from vctrl to vpg at that point.
+
+With the follower the tails no longer lose their base current to the master, so the bands moved up by about 10 % at ss and the tuning rose to 29.9 % at tt and 30.35 % at ff, against 30 %. The v2i's steered share is now 0.53 of I_v instead of 0.56 (x from 0.73 to 1.27), and band_tuning reads 28.1, 26.4 and 28.6 %.

@@ -75,3 +75,15 @@ The lowest ibias now sits near vmid, so the pfd bench takes the bias of every co
 - The bands of lock are those of the search at vsearch on the present line (tt 3 and 4, ss 4 to 6, ff 2 and 3), and they move with the line's redesign. From the development runs, ff band 4, which the search does not pick, would read 19 to 20 MHz at vmid and vwlo, and ss band 3 about 8 MHz at vwlo.
 - The loop, model, noise, ripple and crossings benches have not been run on this pump. The noise bench's pump deck (both switches on, vctrl through 10 kohm) was checked for its operating point alone.
 - A higher stage current from the tail mirror leaves ibp as it is, but a change of the line's gain (dD/dv)/D moves every figure with it, so the fit bench must be run again on the final line.
+
+## On the two-pole line
+
+The two-pole line raised the line gain at lock from about 0.94 to 1.2 ns/V at tt, and the bandwidth with it. With the 0.89 pF loop capacitor the fit bench read 14.45 to 19.01 MHz at tt, 14.94 to 18.29 at ss and 14.87 to 18.72 at ff over the lock points and the window points, 5 % under the upper limit. The capacitor is now 1.22 pF (28.5 um square), which centres the figures in 8 to 20 MHz. After the beta-helped tail master and the v2i range cut for tuning (doc/notes/line-settling.md), the fit bench on the extraction reads:
+
+| Corner | bandwidth (MHz) | bandwidth_window (MHz) |
+|---|---|---|
+| tt | 13.62 to 16.54 | 10.66 to 14.66 |
+| ss | 12.1 to 15.0 | 9.74 to 13.54 |
+| ff | 13.11 to 15.69 | 12.51 to 15.49 |
+
+Runs: `signoff sim signoff/titdll.toml fit --corner tt` (and ss, ff) at commit 4fe819c. The sink gate filter was then cut from 50 to 10 ns (doc/notes/loop-pump-state.md); the pfd bench reads no wrong charge sign at any corner with it, and -3.1 mV at ss for -0.1 T after -0.4 T.
