@@ -39,8 +39,9 @@ namespace eval loop {
 
     # state runs: supply ramp, stop and step, tried in turn. At ss a step of 0.5 ns once lost HBTs of the
     # combiner and the output buffer to a NaN in their self-heating nodes while the supplies rise. The run goes
-    # on for ten time constants of the pump's sink gate filter past the ramp (doc/notes/loop-pump-state.md).
-    variable state_ramps {{0.2u 0.3u 0.5n} {0.2u 0.3u 0.1n}}
+    # on for 0.3 us past the ramp: after 0.1 us the cycles from 10 ps of the two-pole line crossed zero and kept
+    # going (doc/notes/loop-pump-state.md).
+    variable state_ramps {{0.2u 0.5u 0.5n} {0.2u 0.5u 0.1n}}
 
     # The output path's own ramps (ramp, stop, step), tried in turn. Its monitor converter is lost at ss with a
     # step of 0.1 ns in a 0.2 us ramp, and at ff at 0.02 ns in a 50 ns ramp and at 0.1 ns in a 1 us ramp.

@@ -24,6 +24,10 @@ With the state runs at 0.5 us, the settling run (behavioural line, transistor pu
 
 ## Fix
 
-The sink gate filter is 50 kohm and 0.2 pF, about 10 ns, between the 3.7 ns that gave a wrong charge sign after a -0.4 T step at ss (doc/notes/pump-exact-copy.md) and the 50 ns that made the loop creep. The state runs stay at 0.3 us, ten time constants past the ramp.
+The sink gate filter is 50 kohm and 0.2 pF, about 10 ns, between the 3.7 ns that gave a wrong charge sign after a -0.4 T step at ss (doc/notes/pump-exact-copy.md) and the 50 ns that made the loop creep.
+
+## The state runs must be long
+
+With the 10 ns filter and the state runs cut back to 0.3 us, the CI run of commit 04deb0f locked the settling run at every corner (31, 52 and 44 cycles in lock at tt, ss and ff), but at tt the cycles from 10 ps went -15.2, -15.2, -15.1, -14.1, -11.1, -6.9, -2.7, 1.2, 4.5, 7.3 and 9.7 ps: they crossed zero and kept going, and the fit read a static error of 53.9 ps. The same cycles deck rerun with the sink filter at 20 and 30 ns (100 kohm with 0.2 and 0.3 pF) went the same way (-15.2 to +12.2 and +13.2 ps), so the filter does not cause it. In the run with 0.5 us state runs (50 ns filter) the cycles went from -16.5 to -3.8 ps without crossing. We have not found which node is still moving 0.1 us after the ramp; the self-heating of the line's HBTs, whose current the two-pole stage raised 2.5 times, is the suspect. The state runs are back at 0.5 us.
 
 Runs: the settling and cycles decks of `signoff sim signoff/titdll.toml loop --corner tt`, rerun by hand with ngspice in a copy of their folder, with the pump lines of their cells.spice changed.
