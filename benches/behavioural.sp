@@ -8,11 +8,9 @@
 * both functions as tables fitted to the transistor line at its corner. The stages follow vctrl through the
 * replica amplifier's pole. The combiner of the drawn block follows the taps as combiner_b.
 .subckt line_b refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1
-+ band2 vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd
-.param vsw=0.25 fit_code=3 tau_scale=1 pole=150e6 vmid_level=0.6 vsearch_level=0.5125 vwlo_level=0.425
-+ vwhi_level=0.775
++ band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd
+.param vsw=0.25 fit_code=3 tau_scale=1 pole=150e6 vmid_level=0.6 vwlo_level=0.425 vwhi_level=0.775
 bmid vmid gnd v=vmid_level
-bsearch vsearch gnd v=vsearch_level
 bwlo vwlo gnd v=vwlo_level
 bwhi vwhi gnd v=vwhi_level
 bcode code gnd v=6 + (v(band0)>0.6) + 2*(v(band1)>0.6) + 4*(v(band2)>0.6)

@@ -21,12 +21,11 @@ namespace eval combiner {
     variable code_steps 4
     variable vctrl_steps 6
 
-    # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the band that the logic's
-    # search at vsearch picks at 800 MHz without mismatch and its lock point, from the fit bench on the extracted
-    # two-pole line (signoff sim signoff/titdll.toml fit --corner tt, ss, ff). A corner not listed starts from
-    # band 5 at 0.65 V. The search runs in full from there, so a start only saves search runs, and a sample whose
-    # lock point leaves the window steps a band.
-    variable starts {tt {3 0.5737 -1.21e-9} ss {5 0.5381 -0.91e-9} ff {2 0.5479 -1.56e-9}}
+    # Band, vctrl (V) and line gain (s/V) that the search starts from at each corner: the lock points of the
+    # runs without mismatch on the extracted line_combiner in the CI run of 697e45a, with the gain from the
+    # secant of their search runs. A corner not listed starts from band 5 at 0.65 V. The search runs in full
+    # from there, so a start only saves search runs.
+    variable starts {tt {4 0.5470 -0.96e-9} ss {5 0.6375 -0.65e-9} ff {2 0.5977 -1.22e-9}}
 
     # The search deck runs at twice the time step of the 4x deck and without div8, so the 4x deck at the lock
     # point may read a few ps off. It is moved along the secant until it lands within this.
@@ -132,7 +131,7 @@ vband2 band2 0 $b2
 vctl vctrl 0 $vctrl
 vibp ibp 0 $line::ibp_volts
 [line::mode_sources $mode]
-xline refp refn $taps vctrl band0 band1 band2 vmid vsearch vwlo vwhi ibp m0 m1 outp_c outn_c vcc vdd 0 line
+xline refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 outp_c outn_c vcc vdd 0 line
 [loads $kind]
 .control
 set num_threads=1
@@ -320,97 +319,6 @@ proc combiner::output {result} {
     }
 }
 
-# PATH ERROR
-# Each output edge is paired with a rising crossing of a tap that makes that edge: t0, t2, t4 or t6 for a
-# rising output and t1, t3, t5 or t7 for a falling one in 4x. Every output high and low time less the
-# interval between its two tap crossings is then the combiner's own part, with the line's unequal intervals
-# and static error taken out. The path delay can pass the spacing of like crossings at ss, so the pairing
-# takes the crossing nearest to each edge less the mean path delay, found modulo that spacing. Returns the
-# errors in order from the first rising output edge of the window, high and low alternating.
-proc combiner::path_errors {result {rise_taps {0 2 4 6}} {fall_taps {1 3 5 7}}} {
-    set data [dict get $result data]
-    set from [dict get $result from]
-    set stop [dict get $result stop]
-    foreach {name taps} [list rise $rise_taps fall $fall_taps] {
-        set $name [lsort -real [concat {*}[measure::tap_crossings $data $taps rise]]]
-    }
-    set output {}
-    foreach direction {rise fall} {
-        foreach edge [measure::between [edges $data out $direction] $from $stop] {
-            lappend output [list $edge $direction]
-        }
-    }
-    set output [lsort -real -index 0 $output]
-    while {[llength $output] && [lindex $output 0 1] ne "rise"} {
-        set output [lrange $output 1 end]
-    }
-    if {[llength $output] < 3 || [llength $rise] < 2} {
-        error "combiner: [expr {max([llength $output] - 1, 0)}] output half cycles paired with their taps"
-    }
-    set spacing [expr {([lindex $rise end] - [lindex $rise 0]) / ([llength $rise] - 1)}]
-
-    # mean path delay as an angle over the spacing
-    set sine 0.0
-    set cosine 0.0
-    foreach item $output {
-        lassign $item edge direction
-        set index [lsearch -real -sorted -bisect [set $direction] $edge]
-        if {$index < 0} {
-            continue
-        }
-        set angle [expr {2 * acos(-1) * ($edge - [lindex [set $direction] $index]) / $spacing}]
-        set sine [expr {$sine + sin($angle)}]
-        set cosine [expr {$cosine + cos($angle)}]
-    }
-    set delay [expr {$spacing * atan2($sine, $cosine) / (2 * acos(-1))}]
-    if {$delay < 0} {
-        set delay [expr {$delay + $spacing}]
-    }
-
-    # edges whose crossing may lie outside the run are left out at either end
-    set errors {}
-    set last {}
-    foreach item $output {
-        lassign $item edge direction
-        set crossings [set $direction]
-        set target [expr {$edge - $delay}]
-        if {$target < [lindex $crossings 0] + $spacing / 2 || $target > [lindex $crossings end] - $spacing / 2 ||
-                $last eq {} && $direction ne "rise"} {
-            continue
-        }
-        set index [lsearch -real -sorted -bisect $crossings $target]
-        if {[lindex $crossings [expr {$index + 1}]] - $target < $target - [lindex $crossings $index]} {
-            incr index
-        }
-        set source [lindex $crossings $index]
-        if {$last ne {}} {
-            lassign $last previous_edge previous_source
-            lappend errors [expr {($edge - $previous_edge) - ($source - $previous_source)}]
-        }
-        set last [list $edge $source]
-    }
-    if {[llength $errors] < 2} {
-        error "combiner: [llength $errors] output half cycles paired with their taps"
-    }
-    return $errors
-}
-
-# Largest error, mean error of the high times and rms error over the half cycles of a run, in ps.
-proc combiner::path_figures {errors} {
-    set largest 0.0
-    set squares 0.0
-    set high {}
-    foreach value $errors index [lsearch -all $errors *] {
-        set largest [expr {max($largest, abs($value))}]
-        set squares [expr {$squares + $value * $value}]
-        if {$index % 2 == 0} {
-            lappend high $value
-        }
-    }
-    return [list [expr {1e12 * $largest}] [expr {1e12 * [tcl::mathop::+ {*}$high] / [llength $high]}] \
-        [expr {1e12 * sqrt($squares / [llength $errors])}]]
-}
-
 # Slope of the delay over vctrl through two points {vctrl delay}, or the fallback where they give none that
 # falls.
 proc combiner::secant {first second fallback} {
@@ -517,16 +425,6 @@ proc combiner::figures {} {
     }
     dict set result duty_pct $worst
 
-    # The path error is the largest over the three runs, and its mean and rms are those of the lock run.
-    set largest 0.0
-    foreach run [list $short $long $lock] {
-        lassign [path_figures [path_errors $run]] error high rms
-        set largest [expr {max($largest, $error)}]
-    }
-    dict set result path_error_ps $largest
-    dict set result path_high_ps $high
-    dict set result path_rms_ps $rms
-
     # The mode frequencies are judged on the run without mismatch only, so a mismatch sample skips them.
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
         return $result
@@ -564,8 +462,8 @@ proc combiner::main {argv} {
         }
     }
     foreach name {duty_pct duty_lock_pct duty_short_pct duty_long_pct duty_1x_pct f1x_ghz f2x_ghz f4x_ghz
-            delay_lock_ps delay_short_ps delay_long_ps path_error_ps path_high_ps path_rms_ps lock_code lock_vctrl
-            closest_code closest_vctrl closest_delay_ps} {
+            delay_lock_ps delay_short_ps delay_long_ps lock_code lock_vctrl closest_code closest_vctrl
+            closest_delay_ps} {
         if {[dict exists $result $name]} {
             puts "$name = [format %.6g [dict get $result $name]]"
         }

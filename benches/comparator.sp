@@ -18,7 +18,7 @@ xref pbias nbias vcc 0 ireference
 * of a core HBT went to NaN at -40 C with the wcs HBTs, and no stepping mode recovered.
 .nodeset v(pbias)={vcc-1.17} v(nbias)=0.94
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vlock vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vlock vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 vstagelo stagelo 0 {vcc-0.25}
 xst0 vcc stagelo st0p st0n vpg vtb vcc 0 stage
 xst1 vcc stagelo st1p st1n vpg vtb vcc 0 stage

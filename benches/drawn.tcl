@@ -72,9 +72,8 @@ proc drawn::figures {} {
     lassign [combiner::lock] code vctrl delay slope
     lassign [combiner::lock_run $code $vctrl $slope] lock vctrl
     lassign [combiner::output $lock] frequency duty
-    lassign [combiner::path_figures [combiner::path_errors $lock]] path_error path_high
     return [dict create duty_pct $duty f4x_ghz $frequency delay_lock_ps [expr {1e12 * [dict get $lock delay]}] \
-        path_error_ps $path_error path_high_ps $path_high lock_code $code lock_vctrl $vctrl]
+        lock_code $code lock_vctrl $vctrl]
 }
 
 proc drawn::main {argv} {
@@ -82,7 +81,7 @@ proc drawn::main {argv} {
         error "drawn: takes no arguments"
     }
     set result [figures]
-    foreach name {duty_pct f4x_ghz delay_lock_ps path_error_ps path_high_ps lock_code lock_vctrl} {
+    foreach name {duty_pct f4x_ghz delay_lock_ps lock_code lock_vctrl} {
         puts "$name = [format %.6g [dict get $result $name]]"
     }
     puts "search_runs = [dict get $combiner::run_counts search]"

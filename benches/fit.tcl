@@ -304,36 +304,22 @@ proc fit::clear_line {} {
     set line::shifts {}
 }
 
-# The search decision of rtl/titdll_sequencer.sv for a line delay, all sixteen samples alike. The early/late
-# flop samples fb at the reference edge and reads 1 when the feedback edge comes in the half period before it.
-# The harmonic flop samples t3, three eighths of the line, and reads 1 for lines of 4/3 to 8/3 periods. A trial
-# is too fast when the early/late flop reads 1 and the harmonic flop does not.
-proc fit::wrap {value range} {
-    return [expr {$value - $range * floor($value / $range)}]
-}
-
-proc fit::too_fast {delay period} {
-    set early [expr {[wrap $delay $period] > 0.5 * $period}]
-    set harmonic [expr {[wrap [expr {-3.0 * $delay / 8.0}] $period] < 0.5 * $period}]
-    return [expr {$early && !$harmonic}]
-}
-
-# Lock band at a reference, as the logic finds it. The search tries three bands at vsearch from the top bit and
-# clears a bit where the line is too fast, which ends on the fastest band still slower than the period there.
-# Drift tracking then steps one code towards the centre while the lock point lies beyond a window edge (a higher
-# code gives a shorter line), and a band that does not reach the period at all moves by the rail that it pins
-# vctrl to.
+# Lock band at a reference, as the logic finds it. The search tries three bands at vmid from the top bit and
+# keeps a bit where the line is still slower than one period, which ends on the fastest band still slower than
+# the period. Drift tracking then steps one code towards the centre while the lock point lies beyond a window
+# edge (a higher code gives a shorter line), and a band that does not reach the period at all moves by the
+# rail that it pins vctrl to.
 proc fit::lock_band {dir frequency} {
     variable levels
     set period [expr {1.0 / $frequency}]
-    set vsearch [dict get $levels vsearch]
+    set vmid [dict get $levels vmid]
     set code 0
     foreach bit {4 2 1} {
         set trial [expr {$code | $bit}]
         if {$trial ni $line::codes} {
             measure_band $dir $trial
         }
-        if {![too_fast [line::delay $trial $vsearch] $period]} {
+        if {[line::delay $trial $vmid] >= $period} {
             set code $trial
         }
     }
@@ -377,11 +363,9 @@ set num_threads=1
 option numdgt=12
 op
 let level_vmid = v(vmid)
-let level_vsearch = v(vsearch)
 let level_vwlo = v(vwlo)
 let level_vwhi = v(vwhi)
 print level_vmid > $values
-print level_vsearch >> $values
 print level_vwlo >> $values
 print level_vwhi >> $values
 set wr_singlescale
@@ -426,7 +410,7 @@ proc fit::bias_run {dir codes points} {
     simulate_line $deck
     set text [results [file join $dir bias_values.txt]]
     set result [dict create]
-    foreach name {vmid vsearch vwlo vwhi} {
+    foreach name {vmid vwlo vwhi} {
         dict set result $name [value $text level_$name]
     }
     set sweeps [dict create]
@@ -644,7 +628,7 @@ proc fit::write_card {path name tables levels pole comment} {
         }
     }
     dict for {temperature values} $levels {
-        foreach level {vmid vsearch vwlo vwhi} {
+        foreach level {vmid vwlo vwhi} {
             lappend lines "+ ${level}_$temperature = [format %.6f [dict get $values $level]]"
         }
     }
@@ -676,11 +660,11 @@ proc fit::band_tables {codes sweeps} {
 
 # CARD OF THE MODEL'S RUNS
 # The card holds measured curves only for the bands that the model's runs can visit, and each band at each
-# temperature costs one ramp. The band search of the logic is emulated on the curves measured so far, with the
-# logic's decision on the delay at vsearch. The model's detector times its edges to 0.5 ps on the same curves,
-# so its decisions follow this rule closely, and a decision within search_margin of the period follows both
-# ways to allow for the samplers' own timing. After the search, a lock point within lock_margin of a window
-# edge, or beyond it, brings in the neighbour that drift tracking would step to.
+# temperature costs one ramp. The band search of the logic is emulated on the curves measured so far: a trial
+# band is too fast when its delay at vmid is short of the period. The model's detector times its edges to
+# 0.5 ps on the same curves, so its decisions follow this rule closely, and a decision within search_margin of
+# the period follows both ways to allow for the samplers' own timing. After the search, a lock point
+# within lock_margin of a window edge, or beyond it, brings in the neighbour that drift tracking would step to.
 # runs: a list of {frequency temperatures} for the searches of the runs (temperature names), and ramp, a
 # frequency whose search runs at the corner's temperature and whose bands are then needed at every
 # temperature.
@@ -743,21 +727,19 @@ proc fit::ensure_band {dir name code} {
 proc fit::search_ends {dir name frequency} {
     variable search_margin
     set period [expr {1.0 / $frequency}]
-    set vsearch [dict get $line::levels vsearch]
+    set vmid [dict get $line::levels vmid]
     set trials [list {4 2}]
     set ends {}
     while {[llength $trials]} {
         set trials [lassign $trials trial]
         lassign $trial code bit
         ensure_band $dir $name $code
-        set delay [line::delay $code $vsearch]
-        set fast [too_fast $delay $period]
-        set near [expr {abs($delay / $period - 1) < $search_margin}]
+        set ratio [expr {[line::delay $code $vmid] / $period}]
         set codes {}
-        if {$fast || $near} {
+        if {$ratio < 1 + $search_margin} {
             lappend codes [expr {$code & ~(1 << $bit)}]
         }
-        if {!$fast || $near} {
+        if {$ratio > 1 - $search_margin} {
             lappend codes $code
         }
         foreach next $codes {
@@ -875,7 +857,7 @@ proc fit::line_card {dir corner runs ramp} {
             lassign [band_tables $codes [dict get $bias sweeps]] bands error
         }
         dict set tables $name [fill_bands $bands]
-        dict set levels $name [dict filter $bias key vmid vsearch vwlo vwhi]
+        dict set levels $name [dict filter $bias key vmid vwlo vwhi]
         lappend poles [lindex [dict get $bias points] 0 1]
         set worst [expr {max($worst, $error)}]
         lappend notes "[lsort -integer [dict get $measured $name]] at $celsius C"
@@ -923,7 +905,7 @@ proc fit::band_card {dir corner code volts {points ""}} {
         lassign [band_tables [list $code] [dict get $bias sweeps]] bands error
         set path [file join $dir line_$corner.mod]
         write_card $path line_$corner [dict create $name $bands] \
-            [dict create $name [dict filter $bias key vmid vsearch vwlo vwhi]] [lindex [dict get $bias points] 0 1] \
+            [dict create $name [dict filter $bias key vmid vwlo vwhi]] [lindex [dict get $bias points] 0 1] \
             "line at corner $corner, band $code at [env SIGNOFF_TEMP] C only[expr {$points eq "" ? "" :\
             ", on [llength $points] held points from\
             [format %.3f [lindex [lsort -real -index 0 $points] 0 0]] to\
@@ -1141,7 +1123,7 @@ vvcc vcc 0 $vcc
 vvdd vdd 0 $vdd
 rbias vdd ibp 1k
 nline phase vctrl band0 band1 band2 temp ibp t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n
-+ t8p t8n vmid vsearch vwlo vwhi vcc 0 $name
++ t8p t8n vmid vwlo vwhi vcc 0 $name
 .control
 pre_osdi $osdi
 set num_threads=1
@@ -1188,13 +1170,13 @@ proc fit::model_check {dir osdi card name code points} {
 # SELF-TEST
 # Known answers with no simulation: the polynomial fit, the bandwidth formula, the card, the search of the
 # lock band against line::lock_point over all eight bands, and inputs that must fail.
-# The logic's lock band over every band's curve at once, for the self-test: all eight delays at vsearch give
-# the search's end, and the band whose lock point lies in the window nearest that end in the direction of the
+# The logic's lock band over every band's curve at once, for the self-test: all eight delays at vmid give the
+# search's end, and the band whose lock point lies in the window nearest that end in the direction of the
 # drift is the lock band.
 proc fit::logic_lock {frequency levels} {
     set period [expr {1.0 / $frequency}]
     set slower [lmap code {0 1 2 3 4 5 6 7} {
-        expr {[too_fast [line::delay $code [dict get $levels vsearch]] $period] ? [continue] : $code}
+        expr {[line::delay $code [dict get $levels vmid]] >= $period ? $code : [continue]}
     }]
     set code [expr {[llength $slower] ? [tcl::mathfunc::max {*}$slower] : 0}]
     set volts [line::vctrl_for_delay $code $period]
@@ -1276,7 +1258,7 @@ proc fit::selftest {} {
     # card: five coefficients a table, levels by temperature, and a number on every line
     set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] fit_selftest_[pid].mod]
     write_card $path line_test [dict create hot [dict create 3 [list $want $want]]] \
-        [dict create hot {vmid 0.6 vsearch 0.485 vwlo 0.37 vwhi 0.83}] 1.5e8 "test card"
+        [dict create hot {vmid 0.6 vwlo 0.37 vwhi 0.83}] 1.5e8 "test card"
     set file [open $path]
     set text [read $file]
     close $file
@@ -1284,7 +1266,6 @@ proc fit::selftest {} {
     check card-lines [regexp -all -line {^\+ (delay|bias)_b3_hot_c\d = \S+$} $text] 10 0
     check card-pole [regexp -line {^\+ pole = 1.5e\+08$} $text] 1 0
     check card-vwlo [regexp -line {^\+ vwlo_hot = 0.370000$} $text] 1 0
-    check card-vsearch [regexp -line {^\+ vsearch_hot = 0.485000$} $text] 1 0
     check card-name [regexp -line {^\.model line_test line$} $text] 1 0
 
     # lock band search on the synthetic line of line.tcl, against lock_point over all bands
@@ -1301,7 +1282,7 @@ proc fit::selftest {} {
             lappend line::codes $code
         }
     }
-    set levels [dict create vmid 0.6 vsearch 0.5125 vwlo 0.425 vwhi 0.775]
+    set levels [dict create vmid 0.6 vwlo 0.425 vwhi 0.775]
     set line::levels [dict merge $levels {supply_ma 0}]
     foreach frequency {700e6 760e6 800e6 840e6 900e6 1000e6} {
         clear_line
@@ -1323,18 +1304,11 @@ proc fit::selftest {} {
     clear_line
     fails lock-band-none {measure_band . 3; lock_band . 2e9}
 
-    # search of the logic on the synthetic line, where band 4 holds 1.245 ns at vsearch: at 800 MHz band 4 is
-    # within the margin, so the search ends in 3 or 4 (5 and 6 too fast, 2 and 3 too slow), at 1.4 GHz every
-    # band is too slow and band 7 steps nowhere
+    # search of the logic on the synthetic line, where band 3 holds 1.25 ns at vmid: at 800 MHz band 4 is too
+    # fast, 2 too slow and 3 within the margin, at 1.4 GHz every band is too slow and band 7 steps nowhere
     clear_line
-    check search-800 [expr {[lsort -integer [search_ends . room 800e6]] eq {3 4}}] 1 0
-    check search-800-trials [expr {[lsort -integer $line::codes] eq {2 3 4 5 6}}] 1 0
-
-    # the samplers' decision: too fast from half a period to one and too slow above, where the early/late flop
-    # aliases to too fast from 3/2 periods and the harmonic flop keeps the slow side from 4/3 to 8/3
-    foreach {ratio want} {0.6 1 0.99 1 1.0 0 1.2 0 1.4 0 1.6 0 2.6 0} {
-        check too-fast-$ratio [too_fast [expr {$ratio * 1.25e-9}] 1.25e-9] $want 0
-    }
+    check search-800 [expr {[lsort -integer [search_ends . room 800e6]] eq {2 3}}] 1 0
+    check search-800-trials [expr {[lsort -integer $line::codes] eq {2 3 4}}] 1 0
     clear_line
     check search-1400 [search_ends . room 1.4e9] 7 0
     check tracking-1400 [llength [tracking_steps . room 7 1.4e9]] 0 0

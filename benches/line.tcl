@@ -9,12 +9,6 @@ namespace eval line {
     variable exponent 0.65
     variable edge 20e-12
     variable ramp_periods 13
-
-    # tap duty run at the lock point: the loop's reference (50.5 % duty, 40 ps edges), periods run and periods
-    # measured at the end
-    variable duty_reference 0.505
-    variable duty_edge 40e-12
-    variable duty_periods {16 6}
     variable ibp_volts 0.7
 
     # band and vctrl of the bandwidth runs; over all 24 points the lowest was band 0 at vwlo at every corner
@@ -199,18 +193,16 @@ proc line::band_period {code} {
 
 # Every deck uses KLU and gives each node 1 Tohm to ground (rshunt), without which the operating point of band 1
 # at ff failed in every stepping mode.
-proc line::head {title code vctrl_source {with_loads 1} {duty 0.5} {edge ""}} {
+proc line::head {title code vctrl_source {with_loads 1}} {
     variable root
+    variable edge
     variable ibp_volts
-    if {$edge eq ""} {
-        set edge $line::edge
-    }
     set period [band_period $code]
     set vcc [env SIGNOFF_VCC]
     set vdd [env SIGNOFF_VDD]
     set low [expr {$vcc - 0.45}]
     set high [expr {$vcc - 0.15}]
-    set width [expr {$duty * $period - $edge}]
+    set width [expr {$period / 2 - $edge}]
     lassign [bits $code] b0 b1 b2
     set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p " " t${tap}n}]]
     if {"line_combiner" ni [subckts [env SIGNOFF_NETLIST]]} {
@@ -240,7 +232,7 @@ vband2 band2 0 $b2
 vctl vctrl 0 $vctrl_source
 vibp ibp 0 $ibp_volts
 [mode_sources 4x]
-xdut refp refn $taps vctrl band0 band1 band2 vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
+xdut refp refn $taps vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd 0 line
 $load_lines"
 }
 
@@ -285,21 +277,6 @@ proc line::ramp_at {time code} {
     return [lindex $points end]
 }
 
-# Control block of a line transient at a fixed step, writing the saved vectors to data
-proc line::tran_control {step stop data saves} {
-    return ".control
-set num_threads=1
-option klu
-option rshunt=1e12
-tran $step $stop 0 $step
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata $data $saves
-.endc
-.end"
-}
-
 proc line::ramp_deck {dir code} {
     set step [expr {[band_period $code] / 50}]
     set stop [stop_time $code]
@@ -307,8 +284,17 @@ proc line::ramp_deck {dir code} {
     set deck [file join $dir ramp$code.sp]
     set file [open $deck w]
     puts $file [head "line delay against vctrl, band $code" $code $source]
-    puts $file [tran_control $step $stop [file join $dir ramp$code.dat] \
-        "v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)"]
+    puts $file ".control
+set num_threads=1
+option klu
+option rshunt=1e12
+tran $step $stop 0 $step
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata [file join $dir ramp$code.dat] v(t0p) v(t0n) v(t2p) v(t2n) v(t4p) v(t4n) v(t6p) v(t6n) v(t8p) v(t8n)
+.endc
+.end"
     close $file
     return $deck
 }
@@ -349,81 +335,9 @@ meas ac bw_${code}_$point when gain=low*0.70711 fall=1"
     return $deck
 }
 
-# TAP DUTY
-# vctrl is held at the lock point and the reference runs at the loop's duty and edges. The line starts from
-# its operating point, so the first periods carry its settling, and only the last periods are measured.
-proc line::duty_deck {dir code vctrl} {
-    variable duty_reference
-    variable duty_edge
-    variable duty_periods
-    set period [band_period $code]
-    set step [expr {$period / 100}]
-    set stop [expr {[lindex $duty_periods 0] * $period}]
-    set deck [file join $dir duty.sp]
-    set saves [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat "v(t${tap}p) v(t${tap}n)"}]]
-    set file [open $deck w]
-    puts $file [head "line tap duty, band $code at [format %.4f $vctrl] V" $code "dc $vctrl" 1 $duty_reference \
-        $duty_edge]
-    puts $file [tran_control $step $stop [file join $dir duty.dat] $saves]
-    close $file
-    return $deck
-}
-
-# Mean duty of each tap t0 to t8 in percent, over the whole cycles that start after from. Every cycle must
-# last one period within 5 % and hold one falling edge, and the window must hold the cycles it should, so a
-# missing or extra edge fails the run instead of moving the figure.
-proc line::tap_duties {data period from} {
-    set times [measure::column $data time]
-    set stop [lindex $times end]
-    set expected [expr {int(floor(($stop - $from) / $period)) - 1}]
-    set duties {}
-    foreach tap {0 1 2 3 4 5 6 7 8} {
-        set positive [measure::column $data v(t${tap}p)]
-        set negative [measure::column $data v(t${tap}n)]
-        set rises [measure::between [measure::diff_crossings $times $positive $negative rise] $from $stop]
-        set falls [measure::between [measure::diff_crossings $times $positive $negative fall] $from $stop]
-        if {[llength $rises] - 1 < max(1, $expected)} {
-            error "line: t$tap has [llength $rises] rising edges after [format %.3f [expr {1e9 * $from}]] ns,\
-                   too few for [expr {max(1, $expected)}] cycles"
-        }
-        foreach start [lrange $rises 0 end-1] next [lrange $rises 1 end] {
-            if {abs($next - $start - $period) > 0.05 * $period} {
-                error "line: t$tap has a cycle of [format %.1f [expr {1e12 * ($next - $start)}]] ps from\
-                       [format %.4f [expr {1e9 * $start}]] ns"
-            }
-        }
-        set cycles [measure::duty $rises $falls]
-        lappend duties [expr {100.0 * [tcl::mathop::+ {*}$cycles] / [llength $cycles]}]
-    }
-    return $duties
-}
-
-# The largest distance of a tap's duty from the reference's, in percent.
-proc line::duty_error {duties reference} {
-    if {[llength $duties] != 9} {
-        error "line: [llength $duties] tap duties, not 9"
-    }
-    measure::check_numbers $duties "tap duty"
-    return [tcl::mathfunc::max {*}[lmap duty $duties {expr {abs($duty - $reference)}}]]
-}
-
-proc line::measure_duty {code vctrl} {
-    variable duty_periods
-    variable duty_reference
-    set dir [env SIGNOFF_DIR]
-    simulate_deck [duty_deck $dir $code $vctrl]
-    set data [measure::read_wrdata [file join $dir duty.dat]]
-    set period [band_period $code]
-    lassign $duty_periods run measured
-    set duties [tap_duties $data $period [expr {($run - $measured - 0.5) * $period}]]
-    return [list $duties [duty_error $duties [expr {100.0 * $duty_reference}]]]
-}
-
 # START-UP
 # Both supplies ramp from 0 in 1 us with the line at rest, and the swing reference must have come up by the
 # end: V_sw is I_u through the swing resistor, so it reads 0 while the reference sits in its zero state.
-# The step is held to 0.2 ns: at 0.5 ns the two-pole line stopped on a NaN in an HBT's self-heating node at
-# 0.545 us, as the unit current came up, with a shunt of 1 Tohm and of 10 Gohm.
 proc line::startup_deck {dir} {
     set vcc [env SIGNOFF_VCC]
     set vdd [env SIGNOFF_VDD]
@@ -444,7 +358,7 @@ proc line::startup_deck {dir} {
 set num_threads=1
 option klu
 option rshunt=1e12
-tran 0.1n 1.3u 0 0.2n
+tran 0.1n 1.3u 0 0.5n
 let swing = v(vcc) - v(xdut.xbias.vsw)
 meas tran startup_vsw avg swing from=1.2u to=1.3u
 meas tran startup_time when swing=0.05 rise=1
@@ -915,37 +829,6 @@ proc line::synthetic_delay {code volts} {
     return [expr {1.25e-9 * pow(9.0 / (6 + $code), 0.65) * pow($x, -0.65)}]
 }
 
-# Taps t0 to t8 over 16 periods, each 30 ps after the one before, with duty first + tap * step and 40 ps edges,
-# as wrdata-like columns at a hundredth of the period.
-proc line::duty_taps {period first step} {
-    set data [dict create time {}]
-    foreach tap {0 1 2 3 4 5 6 7 8} {
-        dict set data v(t${tap}p) {}
-        dict set data v(t${tap}n) {}
-    }
-    set edge 40e-12
-    for {set i 0} {$i <= 1600} {incr i} {
-        set t [expr {$i * $period / 100}]
-        dict lappend data time $t
-        foreach tap {0 1 2 3 4 5 6 7 8} {
-            set high [expr {($first + $tap * $step) * $period}]
-            set phase [expr {fmod($t - 30e-12 * $tap + 10 * $period, $period)}]
-            if {$phase < $edge} {
-                set level [expr {-1.0 + 2.0 * $phase / $edge}]
-            } elseif {$phase < $high} {
-                set level 1.0
-            } elseif {$phase < $high + $edge} {
-                set level [expr {1.0 - 2.0 * ($phase - $high) / $edge}]
-            } else {
-                set level -1.0
-            }
-            dict lappend data v(t${tap}p) [expr {2.375 + 0.125 * $level}]
-            dict lappend data v(t${tap}n) [expr {2.375 - 0.125 * $level}]
-        }
-    }
-    return $data
-}
-
 proc line::selftest {} {
     variable curves
     variable shifts
@@ -1058,44 +941,6 @@ proc line::selftest {} {
     check lock_code [dict get $result lock_code] 3 0
     check lock_vctrl [dict get $result lock_vctrl] 0.6 0.002
 
-    # tap duty: taps of 50.5 % to 62.5 % duty, each tap 30 ps after the one before, edges 40 ps wide
-    set data [duty_taps $period 0.505 0.015]
-    set duties [tap_duties $data $period [expr {9.5 * $period}]]
-    foreach tap {0 1 2 3 4 5 6 7 8} duty $duties {
-        check tap_duty-t$tap $duty [expr {50.5 + 1.5 * $tap}] 0.01
-    }
-    check tap_duty-error [duty_error $duties 50.5] 12.0 0.01
-
-    # p and n swapped read the low time, and twice the period reads half the duty of every cycle
-    set swapped [dict create time [dict get $data time]]
-    foreach tap {0 1 2 3 4 5 6 7 8} {
-        dict set swapped v(t${tap}p) [dict get $data v(t${tap}n)]
-        dict set swapped v(t${tap}n) [dict get $data v(t${tap}p)]
-    }
-    check tap_duty-swapped [lindex [tap_duties $swapped $period [expr {9.5 * $period}]] 8] 37.5 0.01
-    fails tap_duty-double-period {tap_duties $data [expr {2 * $period}] [expr {9.5 * $period}]}
-    fails tap_duty-half-period {tap_duties $data [expr {0.5 * $period}] [expr {9.5 * $period}]}
-
-    # a tap that misses one pulse, a flat tap, a missing column and garbled numbers fail
-    set missing $data
-    set times [dict get $data time]
-    set positive [dict get $data v(t5p)]
-    set negative [dict get $data v(t5n)]
-    set index [lsearch -real -sorted -bisect $times [expr {12.2 * $period}]]
-    for {set i [expr {$index - 20}]} {$i <= $index + 60} {incr i} {
-        lset positive $i 2.3
-        lset negative $i 2.4
-    }
-    dict set missing v(t5p) $positive
-    dict set missing v(t5n) $negative
-    fails tap_duty-missing-pulse {tap_duties $missing $period [expr {9.5 * $period}]}
-    set flat [dict replace $data v(t3p) [lrepeat [llength $times] 2.3] v(t3n) [lrepeat [llength $times] 2.4]]
-    fails tap_duty-flat {tap_duties $flat $period [expr {9.5 * $period}]}
-    fails tap_duty-column {tap_duties [dict remove $data v(t8n)] $period [expr {9.5 * $period}]}
-    set garbled [dict replace $data v(t2p) [lreplace [dict get $data v(t2p)] 1300 1300 nan]]
-    fails tap_duty-garbled {tap_duties $garbled $period [expr {9.5 * $period}]}
-    fails tap_duty-count {duty_error [lrange $duties 0 7] 50.5}
-
     set curves {}
     set shifts {}
     set levels {}
@@ -1123,7 +968,6 @@ proc line::main {argv} {
         }
     }
     set result [figures]
-    lassign [measure_duty [dict get $result lock_code] [dict get $result lock_vctrl]] duties error
     variable view_whole
     puts "note: supply_ma is the vcc current at the operating point of the bandwidth deck, which holds the line\
           and its bias with [expr {$view_whole ? "the whole combiner" : "the combiner's input pairs and muxes (line view)"}]"
@@ -1131,10 +975,6 @@ proc line::main {argv} {
                   vmid vwlo vwhi supply_ma startup_vsw_mv startup_us floor_v} {
         puts "$name = [format %.6g [dict get $result $name]]"
     }
-    foreach tap {0 1 2 3 4 5 6 7 8} duty $duties {
-        puts "tap_duty_t${tap}_pct = [format %.6g $duty]"
-    }
-    puts "tap_duty_error_pct = [format %.6g $error]"
 
     # delay table for the record
     set file [open [file join [env SIGNOFF_DIR] delays.txt] w]

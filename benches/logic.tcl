@@ -8,7 +8,6 @@ namespace eval logic {
         cold_760 cold_800 cold_840 cold_800_hot cold_800_cold
         cold_760_rc_high cold_760_rc_low cold_840_rc_high cold_840_rc_low
         fail_slow_line fail_fast_line fail_aliased_line harmonic_1400 harm_after_search lock_timeout
-        search_code0_lock search_code7_lock search_code0_inward search_code7_inward
         dr13_770_rc_low inward_code0_locked inward_code7_locked range_alarm_code7
         drift_up drift_down_blanking holdoff_spacing loss_of_lock harm_after_lock
         monitor_modes mode_change_count dead_output fast_output

@@ -4,7 +4,6 @@ set root [pwd]
 set benches [file dirname [file normalize [info script]]]
 source [file join $benches measure.tcl]
 source [file join $benches line.tcl]
-source [file join $benches fit.tcl]
 
 namespace eval loop {
     variable blocks {line c2c pfd pump wincomp combiner outbuf div8 div4}
@@ -14,7 +13,7 @@ namespace eval loop {
     variable limit_ps 20.0
     variable tail_cycles 20
 
-    # band search: trials at vsearch, each read over the last periods of a short run
+    # band search: trials at vmid, each read over the last periods of a short run
     variable trial_periods 14
     variable trial_read 4
 
@@ -38,10 +37,8 @@ namespace eval loop {
     variable settle_cycles 50
 
     # state runs: supply ramp, stop and step, tried in turn. At ss a step of 0.5 ns once lost HBTs of the
-    # combiner and the output buffer to a NaN in their self-heating nodes while the supplies rise. The run goes
-    # on for 0.3 us past the ramp: after 0.1 us the cycles from 10 ps of the two-pole line crossed zero and kept
-    # going (doc/notes/loop-pump-state.md).
-    variable state_ramps {{0.2u 0.5u 0.5n} {0.2u 0.5u 0.1n}}
+    # combiner and the output buffer to a NaN in their self-heating nodes while the supplies rise.
+    variable state_ramps {{0.2u 0.3u 0.5n} {0.2u 0.3u 0.1n}}
 
     # The output path's own ramps (ramp, stop, step), tried in turn. Its monitor converter is lost at ss with a
     # step of 0.1 ns in a 0.2 us ramp, and at ff at 0.02 ns in a 50 ns ramp and at 0.1 ns in a 1 us ramp.
@@ -323,60 +320,37 @@ rsrcn srcn refn 50"
 # BAND SEARCH
 # The trials hold every node at the end of a supply ramp of the line (band 4, vctrl 0.6 V) for their operating
 # point, which the line with its loads does not find at ff from scratch. Each trial is a short run of the
-# transistor line at the loop's own reference (50.5 % duty, 40 ps edges) with vctrl held at vsearch by the
-# pump's own hold follower and switch, as the sequencer holds it. A bench source first takes vctrl from vdd
-# down to vsearch over the fifth period, because a slow band started from rest at vsearch may not pass the
-# reference (band 0 at tt does not), and the follower alone slews too slowly to come down from vdd within a
-# trial. The source lets go after the eighth period: released after the sixth, the follower was still pulling
-# its output down from vdd and left vctrl 12 mV under vsearch at tt. The pump's switches are off and its bias
-# is the line's own ibp.
+# transistor line at the loop's own reference (50.5 % duty, 40 ps edges) with vctrl held at vmid as the
+# sequencer holds it. vctrl starts at vdd and falls to vmid after four periods, because a slow band started
+# from rest at low vctrl may not pass the reference.
 proc loop::trial_body {dir code} {
     variable period
     variable trial_periods
-    variable trial_read
     set vdd [env SIGNOFF_VDD]
     set start [expr {4 * $period}]
     set settle [expr {5 * $period}]
-    set release [format %.6g [expr {8 * $period}]]
-    set control "0\nbctl force 0 v=v(vsearch) + ($vdd - v(vsearch)) * min(1, max(0, ($settle - time) / [expr {$settle - $start}]))"
-    set text [line::head "loop bench: band search trial, band $code at vsearch" $code $control]
+    set control "0\nbctl vctrl 0 v=v(vmid) + ($vdd - v(vmid)) * min(1, max(0, ($settle - time) / [expr {$settle - $start}]))"
+    set text [line::head "loop bench: band search trial, band $code at vmid" $code $control]
     set text [regsub -line {^vctl vctrl 0 0$} $text ""]
-    set text [regsub -line {^vibp ibp 0 \S+$} $text ""]
-    set stdcells ""
-    if {![spice::has_subckt sg13g2_inv_1]} {
-        set stdcells ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
-    }
     set step [expr {$period / 50}]
     set stop [expr {$trial_periods * $period}]
-    set from [expr {$stop - $trial_read * $period}]
     variable search_state
     set ic ""
     foreach {node value} $search_state {
-        if {$node ni {band0 band1 band2 ibp}} {
+        if {$node ni {band0 band1 band2}} {
             append ic ".ic v($node)=$value\n"
         }
     }
     return "$text
-${stdcells}vup up 0 0
-vupb upb 0 $vdd
-vdn dn 0 0
-vdnb dnb 0 $vdd
-vhold hold 0 $vdd
-xhold up upb dn dnb hold vctrl vsearch ibp vdd 0 pump
-vrelease release 0 pwl(0 $vdd $release $vdd [format %.6g [expr {$release + 50e-12}]] 0)
-srelease force vctrl release 0 release_switch
-.model release_switch sw(vt=0.6 vh=0.05 ron=10 roff=1e12)
 $ic
 @AID@
 .control
 set num_threads=1
 option klu
 tran $step $stop 0 $step
-meas tran level_vmid avg v(vmid) from=$from to=$stop
-meas tran level_vsearch avg v(vsearch) from=$from to=$stop
-meas tran level_vwlo avg v(vwlo) from=$from to=$stop
-meas tran level_vwhi avg v(vwhi) from=$from to=$stop
-meas tran level_vctrl avg v(vctrl) from=$from to=$stop
+meas tran level_vmid avg v(vmid) from=[expr {$stop - 4 * $period}] to=$stop
+meas tran level_vwlo avg v(vwlo) from=[expr {$stop - 4 * $period}] to=$stop
+meas tran level_vwhi avg v(vwhi) from=[expr {$stop - 4 * $period}] to=$stop
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -410,22 +384,19 @@ proc loop::trial {dir code} {
     set deck [file join $dir trial$code.sp]
     set text [simulate search $deck [trial_body $dir $code] $attempts]
     set trial_served [spice::served_aid $deck $attempts $trial_served]
-    foreach name {vmid vsearch vwlo vwhi} {
+    foreach name {vmid vwlo vwhi} {
         dict set levels $name [spice::value $text level_$name]
     }
-    set held [spice::value $text level_vctrl]
-    dict lappend levels hold_offsets [expr {$held - [dict get $levels vsearch]}]
     set data [measure::read_wrdata [file join $dir trial$code.dat]]
     return [line_delay $data [expr {($trial_periods - $trial_read - 2) * $period}]]
 }
 
-# The logic's search: three-bit successive approximation from the top bit, each trial read with vctrl held at
-# vsearch and decided as the sequencer decides it (fit::too_fast). A too-fast trial clears its bit, so the
-# search keeps the fastest band that is still slower than one period at vsearch.
+# The logic's search: three-bit successive approximation from the top bit. The early/late flop reads too fast
+# when the delay at vmid is below one period, and the bit is then cleared, so the search keeps the fastest band
+# that is still slower than one period at vmid.
 proc loop::search {dir} {
     variable period
     variable search_state
-    variable levels
     set reference $line::reference
     set line::reference ""
     simulate_line search [line_state_deck $dir 4 0.6 search_state]
@@ -437,7 +408,7 @@ proc loop::search {dir} {
     foreach bit {4 2 1} {
         set trial [expr {$code | $bit}]
         dict set delays $trial [trial $dir $trial]
-        set fast [fit::too_fast [dict get $delays $trial] $period]
+        set fast [expr {[dict get $delays $trial] < $period}]
         puts "search_trial = $trial delay_ps [format %.1f [expr {1e12 * [dict get $delays $trial]}]]\
               [expr {$fast ? "too fast" : "too slow"}]"
         if {!$fast} {
@@ -448,12 +419,8 @@ proc loop::search {dir} {
         dict set delays $code [trial $dir $code]
     }
     dict for {trial delay} $delays {
-        puts "search_delay_$trial = [format %.1f [expr {1e12 * $delay}]] ps at vsearch"
+        puts "search_delay_$trial = [format %.1f [expr {1e12 * $delay}]] ps at vmid"
     }
-    set offsets [dict get $levels hold_offsets]
-    set worst [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $offsets] end]
-    puts "search_vsearch = [format %.4f [dict get $levels vsearch]]"
-    puts "search_hold_offset_mv = [format %.2f [expr {1e3 * $worst}]]"
     return $code
 }
 
@@ -821,7 +788,7 @@ proc loop::calibration_deck {dir swing} {
     set saves {}
     foreach tau $tau_points {
         set taps [join [lmap tap {0 1 2 3 4 5 6 7 8} {string cat t${tap}p_$tau " " t${tap}n_$tau}]]
-        append lines "xline_$tau refp refn $taps vctrl 0 0 0 vmid_$tau vsearch_$tau vwlo_$tau vwhi_$tau ibp_$tau 0 0 combp_$tau\
+        append lines "xline_$tau refp refn $taps vctrl 0 0 0 vmid_$tau vwlo_$tau vwhi_$tau ibp_$tau 0 0 combp_$tau\
             combn_$tau vcc vdd 0 line_b fit_code=0 vsw=[format %.4f $swing] tau_scale=[expr {$tau * 1e-12 / 1e-10}] pole=1e12\n"
         append lines "vibp_$tau ibp_$tau 0 0.7\n"
         foreach tap {0 2 4 6 8} {
@@ -1105,7 +1072,7 @@ proc loop::logic_library {dir} {
 # The logic drives band, hold and the detector enable. Its reset falls and rises within the reference's rest,
 # and the band override (register 1, bit 7 and the code in bits 6 to 4) is written at every clk_div8 edge from
 # then on. A bench switch holds vctrl at its preset until pfd_en rises, because the pump's hold follower would
-# pull it to vsearch while the sequencer waits.
+# pull it to vmid while the sequencer waits.
 # The analog blocks keep rst_n and the 4x mode from sources, as in the state run. With the logic's reset pulse
 # and its mode, which is 0 until the reset, on them, ngspice lost an HBT of the monitor converter at ss.
 proc loop::logic_lines {code vctrl} {
@@ -1536,7 +1503,7 @@ proc loop::prepare {dir} {
         error "loop: the line curve puts the start error at [format %.1f $expected] ps, under $min_start_ps ps"
     }
     variable levels
-    foreach name {vmid vsearch vwlo vwhi} {
+    foreach name {vmid vwlo vwhi} {
         puts "$name = [format %.4f [dict get $levels $name]]"
     }
     if {$vlock < [dict get $levels vwlo] || $vlock > [dict get $levels vwhi]} {
@@ -1564,20 +1531,9 @@ proc loop::prepare {dir} {
     set pole [spice::value $text bw_vmid]
     set tau [fit_line $dir $code $swing]
     set ibp [ibp_table $dir bias]
-
-    # x from the lock band's delay curve, which follows 1/x, since ibp is shaped over the window and no longer
-    # follows x alone
-    set centre [rise_delay $code [dict get $levels vmid]]
-    set xlock [expr {$centre / [rise_delay $code $vlock]}]
-    set xsearch [expr {$centre / [rise_delay $code [dict get $levels vsearch]]}]
-    puts "lock_x = [format %.4f $xlock]"
-    puts "search_x = [format %.4f $xsearch]"
-    if {$xlock < $xsearch || $xlock > 1.08} {
-        puts "note: band $code locks at x = [format %.3f $xlock], outside x = [format %.3f $xsearch] to 1.08"
-    }
     set functions ".func line_tau(v) {pwl(v, [join $tau {, }])}\n.func line_ibp(v) {pwl(v, [join $ibp {, }])}"
     set parameters "fit_code=$code vsw=[format %.4f $swing] pole=[format %.4g $pole] vmid_level=[format %.4f [dict get $levels vmid]]\
-        vsearch_level=[format %.4f [dict get $levels vsearch]] vwlo_level=[format %.4f [dict get $levels vwlo]] vwhi_level=[format %.4f [dict get $levels vwhi]]"
+        vwlo_level=[format %.4f [dict get $levels vwlo]] vwhi_level=[format %.4f [dict get $levels vwhi]]"
     puts "line_pole_mhz = [format %.1f [expr {1e-6 * $pole}]]"
     puts "line_swing_mv = [format %.1f [expr {1e3 * $swing}]]"
     return [dict create code $code vlock $vlock vstart $vstart voffset $voffset vtenth $vtenth \

@@ -201,7 +201,7 @@ vphase phase 0 pwl(0 0 [format %.9g $stop] [format %.9g [expr {$stop * $frequenc
 vtemp temp 0 [dict get $options temp]
 
 * LINE
-nline phase vctrl band0 band1 band2 temp ibp $taps vmid vsearch vwlo vwhi vcc 0 line_fitted
+nline phase vctrl band0 band1 band2 temp ibp $taps vmid vwlo vwhi vcc 0 line_fitted
 [line_card [dict get $options duty] $mask [expr {$monitor ? 0 : $resolution}]]
 
 * CONVERTERS
@@ -212,7 +212,7 @@ nline phase vctrl band0 band1 band2 temp ibp $taps vmid vsearch vwlo vwhi vcc 0 
     append text "
 * DETECTOR, PUMP AND COMPARATOR
 xdetector d0 d8 d3 pfd_en up dn el harm wa wb refclk detector_model
-xpump up dn hold vctrl vsearch ibp vdd pump_model
+xpump up dn hold vctrl vmid ibp vdd pump_model
 xwincomp vctrl vwlo vwhi tlo thi wincomp_model
 
 * BENCH INPUTS
@@ -859,7 +859,7 @@ vtemp temp 0 [env SIGNOFF_TEMP]
 vband0 band0 0 $b0
 vband1 band1 0 $b1
 vband2 band2 0 $b2
-nline phase vctrl band0 band1 band2 temp ibp $taps vmid vsearch vwlo vwhi vcc 0 line_fitted
+nline phase vctrl band0 band1 band2 temp ibp $taps vmid vwlo vwhi vcc 0 line_fitted
 [line_card 0.505 265 0]
 + flight = $flight
 
@@ -871,7 +871,7 @@ ainputs \[enable\] bench_inputs
 .model bench_inputs d_source(input_file=\"step.vec\")
 ahold hold bench_low
 xdetector d0 d8 d3 enable up dn el harm wa wb refclk detector_model
-xpump up dn hold vctrl vsearch ibp vdd pump_model
+xpump up dn hold vctrl vmid ibp vdd pump_model
 xwincomp vctrl vwlo vwhi tlo thi wincomp_model
 .ic v(vctrl)=$vctrl
 .model bench_low d_pulldown

@@ -38,11 +38,10 @@ namespace eval noise {
 
     # Bias points: reference input of the stage chain, and t0 input of the combiner at its ends and where the
     # combiner's output crosses the labels, found by a sweep, since it switches within a few mV of t0 (V,
-    # differential). The labels are shares of the output's smaller extreme in the sweep, because the output
-    # swing falls to about 0.19 V at ss.
+    # differential).
     variable stage_points {-0.05 -0.02 -0.008 0 0.008 0.02 0.05}
     variable output_ends {-0.1 0.1}
-    variable output_labels {-0.8 -0.4 0 0.4 0.8}
+    variable output_labels {-0.2 -0.1 0 0.1 0.2}
     variable output_sweep {-0.004 0.004 0.0001}
 
     # tap drive of the combiner and converter, as in the pfd bench, and the drawn tap wiring of one node
@@ -916,7 +915,7 @@ vctl vctrl 0 dc $vctrl ac 1
 vibp ibp 0 $ibp_volts
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 cw_vpg vpg 0 5f
 cw_vtb vtb 0 5f
 vrefp srcp 0 [expr {$vcc - 0.3 + 0.5 * $first}]
@@ -1041,12 +1040,7 @@ proc noise::drives {swept outputs} {
     variable output_ends
     variable output_labels
     set drives [list [lindex $output_ends 0]]
-    set extreme [expr {min(-[tcl::mathfunc::min {*}$outputs], [tcl::mathfunc::max {*}$outputs])}]
-    if {!($extreme > 0)} {
-        error "noise: the combiner's output does not swing both ways in the sweep of t0"
-    }
-    foreach share $output_labels {
-        set label [expr {$share * $extreme}]
+    foreach label $output_labels {
         set found ""
         foreach d0 [lrange $swept 0 end-1] d1 [lrange $swept 1 end] o0 [lrange $outputs 0 end-1] o1 [lrange $outputs 1 end] {
             if {$o0 < $label && $o1 >= $label} {
@@ -1147,9 +1141,6 @@ $control.endc
 
 # The pump alone with UP and DN both on, its bias current from the lock point, vmid from the window, and
 # vctrl held at the lock point through 10 kohm.
-# The pump's operating point with both switches on and its ibias pin held at vctrl by its own amplifier is found
-# only with 1 Gohm on every node (gmin and source stepping fail without it at tt and ff). A shunt adds about
-# 4 fA/sqrt(Hz) to vctrl, far under the pump's own noise.
 proc noise::pump_deck {dir loop} {
     variable noise_grid
     variable hold_r
@@ -1177,7 +1168,6 @@ izp 0 vctrl dc 0 ac 1
 .control
 set num_threads=1
 set filetype=binary
-option rshunt=1e9
 op
 noise v(vctrl) izp $noise_grid 1
 setplot previous

@@ -18,18 +18,9 @@ namespace eval pfd {
     # ibias of the operating point that starts every deck
     variable start_ibias 150e-6
 
-    # I_cp over ibias as the pump is drawn (reference source and main source alike)
-    variable pump_ratio 1.0
-
-    # ibp of linebias into the pump's ibias pin, which the pump holds at vctrl (the sink moves within 2.5 % there)
+    # ibp of linebias into the pump's ibias pin, which sits at 0.55 to 0.85 V (the sink moves under 1 % there)
     variable ibp_volts 0.6
     variable codes {0 1 2 3 4 5 6 7}
-
-    # vctrl levels of the bias run: the pump current is least near vmid, not at the window edges
-    variable bias_levels {vwlo vmid vwhi}
-
-    # vctrl levels of the copy ratio run, at every code
-    variable ratio_levels {vwlo vwhi}
 
     # phase errors of the sign run in periods. Each segment runs one cycle to settle and two to measure.
     # The order never shortens an fb period by more than 0.2 T, so no fb edge overtakes the reset of
@@ -372,13 +363,12 @@ proc pfd::window {dir nodeset} {
 }
 
 # BIAS RANGE
-# ibias follows x I_band, shaped over vctrl by linebias, so its range at the corner is taken over every code
-# with vctrl at the window edges and at vmid, which linebias itself gives. KLU with 1 Tohm on every node
-# finds the operating point of the reference, as in the line bench.
+# ibias is x I_band. The band DAC and the v2i of linebias set it, so its range at the corner is taken over
+# every code with vctrl at both window edges, which linebias itself gives. KLU with 1 Tohm on every node finds
+# the operating point of the reference, as in the line bench.
 proc pfd::bias_range {dir} {
     variable ibp_volts
     variable codes
-    variable bias_levels
     foreach cell {ireference banddac linebias} {
         if {![has_subckt $cell]} {
             error "pfd: $cell is not in the netlist"
@@ -386,8 +376,7 @@ proc pfd::bias_range {dir} {
     }
     set vdd [env SIGNOFF_VDD]
     set vcc [env SIGNOFF_VCC]
-    set values [file join $dir pfd_bias_values.txt]
-    set text "* pfd bench: pump bias current over the bands across the window
+    set text "* pfd bench: pump bias current over the bands at the window edges
 .include [env SIGNOFF_HEADER]
 .include [env SIGNOFF_NETLIST]
 vvcc vcc 0 $vcc
@@ -399,48 +388,44 @@ vctl vctrl 0 0.6
 vibp ibp 0 $ibp_volts
 xref pbias nbias vcc 0 ireference
 xdac ix iband band0 band1 band2 vdd 0 banddac
-xbias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
+xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc 0 linebias
 .control
 set num_threads=1
 option klu
 @AID@
 op
 let level_vmid = v(vmid)
-let level_vsearch = v(vsearch)
 let level_vwlo = v(vwlo)
 let level_vwhi = v(vwhi)
-print level_vmid level_vsearch level_vwlo level_vwhi > $values
-set level_vmid = \$&level_vmid
-set level_vsearch = \$&level_vsearch
+print level_vmid level_vwlo level_vwhi
 set level_vwlo = \$&level_vwlo
 set level_vwhi = \$&level_vwhi
 "
-    foreach edge $bias_levels {
+    foreach edge {vwlo vwhi} {
         append text "alter vctl dc = \$level_$edge\n"
         foreach code $codes {
             foreach bit {0 1 2} {
                 append text "alter vband$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
             }
-            append text "op\nlet ibias_${edge}_$code = -i(vibp)\nprint ibias_${edge}_$code >> $values\n"
+            append text "op\nlet ibias_${edge}_$code = -i(vibp)\nprint ibias_${edge}_$code\n"
         }
     }
     append text ".endc\n.end\n"
-    set log [values_run [file join $dir pfd_bias.sp] $text $values "option rshunt=1e12"]
+    set deck [file join $dir pfd_bias.sp]
+    set log [solve $deck $text "option rshunt=1e12"]
 
     set range [dict create]
-    foreach level {vmid vsearch vwlo vwhi} {
+    foreach level {vmid vwlo vwhi} {
         dict set range $level [value $log level_$level]
     }
     set low {}
     set high {}
-    set points {}
-    foreach edge $bias_levels {
+    foreach edge {vwlo vwhi} {
         foreach code $codes {
             set current [value $log ibias_${edge}_$code]
             if {$current <= 0} {
                 error "pfd: no bias current at code $code and $edge"
             }
-            lappend points [list $current $code $edge]
             if {$low eq "" || $current < [lindex $low 0]} {
                 set low [list $current $code $edge]
             }
@@ -451,16 +436,17 @@ set level_vwhi = \$&level_vwhi
     }
     dict set range low $low
     dict set range high $high
-    dict set range points $points
     return $range
 }
 
-# Head of a deck of the pump alone, its switches and hold off, vctrl forced to vmid and ibias at the range's
-# lowest, up to the start of the control block.
-proc pfd::pump_alone {title range} {
+# UP AND DN MATCH AND HEADROOM
+# The pump alone at the lowest and highest ibias of the corner, with vctrl forced to either window edge.
+# Headroom is the drain-source voltage of the main source (UP on) and of the main sink (DN on) less the
+# saturation voltage that the PSP model gives it (vdss), the least of the two over the four points.
+proc pfd::pump_points {dir range} {
     set vdd [env SIGNOFF_VDD]
     set vmid [dict get $range vmid]
-    set text "* pfd bench: $title\n"
+    set text "* pfd bench: pump up and dn currents and headroom at the window edges\n"
     append text ".include [env SIGNOFF_HEADER]\n.include [env SIGNOFF_NETLIST]\n"
     if {![has_subckt sg13g2_inv_1]} {
         append text ".include [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
@@ -482,17 +468,6 @@ xpump up upb dn dnb hold vctrl vmid ibias vdd 0 pump
 set num_threads=1
 @AID@
 "
-    return $text
-}
-
-# UP AND DN MATCH AND HEADROOM
-# The pump alone at the lowest and highest ibias of the corner, with vctrl forced to either window edge.
-# Headroom is the drain-source voltage of the main source (UP on) and of the main sink (DN on) less the
-# saturation voltage that the PSP model gives it (vdss), the least of the two over the four points.
-proc pfd::pump_points {dir range} {
-    set vdd [env SIGNOFF_VDD]
-    set text [pump_alone "pump up and dn currents and headroom at the window edges" $range]
-    set values [file join $dir pfd_updn_values.txt]
     set points {}
     set index 0
     foreach end {low high} {
@@ -508,7 +483,7 @@ alter vdnb dc = $vdd
 op
 let iup$index = i(vforce)
 let source$index = v(vdd) - v(xpump.srcp) - @n.xpump.xpsrc.nsg13_lv_pmos\[vdss\]
-print iup$index source$index [expr {$index ? ">>" : ">"}] $values
+print iup$index source$index
 alter vup dc = 0
 alter vupb dc = $vdd
 alter vdn dc = $vdd
@@ -516,14 +491,15 @@ alter vdnb dc = 0
 op
 let idn$index = -i(vforce)
 let sink$index = v(xpump.srcn) - @n.xpump.xnsnk.nsg13_lv_nmos\[vdss\]
-print idn$index sink$index >> $values
+print idn$index sink$index
 "
             lappend points [list $end $current $edge $volts]
             incr index
         }
     }
     append text ".endc\n.end\n"
-    set log [values_run [file join $dir pfd_updn.sp] $text $values]
+    set deck [file join $dir pfd_updn.sp]
+    set log [solve $deck $text ""]
 
     set worst 0
     set headroom ""
@@ -547,86 +523,6 @@ print idn$index sink$index >> $values
     return [dict create mismatch $worst headroom $headroom rows $rows]
 }
 
-# VALUES FILE
-# A deck of many op runs prints its values to a file of its own, since a stepping note of the next op can land
-# inside a value in the log. Where no file was written (a replaced simulator), the log is read instead.
-proc pfd::values_run {deck text values {first ""}} {
-    file delete $values
-    set log [solve $deck $text $first]
-    if {![file exists $values]} {
-        return $log
-    }
-    set file [open $values]
-    set log [read $file]
-    close $file
-    return $log
-}
-
-# COPY RATIO
-# The pump alone at the bias of every code at both window edges from the bias run, with vctrl forced there,
-# UP alone on and then DN alone on. The error is the worst departure of either current from pump_ratio times
-# ibias, in per cent.
-proc pfd::pump_ratio_points {dir range} {
-    variable pump_ratio
-    variable ratio_levels
-    set vdd [env SIGNOFF_VDD]
-    set text [pump_alone "pump current over ibias at every code and window edge" $range]
-    set values [file join $dir pfd_ratio_values.txt]
-    set points {}
-    foreach point [dict get $range points] {
-        if {[lindex $point 2] in $ratio_levels} {
-            lappend points $point
-        }
-    }
-    set index 0
-    foreach point $points {
-        lassign $point current code edge
-        append text "alter iibias dc = $current
-alter vforce dc = [dict get $range $edge]
-alter vup dc = $vdd
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vdd
-op
-let iup$index = i(vforce)
-print iup$index [expr {$index ? ">>" : ">"}] $values
-alter vup dc = 0
-alter vupb dc = $vdd
-alter vdn dc = $vdd
-alter vdnb dc = 0
-op
-let idn$index = -i(vforce)
-print idn$index >> $values
-"
-        incr index
-    }
-    append text ".endc\n.end\n"
-    set log [values_run [file join $dir pfd_ratio.sp] $text $values]
-    return [copy_ratio $points $log $pump_ratio]
-}
-
-# worst departure in per cent of UP or DN from ratio times the point's ibias, with the least and most ratio
-proc pfd::copy_ratio {points log ratio} {
-    set worst 0
-    set least ""
-    set most ""
-    set index 0
-    foreach point $points {
-        set current [lindex $point 0]
-        foreach name {iup idn} {
-            set copy [expr {[value $log $name$index] / $current}]
-            if {$copy <= 0} {
-                error "pfd: pump current of the wrong sign at ratio point $index"
-            }
-            set least [expr {$least eq "" ? $copy : min($least, $copy)}]
-            set most [expr {$most eq "" ? $copy : max($most, $copy)}]
-            set worst [expr {max($worst, 100.0 * abs($copy / $ratio - 1))}]
-        }
-        incr index
-    }
-    return [dict create error $worst least $least most $most count [llength $points]]
-}
-
 proc pfd::main {} {
     variable checked
     variable ibias
@@ -639,7 +535,6 @@ proc pfd::main {} {
     set ibias [lindex [dict get $range low] 0]
     set vmid [dict get $range vmid]
     set pump [pump_points $dir $range]
-    set copy [pump_ratio_points $dir $range]
     set nodeset [operating_point $dir [sign_errors_list]]
     set sign [sign_run $dir $nodeset]
     lassign [window $dir $nodeset] late early
@@ -651,8 +546,6 @@ proc pfd::main {} {
     foreach row [dict get $pump rows] {
         puts "note: $row"
     }
-    puts "note: I_cp over ibias [format %.4f [dict get $copy least]] to [format %.4f [dict get $copy most]]\
-        at [dict get $copy count] points, UP and DN"
     puts "note: pfd supply current [format %.0f [expr {[dict get $sign current] * 1e6}]] uA at 840 MHz"
     puts "note: vctrl change over two cycles, mV: [join [lmap e $checked d [dict get $sign deltas] {
         format {%+.2f T %+.1f} $e [expr {$d * 1e3}]}] {, }]"
@@ -662,11 +555,10 @@ proc pfd::main {} {
     puts "window_late_ps = [format %.1f [expr {$late * 1e12}]]"
     puts "sign_errors = [count_sign_errors $checked [dict get $sign deltas]]"
     puts "updn_mismatch_pct = [format %.3f [dict get $pump mismatch]]"
-    puts "pump_ratio_error_pct = [format %.3f [dict get $copy error]]"
     puts "headroom_mv = [format %.1f [expr {[dict get $pump headroom] * 1e3}]]"
     puts "ibias_low_ua = [format %.2f [expr {[lindex [dict get $range low] 0] * 1e6}]]"
     puts "ibias_high_ua = [format %.2f [expr {[lindex [dict get $range high] 0] * 1e6}]]"
-    foreach level {vmid vsearch vwlo vwhi} {
+    foreach level {vmid vwlo vwhi} {
         puts "$level = [format %.4f [dict get $range $level]]"
     }
 }

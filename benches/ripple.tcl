@@ -18,16 +18,8 @@ namespace eval ripple {
     # value of the vcc source of the deck being written; empty keeps the corner's
     variable supply ""
 
-    # the pump's loop capacitor, as circuits/pump.sp draws it (xcloop)
-    variable loop_cap [apply {{} {
-        set file [open [file join [file dirname [file dirname [file normalize [info script]]]] circuits pump.sp]]
-        set text [read $file]
-        close $file
-        if {![regexp -line {^xcloop vctrl gnd (cap_cmim w=\S+ l=\S+)} $text -> device]} {
-            error "ripple: no xcloop in circuits/pump.sp"
-        }
-        return $device
-    }}]
+    # the pump's loop capacitor (xcloop)
+    variable loop_cap "cap_cmim w=30.5u l=30.5u"
 
     # The fixed-vcc runs are read over the last two reference periods, where their edges repeat within 0.1 ps.
     variable read_periods 2

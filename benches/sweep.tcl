@@ -125,15 +125,15 @@ proc sweep::band_sweep {} {
 }
 
 # REFERENCE
-# The logic's search: three trials at vsearch from the top bit, each bit cleared where the logic reads the
-# line too fast (fit::too_fast). It keeps the fastest band that is still slower than the period at vsearch.
+# The logic's search: three trials at vmid from the top bit, each bit cleared where the line is shorter than
+# one period. It keeps the fastest band that is still slower than the period at vmid.
 proc sweep::search_code {delay_of period} {
     set trials [dict create]
     set code 0
     foreach bit {4 2 1} {
         set trial [expr {$code | $bit}]
         dict set trials $trial [{*}$delay_of $trial]
-        if {![fit::too_fast [dict get $trials $trial] $period]} {
+        if {[dict get $trials $trial] >= $period} {
             set code $trial
         }
     }
@@ -467,7 +467,7 @@ namespace eval sweep {
             {f_high_mhz "to (MHz)" %.0f} {overlap "Overlap with the band below" %.3f}
         }
         reference {
-            {reference_mhz "Reference (MHz)" %d} {trials "Trials at vsearch, band: delay (ps)" trials}
+            {reference_mhz "Reference (MHz)" %d} {trials "Trials at vmid, band: delay (ps)" trials}
             {searched "Band searched" %d} {ramps "Ramps, band: lock vctrl (V), lag fit (V)" ramps}
             {code "Band of lock" %d} {vctrl "vctrl of lock (V)" %.3f}
             {f1x_ghz "1x (GHz)" %.4f} {f2x_ghz "2x (GHz)" %.4f} {f4x_ghz "4x (GHz)" %.4f}
@@ -490,7 +490,7 @@ namespace eval sweep {
             extracted line_combiner. The window levels come from the bench's bandwidth deck, and the overlap is\
             the share of the narrower band's window that the two bands have in common."
         reference "The band search runs the logic's successive approximation on transistor trials of the line\
-            view, with vctrl held at vsearch by the pump's hold follower. The lock band is then ramped at the same reference, as in the loop bench, and a lock\
+            view at vmid. The lock band is then ramped at the same reference, as in the loop bench, and a lock\
             point outside the comparator window steps the band as drift tracking does. A ramp whose lag fit\
             exceeds @LAG@ V gives no lock point (doc/notes/sweep-lock-ramp.md). The band of lock and\
             its vctrl come from the combiner bench's runs at a fixed vctrl on the whole extracted\

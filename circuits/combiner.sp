@@ -71,7 +71,7 @@ xm_c hold gc gnd gnd sg13_hv_nmos w=16u l=1u ng=8 $ eight units, 200 uA
 .subckt combiner_follower inp inn outp outn vb vcc gnd units=2
 xq_p vcc inp outp gnd npn13G2 Nx=1 $ 25 uA a unit
 xq_n vcc inn outn gnd npn13G2 Nx=1 $ 25 uA a unit
-xm_p outp vb gnd gnd sg13_hv_nmos w={2e-6*units} l=1u ng={units} $ four units ahead of every gate, 100 uA a side
+xm_p outp vb gnd gnd sg13_hv_nmos w={2e-6*units} l=1u ng={units} $ two units on the mux outputs, four after the pulse gates
 xm_n outn vb gnd gnd sg13_hv_nmos w={2e-6*units} l=1u ng={units} $ same as xm_p
 .ends combiner_follower
 
@@ -131,28 +131,23 @@ xmuxa2 b4p b4n b5p b5n a2p a2n g2 gnd g1 vcc gnd combiner_mux
 xmuxc2 b5p b5n b6p b6n c2p c2n g4 g2only g1 vcc gnd combiner_mux
 xmuxa3 b6p b6n b7p b7n a3p a3n g4 gnd g4c vcc gnd combiner_mux
 xmuxc3 b7p b7n b0p b0n c3p c3n vb gnd gnd vcc gnd combiner_mux
-
-* The lower pairs of the pulse gates are driven by four units, as those of the OR gates are. With two units
-* the falling side of each follower slewed, and the lower copy of a and c came 2 to 3 ps later on one edge
-* than on the other.
-xshifta0 a0p a0n a0lp a0ln vb vcc gnd combiner_follower units=4
-xshiftc0 c0p c0n c0lp c0ln vb vcc gnd combiner_follower units=4
-xshifta1 a1p a1n a1lp a1ln vb vcc gnd combiner_follower units=4
-xshiftc1 c1p c1n c1lp c1ln vb vcc gnd combiner_follower units=4
-xshifta2 a2p a2n a2lp a2ln vb vcc gnd combiner_follower units=4
-xshiftc2 c2p c2n c2lp c2ln vb vcc gnd combiner_follower units=4
-xshifta3 a3p a3n a3lp a3ln vb vcc gnd combiner_follower units=4
-xshiftc3 c3p c3n c3lp c3ln vb vcc gnd combiner_follower units=4
+xshifta0 a0p a0n a0lp a0ln vb vcc gnd combiner_follower
+xshiftc0 c0p c0n c0lp c0ln vb vcc gnd combiner_follower
+xshifta1 a1p a1n a1lp a1ln vb vcc gnd combiner_follower
+xshiftc1 c1p c1n c1lp c1ln vb vcc gnd combiner_follower
+xshifta2 a2p a2n a2lp a2ln vb vcc gnd combiner_follower
+xshiftc2 c2p c2n c2lp c2ln vb vcc gnd combiner_follower
+xshifta3 a3p a3n a3lp a3ln vb vcc gnd combiner_follower
+xshiftc3 c3p c3n c3lp c3ln vb vcc gnd combiner_follower
 
 * PULSE GATES
-* p = a and not c, with the c pair wired crossed. The pulse and OR gates run twice the mux current, so that a
-* 156 ps pulse settles through the drawn wiring (about 35 fF on each p and q net). The pulse gates swing
-* 160 mV into 400 ohm, so that the OR levels, which switch later on the smaller swing, lengthen each pulse by
-* what the pulse gate shortens it at every corner (doc/notes/combiner-symmetry.md).
-xpulse0 a0p a0n a0lp a0ln c0n c0p c0ln c0lp p0p p0n vb vcc gnd combiner_and units=8 rload=400
-xpulse1 a1p a1n a1lp a1ln c1n c1p c1ln c1lp p1p p1n vb vcc gnd combiner_and units=8 rload=400
-xpulse2 a2p a2n a2lp a2ln c2n c2p c2ln c2lp p2p p2n vb vcc gnd combiner_and units=8 rload=400
-xpulse3 a3p a3n a3lp a3ln c3n c3p c3ln c3lp p3p p3n vb vcc gnd combiner_and units=8 rload=400
+* p = a and not c, with the c pair wired crossed. A 156 ps pulse must reach full swing through the drawn
+* wiring (about 35 fF on each p and q net), so the pulse and OR gates run twice the mux current into half
+* the load; at 1.2 kohm the extracted block lost 11 ps of each pulse here and the 3.2 GHz duty fell to 41 %.
+xpulse0 a0p a0n a0lp a0ln c0n c0p c0ln c0lp p0p p0n vb vcc gnd combiner_and units=8 rload=600
+xpulse1 a1p a1n a1lp a1ln c1n c1p c1ln c1lp p1p p1n vb vcc gnd combiner_and units=8 rload=600
+xpulse2 a2p a2n a2lp a2ln c2n c2p c2ln c2lp p2p p2n vb vcc gnd combiner_and units=8 rload=600
+xpulse3 a3p a3n a3lp a3ln c3n c3p c3ln c3lp p3p p3n vb vcc gnd combiner_and units=8 rload=600
 xshiftp0 p0p p0n p0lp p0ln vb vcc gnd combiner_follower units=4
 xshiftp1 p1p p1n p1lp p1ln vb vcc gnd combiner_follower units=4
 xshiftp2 p2p p2n p2lp p2ln vb vcc gnd combiner_follower units=4

@@ -1,10 +1,10 @@
 .subckt line refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
-+ vctrl band0 band1 band2 vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd
++ vctrl band0 band1 band2 vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd
 
 * BIAS
 xref pbias nbias vcc gnd ireference
 xdac ix iband band0 band1 band2 vdd gnd banddac
-xbias vctrl vmid vsearch vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc gnd linebias
+xbias vctrl vmid vwlo vwhi ibp ix iband vtb vpg pbias nbias vcc gnd linebias
 
 * LINE AND COMBINER
 xlc refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vpg vtb m0 m1 combp combn

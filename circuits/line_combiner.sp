@@ -2,20 +2,16 @@
 + m0 m1 outp outn vcc gnd
 
 * STAGES
-* Odd stages and the dummy are crossed, so that the cell's p side carries the tap's n net. Whatever differs
-* between the cell's two sides then delays the rising crossing in one stage and the falling one in the next, and
-* cancels in pairs. Every tap is driven by a cell of one kind and loaded by one of the other, and refbuf and xst8
-* stay straight, so that t0 and t8 keep their sides.
 xrefbuf refp refn t0p t0n vpg vtb vcc gnd stage
-xst1 t0n t0p t1n t1p vpg vtb vcc gnd stage
+xst1 t0p t0n t1p t1n vpg vtb vcc gnd stage
 xst2 t1p t1n t2p t2n vpg vtb vcc gnd stage
-xst3 t2n t2p t3n t3p vpg vtb vcc gnd stage
+xst3 t2p t2n t3p t3n vpg vtb vcc gnd stage
 xst4 t3p t3n t4p t4n vpg vtb vcc gnd stage
-xst5 t4n t4p t5n t5p vpg vtb vcc gnd stage
+xst5 t4p t4n t5p t5n vpg vtb vcc gnd stage
 xst6 t5p t5n t6p t6n vpg vtb vcc gnd stage
-xst7 t6n t6p t7n t7p vpg vtb vcc gnd stage
+xst7 t6p t6n t7p t7n vpg vtb vcc gnd stage
 xst8 t7p t7n t8p t8n vpg vtb vcc gnd stage
-xdummy t8n t8p dumn dump vpg vtb vcc gnd stage                $ gives t8 the same stage load as every other tap
+xdummy t8p t8n dump dumn vpg vtb vcc gnd stage                $ gives t8 the same stage load as every other tap
 
 * COMBINER
 xcomb t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n m0 m1 outp outn vcc gnd combiner

@@ -5,12 +5,12 @@
 .subckt pump_ota inp inn out vbp vbn vcp vcn vdd gnd size=1
 
 * NMOS INPUT PAIR
-xnt ntail vbn gnd gnd sg13_lv_nmos w={1.5u*size} l=0.5u ng={1*size} ; 1/4 of the bias diode, about 4.7 uA at tt
+xnt ntail vbn gnd gnd sg13_lv_nmos w={1.5u*size} l=0.5u ng={1*size} ; 1/4 of the bias diode, 4.7 uA at 150 uA ibias
 xn1 foldp1 inp ntail gnd sg13_lv_nmos w={8u*size} l=0.5u ng={2*size} ; wide pair in weak inversion
 xn2 foldp2 inn ntail gnd sg13_lv_nmos w={8u*size} l=0.5u ng={2*size} ; matches xn1
 
 * PMOS INPUT PAIR
-xpt ptail vbp vdd vdd sg13_lv_pmos w={3u*size} l=0.5u ng={1*size} ; 1/4 of the bias diode, about 4.7 uA at tt
+xpt ptail vbp vdd vdd sg13_lv_pmos w={3u*size} l=0.5u ng={1*size} ; 1/32 of the ibias diode, 4.7 uA at 150 uA ibias
 xp1 foldn1 inp ptail vdd sg13_lv_pmos w={8u*size} l=0.5u ng={2*size} ; wide pair in weak inversion
 xp2 foldn2 inn ptail vdd sg13_lv_pmos w={8u*size} l=0.5u ng={2*size} ; matches xp1
 
@@ -31,13 +31,10 @@ xnm2 foldn2 mirror gnd gnd sg13_lv_nmos w={8u*size} l=1u ng={2*size} ; matches x
 .subckt pump up upb dn dnb hold vctrl vmid ibias vdd gnd
 
 * BIAS
-* The amplifiers take their bias from a resistor, because ibias flows through the reference
-* source and sets no diode voltage.
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 ; pmos bias diode, the density of the amplifier tails
-xrbias pbias gnd gnd rppd w=0.5u l=70u ; 17 to 25 uA over the corners, 20 uA at tt
-xpcopy nbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 ; 1:1
-xnbias nbias nbias gnd gnd sg13_lv_nmos w=6u l=0.5u ng=2 ; unit of the amplifier tails
-xcnbias nbias gnd cap_cmim w=14u l=14u ; filters the tail gates
+xpbias ibias ibias vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 ; keeps ibias at 0.57 V or more at 305 uA, ss
+xpcopy nbias ibias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 ; ibias/8
+xnbias nbias nbias gnd gnd sg13_lv_nmos w=6u l=0.5u ng=2 ; unit of the sinks
+xcnbias nbias gnd cap_cmim w=14u l=14u ; filters the sink gate
 
 * CASCODE GATES
 * Fed from vdd through a resistor ratio, so the fold nodes stay near 0.15 to 0.2 V at any ibias.
@@ -76,12 +73,12 @@ xne2 dndrv dnb1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; slow off
 * wide for its current and its saturation voltage sits near the weak-inversion floor of about 0.15 V.
 * The short length halves the width, and so the drain capacitance that carries charge into vctrl
 * whenever the dummy node lags vctrl.
-xpsrc srcp vbmain vdd vdd sg13_lv_pmos w=192u l=0.25u ng=48 ; 36 mV above saturation at 299 uA, ss, vwhi
+xpsrc srcp vbmain vdd vdd sg13_lv_pmos w=192u l=0.25u ng=48 ; 35 mV above saturation at 305 uA, ss, vwhi
 xpup vctrl upgate srcp srcp sg13_lv_pmos w=16u l=0.13u ng=8 ; own well, no body effect
 xpdum dummy updrv srcp srcp sg13_lv_pmos w=16u l=0.13u ng=8 ; same as xpup
 xndn vctrl dngate srcn gnd sg13_lv_nmos w=8u l=0.13u ng=8 ; dn switch
 xndum dummy dndrv srcn gnd sg13_lv_nmos w=8u l=0.13u ng=8 ; same as xndn
-xnsnk srcn vbsnk gnd gnd sg13_lv_nmos w=48u l=0.5u ng=16 ; 8 x xnrsnk
+xnsnk srcn nbias gnd gnd sg13_lv_nmos w=48u l=0.5u ng=16 ; 8 x xnbias, ibias
 
 * CHARGE CANCELLATION
 * Driven by the dummy gates, each takes back from vctrl about the channel charge that its main switch
@@ -89,48 +86,32 @@ xnsnk srcn vbsnk gnd gnd sg13_lv_nmos w=48u l=0.5u ng=16 ; 8 x xnrsnk
 xpcan vctrl updrv vctrl vctrl sg13_lv_pmos w=16u l=0.13u ng=8 ; as xpup, own well, trimmed on the charge at vwhi
 xncan vctrl dndrv vctrl gnd sg13_lv_nmos w=6u l=0.13u ng=6 ; 3/4 of xndn, trimmed on the net charge
 
-* REFERENCE SOURCE
-* ibias flows out through a copy of the main source and switch, and the amplifier holds the ibias
-* pin at vctrl. The reference then carries ibias at the main source's own drain voltage, so the
-* copy is exact whatever the corner, the current or vctrl. A Miller capacitor across the reference
-* source splits the poles, and the resistor in series cancels the right half-plane zero.
-xprsrc repp vbrep vdd vdd sg13_lv_pmos w=192u l=0.25u ng=48 ; same as xpsrc, I_cp = ibias
-xprsw ibias gnd repp repp sg13_lv_pmos w=16u l=0.13u ng=8 ; same as xpup
-xarep ibias vctrl vbrep pbias nbias vcp vcn vdd gnd pump_ota ; about 24 uA
-xrmil vbrep miller gnd rppd w=1u l=2u ; about 1/gm of xprsrc at 150 uA
-xcmil miller ibias cap_cmim w=8u l=8u ; 0.1 pF, small so that the pin follows vctrl with little extra current
+* REPLICA BRANCH
+* An eighth of the main branch with its switches held on.
+xprsrc repp vbrep vdd vdd sg13_lv_pmos w=24u l=0.25u ng=6 ; 1/8 of xpsrc
+xprsw rep gnd repp repp sg13_lv_pmos w=2u l=0.13u ng=1 ; 1/8 of xpup
+xnrsw rep vdd repn gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/8 of xndn
+xnrsnk repn nbias gnd gnd sg13_lv_nmos w=6u l=0.5u ng=2 ; 1/8 of xnsnk
+
+* REPLICA AMPLIFIER
+* The replica source is the second stage of this loop, so a Miller capacitor across it
+* splits the poles. The resistor in series cancels the right half-plane zero.
+xarep rep vctrl vbrep ibias nbias vcp vcn vdd gnd pump_ota ; about 24 uA at 150 uA ibias
+xrmil vbrep miller gnd rppd w=1u l=8u ; about 1/gm of xprsrc at 38 uA
+xcmil miller rep cap_cmim w=18u l=18u ; 0.5 pF, unity gain near 30 MHz
 xrfilt vbrep vbmain gnd rppd w=0.5u l=48u ; keeps the main source gate out of the loop
 xcfilt vdd vbmain cap_cmim w=10u l=10u ; main source gate filter
 
-* SINK REPLICA
-* An eighth of the main branch with its switches held on. The amplifier sets the sink gate until
-* the branch midpoint sits at the ibias pin, and so at vctrl, and the main sink carries what the main
-* source carries. With both amplifiers on vctrl itself, an operating point with both switches on and
-* vctrl fed through a resistor did not converge.
-* The main sink gate is filtered over about eight cycles, because a fast vctrl step moves the replica's
-* gate. Behind a 3.7 ns filter it fell by 19 mV at ss and gave the wrong charge sign after -0.4 T. Behind
-* 50 ns the sink lagged the source after the settling run's first cycles, and the loop crept from 33 to
-* 24 ps over 60 cycles (doc/notes/loop-pump-state.md).
-xpssrc reps vbmain vdd vdd sg13_lv_pmos w=24u l=0.25u ng=6 ; 1/8 of xpsrc
-xpssw rep gnd reps reps sg13_lv_pmos w=2u l=0.13u ng=1 ; 1/8 of xpup
-xnrsw rep vdd repn gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/8 of xndn
-xnrsnk repn vbrsnk gnd gnd sg13_lv_nmos w=6u l=0.5u ng=2 ; 1/8 of xnsnk
-xasnk rep ibias vbrsnk pbias nbias vcp vcn vdd gnd pump_ota ; about 24 uA, to the pin, which sits at vctrl
-xrmiln vbrsnk millern gnd rppd w=1u l=8u ; about 1/gm of xnrsnk at 19 uA
-xcmiln millern rep cap_cmim w=8u l=8u ; 0.1 pF, small so that rep follows vctrl with little extra sink current
-xrfiltn vbrsnk vbsnk gnd rppd w=0.5u l=96u ; about 50 kohm, 10 ns with xcfiltn
-xcfiltn vbsnk gnd cap_cmim w=11.5u l=11.5u ; 0.2 pF, main sink gate filter
-
 * DUMMY NODE BUFFER
-xadum vctrl dummy dummy pbias nbias vcp vcn vdd gnd pump_ota size=4 ; follower, fast for the sign after 0.4 T
+xadum vctrl dummy dummy ibias nbias vcp vcn vdd gnd pump_ota size=4 ; follower, fast for the sign after 0.4 T
 xcdum dummy gnd cap_cmim w=12.9u l=12.9u ; 0.25 pF, small for a fast follower, which keeps 64 deg of margin
 
 * HOLD
 * The vmid follower runs only while hold is high. Its bias gates are switched to the rails
 * otherwise, which saves its 24 uA in normal operation.
 xinvh holdb hold vdd gnd sg13g2_inv_1 ; local complement of hold
-xnhbp hbp hold pbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the pmos bias while hold
-xphbp hbp holdb pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the pmos bias while hold
+xnhbp hbp hold ibias gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the pmos bias while hold
+xphbp hbp holdb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the pmos bias while hold
 xphoff hbp hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pmos tails off otherwise
 xnhbn hbn hold nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the nmos bias while hold
 xphbn hbn holdb nbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the nmos bias while hold
@@ -140,6 +121,6 @@ xnhold vctrl hold hmid gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; hold switch
 xphold vctrl holdb hmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; hold switch
 
 * LOOP CAPACITOR
-xcloop vctrl gnd cap_cmim w=28.5u l=28.5u ; 1.22 pF, centres the loop bandwidth in 8 to 20 MHz on the two-pole line
+xcloop vctrl gnd cap_cmim w=30.5u l=30.5u ; 1.4 pF, the idle node holds 1.54 pF, half of the former 3.06 pF
 
 .ends pump

@@ -6,7 +6,7 @@
 
 * LINE
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 band2
-+ vmid vsearch vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd line
++ vmid vwlo vwhi ibp m0 m1 combp combn vcc vdd gnd line
 
 * TAP LOADS
 * Every tap carries one converter input, real or dummy, so that all taps see the same load.
@@ -22,7 +22,7 @@ xconvload7 t7p t7n vcc gnd c2c_load
 
 * DETECTOR AND PUMP
 xpfd ref fb h en up upb dn dnb el harm wa wb refclk vdd gnd pfd
-xpump up upb dn dnb hold vctrl vsearch ibp vdd gnd pump
+xpump up upb dn dnb hold vctrl vmid ibp vdd gnd pump
 xwin vctrl vwlo vwhi tlo thi vdd gnd wincomp
 
 * OUTPUT AND MONITOR

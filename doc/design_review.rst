@@ -259,32 +259,22 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - serious
      - Search at vsearch, about half a band step below vmid, and the logic's own rule in the loop and fit
        benches.
-     - The pump's hold input is vsearch, a tap of the window ladder half way from vmid to vwlo (x of about
-       0.92 at tt). Bench ``loop`` runs its search trials at vsearch with vctrl held by the pump's own hold
-       follower and decides each trial by the sequencer's rule (``fit::too_fast``), and prints ``lock_x`` and
-       ``search_x`` from the lock band's delay curve; ``fit`` and ``noise`` take their bands of lock by the
-       same search at vsearch (``fit::lock_band``); row ``search_hold`` holds the follower's offset to 5 mV.
-       The logic bench has cases that end the search at code 0 and at code 7 and lock there, and cases with
-       an inward trip at both end codes (``tests/logic/logic_tb.sv``, ``doc/notes/loop-search-point.md``).
-       Open: the combiner, drawn and ripple benches start from the band that the search picks without
-       mismatch at their corner, not from a search of each sample (``signoff/pending``).
+     - Benches ``loop``, ``fit`` and ``noise`` pick the band by the logic's search and drift tracking
+       (``loop::search``, ``loop::drift_band``, ``fit::lock_band``; ``tests/loop.test`` and the fit
+       bench's self-test). Open: the search point vsearch with its logic cases, and the combiner, drawn and
+       ripple benches, which start from a band of their own (``signoff/pending``).
    * - DR-35
      - The duty budget did not close: the static terms added to 12 ps against the 8 ps used elsewhere, and
        3 ps sigma from the line and 3 ps from the combiner give a short cycle of about 56.6 %.
      - serious
      - Static terms summing to 8 ps; 2.1 ps sigma an interval from the line and 2.1 ps from the paths.
-     - Combiner bench ``duty_3g2`` (six samples at every corner) and ``combiner_path_error``, loop bench
-       ``static_phase_error``. The line's share of an interval still reads 3.95 ps rms at tt and the paths'
-       share more than the 2.1 ps each, so the budget is not closed yet (``signoff/pending``).
+     - Open: the combiner bench's ``duty_3g2`` at every corner after the redesign; ``static_phase_error``.
    * - DR-36
      - More tail current at the same delay raises the pump's copy of it, and so the loop bandwidth and the
        pump's peak current, with 34 mV of headroom at ss.
      - serious
      - Pump ratio and MIM set again from the final stage current, headroom checked again.
-     - The stage current rose 2.5 times through the tails' mirror ratio, so ibp and the pump's copy of it
-       stayed, and the pump now copies ibias exactly (row ``pump_ratio``, pfd bench) into a loop capacitor
-       set again for the two-pole line (1.22 pF). Fit bench ``bandwidth`` and ``bandwidth_window``, pfd bench
-       ``pump_headroom`` and ``pump_match`` at every corner (``doc/notes/pump-exact-copy.md``).
+     - Open: fit bench ``bandwidth`` and ``bandwidth_window``, pfd bench ``pump_headroom`` after the redesign.
    * - DR-37
      - At one vctrl the model's line card sat 22 to 55 ps from the whole deck, so the two sides of the
        comparison could not start from both the same error and the same vctrl, and a start on the far side
@@ -308,27 +298,18 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
        grows along the line, and in one of six mismatch samples no band reaches one period inside the
        window at any corner. The combiner bench then stopped without a figure for that sample.
      - serious
-     - Every sample gives a result, and one without a band is printed and fails the row. Each stage is two
-       poles in cascade, a pre-stage on a light internal node and the output pair on the tap, so it settles
-       within half a period at T/8, and the odd stages are crossed so that the stage cell's own side
-       difference cancels in pairs (``doc/notes/line-settling.md``, ``doc/notes/line_combiner-redraw.md``).
-     - Bench ``line``: row ``tap_duty`` (every tap within 1 % of the reference's duty) at every corner on the
-       extraction. Bench ``combiner``: every sample reported with its tap duties, and a sample without a band
-       as a run without a value, which fails ``duty_3g2``. The line's share of an interval under mismatch
-       (3.95 ps rms at tt against 2.1 ps) has no row yet and stands in ``signoff/pending``.
+     - Every sample gives a result, and one without a band is printed and fails the row. The line that
+       settles comes with the redesign.
+     - Bench ``combiner``: every sample reported with its tap duties, and a sample without a band as a run
+       without a value, which fails ``duty_3g2``; the tap duties of sample 6 in
+       ``doc/notes/combiner-sample-offset.md``. The line itself is open.
    * - DR-40
      - Without mismatch the drawn block's duty reads 47.6, 45.6 and 48.3 % at tt, ss and ff, because each
        pulse keeps one series-gated level's difference between its rising and falling delay.
      - serious
-     - The OR tree stays. A fourth series-gated level made the offset worse, because the pulse gate, fed
-       from slow mux outputs through weak followers, shortens each pulse more than the OR levels give back.
-       The pulse gates swing 160 mV and the mux followers run four units, so that the OR levels lengthen each
-       pulse by what the pulse gate shortens it at every corner, and the combiner's wiring is evened so that
-       every net of one kind carries the same load (``doc/notes/combiner-symmetry.md``,
-       ``doc/notes/line_combiner-redraw.md``).
-     - Combiner bench row ``combiner_path_offset`` (the output high times against the tap intervals that
-       make them, within 3 ps, about 1 % of duty) at every corner without mismatch; bench ``drawn``
-       (``duty_3g2_drawn``).
+     - A combiner symmetric by structure, with the OR tree kept for the monitor.
+     - Open: bench ``drawn`` (``duty_3g2_drawn``) and the combiner bench's runs without mismatch after the
+       redesign.
    * - DR-41
      - In a run that the search sent to band 6 at ss, the bias deck's DC solution failed under every shunt
        on a NaN in an HBT's self-heating node, and the loop bench ended without a figure.

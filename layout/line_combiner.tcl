@@ -1,8 +1,6 @@
 set root [pwd]
 set kit $env(PDK_ROOT)/ihp-sg13g2
-# LAYOUT_OUT moves the output, so that a trial build leaves build/layout alone
 set out $root/build/layout
-if {[info exists env(LAYOUT_OUT)]} {set out [file normalize $env(LAYOUT_OUT)]}
 file mkdir $out
 file delete -force $out/line_combiner.gds
 snap internal
@@ -11,7 +9,7 @@ snap internal
 random seed 1
 
 # GEOMETRY
-# Tracks are metal3 running the whole cell width, drops are metal2.
+# Tracks are metal3 running the whole cell width, drops are metal2 (metal4 for MIM plates).
 set track_width 0.4
 set track_pitch 0.8
 set drop_width 0.3
@@ -45,20 +43,24 @@ proc wire {layer x1 y1 x2 y2 width} {
     }
 }
 
-# Via stack between two of m1 .. m5. A via1 sits on a flat metal1 pad, so that it fits on a
+# Via stack between two of m1 .. m5 and tm1. A via1 sits on a flat metal1 pad, so that it fits on a
 # gate bar or an npn13G2 terminal strip, and its metal2 pad grows towards the drop (side n or s)
 # or lies flat under a strap (side h).
 proc via_stack {x y from to {side ""}} {
     global pad
-    set metals {m1 m2 m3 m4 m5}
-    set vias {via1 via2 via3 via4}
+    set metals {m1 m2 m3 m4 m5 m6}
+    set vias {via1 via2 via3 via4 via5}
     set low [lsearch $metals $from]
     set high [lsearch $metals $to]
     if {$low > $high} {set swap $low; set low $high; set high $swap}
     for {set level $low} {$level < $high} {incr level} {
         set lower [lindex $metals $level]
         set upper [lindex $metals [expr {$level + 1}]]
-        if {$lower eq "m1"} {
+        if {$upper eq "m6"} {
+            square $lower $x $y 0.84
+            square m6 $x $y 1.8
+            square via5 $x $y 0.62
+        } elseif {$lower eq "m1"} {
             rect m1 [expr {$x - 0.25}] [expr {$y - 0.105}] [expr {$x + 0.25}] [expr {$y + 0.105}]
             switch $side {
                 n {rect m2 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.4}]}
@@ -207,87 +209,44 @@ proc place_rppd {name w l x y} {
     return $terminals
 }
 
-# Poly resistor laid across the row, turned a quarter round: plus is the right head and minus the
-# left one, both on metal2. The guard ring leaves on a metal1 stub in the middle of its lower side
-# (ring s) or its upper side (ring n).
-proc place_rppd_across {name w l x y {ring s}} {
+# MIM capacitor. The top plate leaves on TopMetal1 above the plate and comes down to metal5 there;
+# the bottom plate is reached by a via4 in its margin below the MIM. Both exits are metal5 points.
+proc place_cmim {name w l x y} {
     box [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0
-    select cell $name
-    clockwise 90
-    select clear
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
     lassign [child_offset $name] dx dy bbox labels
-    lassign $bbox left bottom right top
-
-    # A quarter turn takes the child's (x, y) to (y, -x)
-    set inner_left [expr {$left - $dx}]
-    set inner_bottom [expr {$bottom - $dy}]
-    set inner_right [expr {$inner_left + $top - $bottom}]
-    foreach {text point} $labels {
-        lassign $point label_x label_y
-        set terminal [list m2 [expr {$left + $label_y - $inner_bottom}] [expr {$bottom + $inner_right - $label_x}]]
-        switch $text {
-            R1 {dict set terminals plus $terminal}
-            R2 {dict set terminals minus $terminal}
-        }
-    }
-    set middle [expr {($left + $right) / 2.0}]
-    if {$ring eq "s"} {
-        rect m1 [expr {$middle - 0.105}] [expr {$bottom - 0.14}] [expr {$middle + 0.105}] [expr {$bottom + 0.46}]
-        dict set terminals b [list m1 $middle [expr {$bottom + 0.06}]]
-    } else {
-        rect m1 [expr {$middle - 0.105}] [expr {$top - 0.46}] [expr {$middle + 0.105}] [expr {$top + 0.14}]
-        dict set terminals b [list m1 $middle [expr {$top - 0.06}]]
-    }
+    lassign $bbox left lower right upper
+    set center [expr {($left + $right) / 2.0}]
+    set exit_y [expr {$upper + 1.2}]
+    rect m6 [expr {$center - 1.0}] [expr {($lower + $upper) / 2.0}] [expr {$center + 1.0}] [expr {$exit_y + 0.9}]
+    via_stack $center $exit_y m5 m6
+    dict set terminals plus [list m5 $center $exit_y]
+    dict set terminals minus [list m5 $center [expr {$lower + 0.3}]]
     dict set terminals bbox $bbox
     return $terminals
 }
 
-# Two long resistors laid across, one above the other, the upper one shifted by a head's pitch so that
-# every head drops to its track clear of the other resistor. Terminals are plus1, minus1 and b1 of the
-# lower resistor (name1), and the same with 2 of the upper one.
-proc place_rppd_stack {name w l x y} {
-    set lower [place_rppd_across ${name}1 $w $l $x $y s]
-    set upper [place_rppd_across ${name}2 $w $l [expr {$x + 2.5}] [expr {[lindex [dict get $lower bbox] 3] + 0.6}] n]
-    foreach level {1 2} terminals [list $lower $upper] {
-        foreach key {plus minus b} {dict set stack $key$level [dict get $terminals $key]}
-    }
-    lassign [dict get $lower bbox] left bottom
-    lassign [dict get $upper bbox] - - right top
-    dict set stack bbox [list $left $bottom $right $top]
-    return $stack
+# npn13G2 from the kit's own cells, read as GDS so that the layers the LVS deck needs are kept.
+# Offsets are from the emitter centre of the first emitter (the cell origin).
+array set npn_geometry {
+    1 {collector {0 1.13} base {0 -1.14} emitter {0.6 -0.6}}
+    2 {collector {0.925 1.24} base {0.925 -1.14} emitter {1.525 -0.6}}
 }
 
-# npn13G2 from the kit's own cell, read as GDS so that the layers the LVS deck needs are kept. Every
-# npn of the block has one emitter. Offsets are from the emitter centre (the cell origin).
-set npn_geometry {collector {0 1.13} base {0 -1.14} emitter {0.6 -0.6}}
-
-proc place_npn {name nx x y {flipped 0}} {
+proc place_npn {name nx x y} {
     global npn_geometry
-    if {$nx != 1} {error "$name: only Nx = 1 is drawn"}
+    set cell [expr {$nx == 1 ? "npn13G2" : "npn13G2_nx2"}]
     box [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell npn13G2
+    getcell $cell
     identify $name
-    if {$flipped} {
-        select cell $name
-        upsidedown
-        select clear
-    }
     lassign [child_offset $name] dx dy bbox labels
-    lassign $bbox left bottom right top
-    set inner_top [expr {$bottom - $dy + $top - $bottom}]
+    set geometry $npn_geometry($nx)
     foreach {terminal layer} {collector m1 base m1 emitter m2} {
-        lassign [dict get $npn_geometry $terminal] ox oy
-        set py [expr {$flipped ? $bottom + $inner_top - $oy : $oy + $dy}]
-        dict set terminals [string index $terminal 0] [list $layer [expr {$ox + $dx}] $py]
+        lassign [dict get $geometry $terminal] ox oy
+        dict set terminals [string index $terminal 0] [list $layer [expr {$ox + $dx}] [expr {$oy + $dy}]]
     }
     dict set terminals bbox $bbox
     return $terminals
-}
-
-# Upside down, so that the collector leaves downwards and the base and emitter upwards
-proc place_npn_flipped {name nx x y} {
-    return [place_npn $name $nx $x $y 1]
 }
 
 # TRACKS AND HOOKUP
@@ -333,6 +292,11 @@ proc hookup {terminal net table side} {
             rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $target
             track_via $x $target
         }
+        m5 {
+            via_stack $x $y m4 m5
+            rect m4 [expr {$x - $half}] $y [expr {$x + $half}] $target
+            via_stack $x $target m3 m4
+        }
     }
 }
 
@@ -347,13 +311,12 @@ proc join_tracks {net table x} {
     wire m4 $x $low $x $high $drop_width
 }
 
-proc label_ports {ports table x {left {}}} {
+proc label_ports {ports table x} {
     global track_width
     set index 1
     foreach net $ports {
         set y [lindex [dict get $table $net] 0]
-        set at [expr {$net in $left ? 0.2 : $x}]
-        port_label $net m3 $at [expr {$y - $track_width / 2}] [expr {$at + 0.4}] [expr {$y + $track_width / 2}] $index
+        port_label $net m3 $x [expr {$y - $track_width / 2}] [expr {$x + 0.4}] [expr {$y + $track_width / 2}] $index
         incr index
     }
 }
@@ -371,105 +334,110 @@ proc right_of {terminals gap} {
     return [expr {[lindex [dict get $terminals bbox] 2] + $gap}]
 }
 
-# Metal4 straps of the folded line cross the stage over the tail copies, where the stage has no metal4
-# of its own: {net {x width}} from the stage's far edge. vcc runs between vpg and vtb, because 73 fF from
+proc top_of {args} {
+    set top 0
+    foreach terminals $args {set top [expr {max($top, [lindex [dict get $terminals bbox] 3])}]}
+    return $top
+}
+
+# Node capacitors xc1 and xc2 of circuits/stage.sp, drawn over the loads. stage_mim 0 leaves them out.
+set stage_mim 0
+set stage_mim_w 7
+set stage_mim_l 7.8
+
+# Metal4 straps of the folded line cross the stage over re and qt, where the stage has no metal4 of
+# its own: {net {x width}} from the stage's far edge. vcc runs between vpg and vtb, because 73 fF from
 # the load gates to the tail bias cut the vctrl bandwidth at ss from 139 to 59 MHz.
 set stage_straps {vpg {2.0 0.8} vcc {3.8 2.0} vtb {5.6 0.8} gnd {7.6 2.0}}
 
-# Dead end (um) on mn that gives it the capacitance of mp in the tt extraction
-set stage_mn_trim 8.5
-
-# The line reaches every stage from its right edge, so the output pair and its loads sit on that side,
-# the pre-stage pair and its loads just inside them and the tail copies at the far edge. The pre-stage
-# pair and the tail copies are drawn upside down, so that mn, mp and tail are met only below the row
-# and the taps only above it, each tap track from its pair to the edge. ptail, which meets the pair's
-# emitters above and the master copy's collector below, is joined across the row. A track slot may
-# hold several nets whose spans do not meet, and free slots (-) keep the tap tracks apart.
+# The line reaches every stage from its right edge, so the pair and the loads sit on that side and
+# the tap tracks run only from the pair to the edge. A free slot (-) keeps the tap tracks apart.
 proc cell_stage {} {
-    global track_width stage_mn_trim
+    global stage_mim stage_mim_w stage_mim_l track_width
     start_cell stage
-    set devices {}
-    foreach copy {1 2 3 4} {
-        lappend devices [list xre$copy place_rppd {1 7.5} 0.5] [list xqt$copy place_npn_flipped 1 0]
+    set x 1.0
+    set re [place_rppd xre 1 3.6 $x 0];                 set x [right_of $re 1.0]
+    set qt [place_npn xqt 2 $x 0];                       set x [right_of $qt 0.5]
+    set q1 [place_npn xq1 1 $x 0];                       set x [right_of $q1 0.5]
+    set q2 [place_npn xq2 1 $x 0];                       set x [right_of $q2 2.0]
+
+    # Loads, 2 um from the pair's nwell (npnG2.d.NWell), each capacitor over its pmos
+    set mp1 [place_mos xmp1 sg13_hv_pmos 24 0.5 6 $x 0]; set x [right_of $mp1 1.0]
+    set devices [list $re $qt $q1 $q2 $mp1]
+    if {$stage_mim} {
+        set c1 [place_cmim xc1 $stage_mim_w $stage_mim_l [lindex [dict get $mp1 bbox] 0] 0.5]
+        lappend devices $c1
     }
-    lappend devices {xrpe place_rppd {1 7.5} 0.5} {xqpt place_npn_flipped 1 0} \
-        {xrp place_rppd_stack {1 28} 0} \
-        {xmpp1 place_mos {sg13_hv_pmos 12 0.5 3} 0} {xmpp2 place_mos {sg13_hv_pmos 12 0.5 3} 0} \
-        {xp1 place_npn_flipped 1 0.5} {xp2 place_npn_flipped 1 -0.5} \
-        {xp4 place_npn_flipped 1 -0.5} {xp3 place_npn_flipped 1 -0.5} \
-        {xq1 place_npn 1 -0.5} {xq2 place_npn 1 -0.5} \
-        {xmp1 place_mos {sg13_hv_pmos 48 0.5 12} 1.0} {xrl1 place_rppd {1 7} 0} \
-        {xmp2 place_mos {sg13_hv_pmos 48 0.5 12} 0} {xrl2 place_rppd {1 7} 0}
-    lassign [place_row $devices 1.0] placed right top
-    set table [track_heights {vpg {emit1 emit2 emit3 emit4 pemit ptail} - outp - - outn - - inp - - inn - - vtb} \
-        {- {ptail mn} - mp - tail vcc gnd} 0 [expr {$top + 1.2}]]
+    set rl1 [place_rppd xrl1 1 14 $x 0];                set x [right_of $rl1 1.0]
+    if {$stage_mim} {set x [expr {max($x, [lindex [dict get $c1 bbox] 2] + 0.8)}]}
+    set mp2 [place_mos xmp2 sg13_hv_pmos 24 0.5 6 $x 0]; set x [right_of $mp2 1.0]
+    if {$stage_mim} {
+        set c2 [place_cmim xc2 $stage_mim_w $stage_mim_l [lindex [dict get $mp2 bbox] 0] 0.5]
+        lappend devices $c2
+    }
+    set rl2 [place_rppd xrl2 1 14 $x 0];                set x [right_of $rl2 1.0]
+    if {$stage_mim} {set x [expr {max($x, [lindex [dict get $c2 bbox] 2] + 0.8)}]}
+    set right $x
+    lappend devices $rl1 $mp2 $rl2
+    set top [top_of {*}$devices]
+    set table [track_heights {vpg - outp - outn - gnd tail} {- inp - inn - tail vcc gnd emit vtb} 0 [expr {$top + 1.2}]]
 
     # Drops. The loads' top heads take the outputs (rppd ends are interchangeable).
-    set wiring {
-        {xqpt c ptail s} {xqpt b vtb n} {xqpt e pemit n}
-        {xrpe plus pemit n} {xrpe minus gnd s} {xrpe b gnd s}
-        {xrp plus1 mn s} {xrp minus1 vcc s} {xrp b1 gnd s}
-        {xrp plus2 mp s} {xrp minus2 vcc s} {xrp b2 gnd s}
-        {xmpp1 d mn s} {xmpp1 g vpg n} {xmpp1 s vcc s} {xmpp1 b vcc s}
-        {xmpp2 d mp s} {xmpp2 g vpg n} {xmpp2 s vcc s} {xmpp2 b vcc s}
-        {xp1 c mn s} {xp1 b inp n} {xp1 e ptail n}
-        {xp2 c mp s} {xp2 b inn n} {xp2 e ptail n}
-        {xp3 c mn s} {xp3 b inp n} {xp3 e ptail n}
-        {xp4 c mp s} {xp4 b inn n} {xp4 e ptail n}
-        {xq1 c outn n} {xq1 b mp s} {xq1 e tail s}
-        {xq2 c outp n} {xq2 b mn s} {xq2 e tail s}
-        {xmp1 d outn n} {xmp1 g vpg n} {xmp1 s vcc s} {xmp1 b vcc s}
-        {xmp2 d outp n} {xmp2 g vpg n} {xmp2 s vcc s} {xmp2 b vcc s}
-        {xrl1 plus outn n} {xrl1 minus vcc s} {xrl1 b gnd s}
-        {xrl2 plus outp n} {xrl2 minus vcc s} {xrl2 b gnd s}
-    }
-    foreach copy {1 2 3 4} {
-        lappend wiring [list xqt$copy c tail s] [list xqt$copy b vtb n] [list xqt$copy e emit$copy n] \
-            [list xre$copy plus emit$copy n] [list xre$copy minus gnd s] [list xre$copy b gnd s]
+    set wiring [list \
+        $re plus gnd n $re minus emit s $re b gnd s \
+        $qt c tail n $qt b vtb s $qt e emit s \
+        $q1 c outn n $q1 b inp s $q1 e tail s \
+        $q2 c outp n $q2 b inn s $q2 e tail s \
+        $mp1 d outn n $mp1 g vpg n $mp1 s vcc s $mp1 b vcc s \
+        $mp2 d outp n $mp2 g vpg n $mp2 s vcc s $mp2 b vcc s \
+        $rl1 plus outn n $rl1 minus vcc s $rl1 b gnd s \
+        $rl2 plus outp n $rl2 minus vcc s $rl2 b gnd s]
+    if {$stage_mim} {
+        lappend wiring $c1 plus outn n $c1 minus vcc s $c2 plus outp n $c2 minus vcc s
     }
     set spans {}
-    foreach connection $wiring {
-        lassign $connection name terminal net side
-        set point [dict get $placed $name $terminal]
+    foreach {device terminal net side} $wiring {
+        set point [dict get $device $terminal]
         set y [hookup_height $point $net $table $side]
         set spans [widen_span $spans [list $net $y] [lindex $point 1]]
         hookup $point $net $table $side
     }
 
-    # ptail riser beside the master copy
-    set x [expr {[lindex [dict get $placed xqpt bbox] 2] + 0.5}]
-    foreach y [dict get $table ptail] {set spans [widen_span $spans [list ptail $y] $x]}
-    join_tracks ptail $table $x
+    # Joins: tail beside the pair, gnd at the far edge clear of the straps
+    set tail_x [expr {[lindex [dict get $q1 e] 1] + 0.4}]
+    foreach y [dict get $table tail] {set spans [widen_span $spans [list tail $y] $tail_x]}
+    join_tracks tail $table $tail_x
+    join_tracks gnd $table 0.6
 
-    # Tracks. Supply and vpg run the whole width. vtb stops past its last base drop, because over the
-    # tap tracks it gave inn 1.5 fF more than inp. Each tap track runs from its pair to the right edge,
-    # p from where n starts, so that both carry the same length. mn runs on past its left end as a
-    # dead end, because the base drop of xq1 runs beside a tail drop down to mp and leaves mp heavier.
+    # Tracks. Supply and bias run the whole width. Each tap track runs from the pair to the right
+    # edge, p from where n starts, so that both carry the same length.
+    foreach net {outp outn inp inn} {
+        set y [lindex [dict get $table $net] 0]
+        lassign [dict get $spans [list $net $y]] low
+        set first($net) $low
+    }
     foreach {p n} {outp outn inp inn} {
-        set keys [list [list $p [lindex [dict get $table $p] 0]] [list $n [lindex [dict get $table $n] 0]]]
-        set low [expr {[tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $spans $key] 0}]] - 0.5}]
-        foreach key $keys {set spans [widen_span $spans $key $low]}
+        set first($p) [expr {min($first($p), $first($n)) - 0.5}]
+        set first($n) $first($p)
     }
-    set key [list mn [lindex [dict get $table mn] 0]]
-    set spans [widen_span $spans $key [expr {[lindex [dict get $spans $key] 0] - $stage_mn_trim}]]
-    dict for {key span} $spans {
-        lassign $key net y
-        lassign $span low high
-        if {$net in {vpg vcc gnd}} {
-            set low 0
-            set high $right
-        } elseif {$net eq "vtb"} {
-            set low 0
-            set high [expr {$high + 0.5}]
-        } elseif {$net in {outp outn inp inn}} {
-            set high $right
-        } else {
-            set low [expr {$low - 0.5}]
-            set high [expr {$high + 0.5}]
+    dict for {net ys} $table {
+        if {$net eq "-"} continue
+        foreach y $ys {
+            if {$net in {vpg vtb vcc gnd}} {
+                set low 0
+                set high $right
+            } elseif {$net in {outp outn inp inn}} {
+                set low $first($net)
+                set high $right
+            } else {
+                lassign [dict get $spans [list $net $y]] low high
+                set low [expr {$low - 0.5}]
+                set high [expr {$high + 0.5}]
+            }
+            rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         }
-        rect m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
     }
-    label_ports {inp inn outp outn vpg vtb vcc gnd} $table [expr {$right - 0.6}] vtb
+    label_ports {inp inn outp outn vpg vtb vcc gnd} $table [expr {$right - 0.6}]
 }
 
 # Devices placed left to right from x, each {name placer arguments gap}. Returns the terminals of each by
@@ -511,18 +479,18 @@ proc build_leaf {cell devices wiring above below joins ports} {
 # A fast net's track runs only over its own drops, not the whole leaf, because a full-width track
 # couples about 0.1 fF/um to each neighbour. Joined nets get their metal4 riser beside their drops.
 
-# Track heights as tracks draws them, without drawing. A slot may name several nets.
+# Track heights as tracks draws them, without drawing
 proc track_heights {above below row_bottom row_top} {
     global track_pitch
     set table {}
     set y [expr {$row_top + 1.0}]
-    foreach slot $above {
-        foreach net $slot {dict lappend table $net $y}
+    foreach net $above {
+        dict lappend table $net $y
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$row_bottom - 1.0}]
-    foreach slot $below {
-        foreach net $slot {dict lappend table $net $y}
+    foreach net $below {
+        dict lappend table $net $y
         set y [expr {$y - $track_pitch}]
     }
     return $table
@@ -617,8 +585,7 @@ proc build_leaf_trimmed {cell devices wiring above below joins ports} {
 }
 
 # In the input and the mux pairs a free slot keeps outn off the vcc track, which loaded it about 4 fF
-# more than outp, and another keeps outp and outn apart, which took 1 to 2 fF off their p to n
-# capacitance. In the input a third keeps outp off vb.
+# more than outp.
 proc cell_combiner_input {} {
     build_leaf_trimmed combiner_input {
         {xr_p place_rppd {1 3.46} 0}
@@ -636,7 +603,7 @@ proc cell_combiner_input {} {
         {xq_n1 c outp n} {xq_n1 b inn s} {xq_n1 e tail s}
         {xq_n2 c outp n} {xq_n2 b inn s} {xq_n2 e tail s}
         {xm_tail d tail n} {xm_tail g vb n} {xm_tail s gnd s} {xm_tail b gnd s}
-    } {vcc - outn - outp - vb tail} {inp inn tail outp outn gnd} {tail outp outn} {inp inn outp outn vb vcc gnd}
+    } {vcc - outn outp vb tail} {inp inn tail outp outn gnd} {tail outp outn} {inp inn outp outn vb vcc gnd}
 }
 
 proc cell_combiner_mux {} {
@@ -688,7 +655,7 @@ proc cell_combiner_mux_pairs {} {
         {xq_yn c outp n} {xq_yn b yn s} {xq_yn e taily s}
         {xq_c0 c outp n} {xq_c0 b vcc s} {xq_c0 e hold s}
         {xq_c1 c outn n} {xq_c1 b hold s} {xq_c1 e hold s}
-    } {vcc - outn - outp} {xp xn yp yn vcc hold tailx taily outp outn gnd} \
+    } {vcc - outn outp} {xp xn yp yn vcc hold tailx taily outp outn gnd} \
       {vcc outp outn} {xp xn yp yn outp outn tailx taily hold vcc gnd}
 }
 
@@ -725,8 +692,7 @@ proc cell_combiner_cell {name units} {
 # shifted y below, cell b the reverse. The loads sit between the two cells and the tails at the ends,
 # so that the output tracks span the transistors only. outn has three drops to the five of outp, so its
 # collectors end the row on both sides and its longer track makes up the difference. A free slot keeps
-# outp off the full-width vb track, which loaded it 4 fF more than outn, and another keeps outn and
-# outp apart, which took about 3 fF off the p to n capacitance of the pulse and OR outputs.
+# outp off the full-width vb track, which loaded it 4 fF more than outn.
 proc cell_combiner_and {name units rload} {
     set length [expr {($rload - 60.0) / 260.0}]
     set tail [list sg13_hv_nmos [expr {2 * $units}] 1 $units]
@@ -750,7 +716,7 @@ proc cell_combiner_and {name units rload} {
         {xq_x1b c outn n} {xq_x1b b yp s} {xq_x1b e midb s}
         {xq_x2b c outp n} {xq_x2b b yn s} {xq_x2b e midb s}
         {xm_b d tailb n} {xm_b g vb n} {xm_b s gnd s} {xm_b b gnd s}
-    } {vcc outn - outp - vb mida midb taila tailb} \
+    } {vcc outn outp - vb mida midb taila tailb} \
       {xp xn xlp xln yp yn ylp yln mida midb taila tailb outp outn gnd} \
       {mida midb taila tailb outp outn} {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
 }
@@ -768,17 +734,6 @@ proc cell_combiner_gate {} {
 proc cell_combiner_bias {} {
     build_leaf combiner_bias {
         {xr_ref place_rppd {0.5 54} 0}
-        {xm_ref place_mos {sg13_hv_nmos 4 1 2} 0}
-    } {
-        {xr_ref plus vcc n} {xr_ref minus vb s} {xr_ref b gnd s}
-        {xm_ref d vb n} {xm_ref g vb n} {xm_ref s gnd s} {xm_ref b gnd s}
-    } {vcc vb} {vb gnd} {vb} {vb vcc gnd}
-}
-
-# The same bias with its resistor laid across, for combiner_load, which must stay low under the combiner
-proc cell_combiner_bias_flat {} {
-    build_leaf combiner_bias_flat {
-        {xr_ref place_rppd_across {0.5 54} 0}
         {xm_ref place_mos {sg13_hv_nmos 4 1 2} 0}
     } {
         {xr_ref plus vcc n} {xr_ref minus vb s} {xr_ref b gnd s}
@@ -823,8 +778,7 @@ proc cell_combiner_decode {} {
       {sel4 sel4b sel2b only2 gnd} {m0 m1 sel4 sel4b sel2 sel2b only2 only2b vcc gnd}
 }
 
-# Follower, drawn once for every tail size in use (25 uA a unit). Free slots keep its outputs apart
-# above and below the row.
+# Follower, drawn once for every tail size in use (25 uA a unit)
 proc cell_combiner_follower {name units} {
     set tail [list sg13_hv_nmos [expr {2 * $units}] 1 $units]
     build_leaf_trimmed $name [list \
@@ -837,7 +791,7 @@ proc cell_combiner_follower {name units} {
         {xq_n c vcc n} {xq_n b inn s} {xq_n e outn s}
         {xm_p d outp n} {xm_p g vb n} {xm_p s gnd s} {xm_p b gnd s}
         {xm_n d outn n} {xm_n g vb n} {xm_n s gnd s} {xm_n b gnd s}
-    } {vcc vb outp - outn} {inp inn outp - outn gnd} {outp outn} {inp inn outp outn vb vcc gnd}
+    } {vcc vb outp outn} {inp inn outp outn gnd} {outp outn} {inp inn outp outn vb vcc gnd}
 }
 
 # FOLDED LINE
@@ -847,9 +801,6 @@ set stage_gap 0.96
 set line_pitch 2.0;  # p to n, 1.6 um apart, a quarter of the coupling at minimum space
 set pair_pitch 4.0;  # pair to pair, so that neighbouring taps, whose risers end on different levels, hardly couple
 set channel_margin 1.0
-
-# Stages whose p tracks carry the tap's n nets, as in circuits/line_combiner.sp
-set crossed_stages {xst1 xst3 xst5 xst7 xdummy}
 
 # Full rectangles of a placed child's labels, {name {x1 y1 x2 y2}} in the cell's coordinates, for
 # an instance that may be turned half round (turned 1) or upside down (turned 2). child_offset
@@ -916,7 +867,7 @@ proc place_stage {name x y turn} {
 }
 
 proc cell_line_stages {} {
-    global stage_gap line_pitch pair_pitch channel_margin stage_straps crossed_stages
+    global stage_gap line_pitch pair_pitch channel_margin stage_straps
     start_cell line_stages
     load stage
     select top cell
@@ -961,14 +912,12 @@ proc cell_line_stages {} {
         incr level -1
     }
 
-    # Tap wiring, {instance track net}. A crossed stage swaps its spurs between the two lines of a
-    # pair, and since every spur reaches the same point of the channel, p and n keep equal lengths.
+    # Tap wiring, {instance track net}
     set taps {}
     set previous ref
     foreach name {xrefbuf xst1 xst2 xst3 xst4 xst5 xst6 xst7 xst8 xdummy} tap {t0 t1 t2 t3 t4 t5 t6 t7 t8 {}} {
-        lassign [expr {$name in $crossed_stages ? {n p} : {p n}}] p n
-        lappend taps [list $name inp $previous$p] [list $name inn $previous$n]
-        if {$tap ne ""} {lappend taps [list $name outp $tap$p] [list $name outn $tap$n]}
+        lappend taps [list $name inp ${previous}p] [list $name inn ${previous}n]
+        if {$tap ne ""} {lappend taps [list $name outp ${tap}p] [list $name outn ${tap}n]}
         set previous $tap
     }
 
@@ -1071,9 +1020,9 @@ set stub_length 2.0
 set bus_pitch 2.0;  # 1.6 um apart, where a level and a riser carry about the same capacitance per um
 
 # Dead ends (um) added to the levels so that every tap carries the same load, fitted by
-# layout/tap_trim.tcl to the tt extraction of the whole block. The channel ends, t8's way up to
-# combiner_load and the combiner's rows of inputs leave the taps up to about 4 fF apart without them.
-set tap_trim {t0p 53.9 t0n 33.3 t1p 31.5 t1n 39.6 t2p 24.2 t2n 46.0 t3p 34.1 t3n 35.7 t4p 47.4 t4n 68.8 t5p 42.5 t5n 74.0 t6p 57.1 t6n 58.1 t7p 49.8 t7n 80.1 t8p 0.0 t8n 17.0}
+# layout/tap_trim.tcl to the tt extraction of the whole block. The channel ends, the t8 crossing and the combiner's rows of inputs
+# leave the taps up to 2.4 fF apart without them.
+set tap_trim {t0p 32.8 t0n 17.2 t1p 19.5 t1n 18.0 t2p 7.6 t2n 24.9 t3p 19.2 t3n 19.8 t4p 35.6 t4n 36.2 t5p 31.8 t5n 38.3 t6p 41.1 t6n 34.1 t7p 32.5 t7n 41.5 t8p 2.6 t8n 0.0}
 set supply_width 2.0
 
 # Row of vias between two metals across a strap, on pads joined into one bar
@@ -1108,7 +1057,7 @@ proc cell_line_combiner {} {
         set right [expr {max($right, [lindex [dict get $placement combiner_box] 2], [lindex [dict get $placement load_box] 2])}]
     }
     set cell_left [expr {$left - 2 * $supply_width}]
-    set cell_right [expr {$right + 4 * $supply_width}]
+    set cell_right [expr {$right + 2 * $supply_width}]
 
     # Tap and reference stubs at the bottom edge, all of one length
     set index 1
@@ -1132,8 +1081,7 @@ proc cell_line_combiner {} {
     # Supply: vcc leaves on the left, gnd on the right
     lassign [dict get $pins vcc] x1 y1 x2 y2
     rect m5 $cell_left $y1 [expr {$x1 + 0.5}] $y2
-    dict set supply vcc [list [expr {$cell_left + $supply_width / 2.0}] [grid [expr {($y1 + $y2) / 2.0}]]]
-    dict set supply vcc_strap [list $x2 $y1 $y2]
+    dict set supply vcc [list [expr {$cell_left + $supply_width / 2.0}] [grid [expr {($y1 + $y2) / 2.0}]] $x2]
     lassign [dict get $pins gnd] x1 y1 x2 y2
     rect m5 [expr {$x2 - 0.5}] $y1 $cell_right $y2
     dict set supply gnd [list [expr {$cell_right - $supply_width / 2.0}] [grid [expr {($y1 + $y2) / 2.0}]]]
@@ -1152,21 +1100,15 @@ proc cell_line_combiner {} {
     }
 }
 
-# Combiner above the tap bus, its tap pins centred on the channel at x, and combiner_load between
-# the bus and the combiner just right of the channel, its input pins near its left edge, so that t8
-# ends as near the channel as the other taps. Both move sideways together in steps of 0.25 um until
-# no two tap risers block each other. Returns both cells' boxes and pins.
+# Combiner above the tap bus, its tap pins centred on the channel at x, and combiner_load upside
+# down beside line_stages with its inputs at the top, under the bus, so that t8 is no longer the
+# longest tap. The combiner moves sideways in steps of 0.25 um until no two tap risers block each
+# other. Returns both cells' boxes and pins.
 proc place_combiner {stages_right stages_top center taps} {
     global bus_pitch supply_width
     set bus_bottom [expr {$stages_top + 1.0}]
     set levels 28;  # eighteen taps, with a shield below, between and above the pairs
-    set load_bottom [grid [expr {$bus_bottom + ($levels + 1) * $bus_pitch + 1.0}]]
-    load combiner_load
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    load line_combiner
-    select clear
-    set combiner_bottom [grid [expr {$load_bottom + $y2 - $y1 + 2.0}]]
+    set combiner_bottom [grid [expr {$bus_bottom + ($levels + 1) * $bus_pitch + 1.0}]]
     box 0 $combiner_bottom 0 $combiner_bottom
     getcell combiner
     identify xcomb
@@ -1174,23 +1116,26 @@ proc place_combiner {stages_right stages_top center taps} {
     select cell xcomb
     delete
 
+    # Load, with room on its left for its vcc riser
+    load combiner_load
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load line_combiner
+    select clear
+    set x [grid [expr {$stages_right + 3 * $supply_width}]]
+    set y [grid [expr {$stages_top - ($y2 - $y1)}]]
+    box $x $y $x $y
+    getcell combiner_load
+    identify xcload8
+    upsidedown
+    lassign [child_pins xcload8 2] load_box load_pins
+
     set sum 0
-    set cluster 0
     foreach net {t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n} {
         if {![dict exists $combiner_pins $net]} {error "no pin $net on the combiner"}
         lassign [dict get $combiner_pins $net] x1 y1 x2 y2
         set sum [expr {$sum + ($x1 + $x2) / 2.0}]
-        set cluster [expr {max($cluster, $x2)}]
     }
-
-    # The load's pins take no part in the search, since t8 blocks no one, so it is read anywhere first
-    box 0 $load_bottom 0 $load_bottom
-    getcell combiner_load
-    identify xcload8
-    lassign [child_pins xcload8] load_box load_pins
-    select cell xcload8
-    delete
-
     set start [grid [expr {$center - $sum / 16.0}]]
     set found ""
     foreach paired {1 0} {
@@ -1210,14 +1155,6 @@ proc place_combiner {stages_right stages_top center taps} {
     getcell combiner
     identify xcomb
     lassign [child_pins xcomb] combiner_box combiner_pins
-
-    # The load then sits just clear of the combiner's pins and of every line riser in the channel
-    set channel_right [tcl::mathfunc::max {*}[lmap {net line} $taps {lindex $line 0}]]
-    set x [grid [expr {max($cluster + $found, $channel_right) + 4.0}]]
-    box $x $load_bottom $x $load_bottom
-    getcell combiner_load
-    identify xcload8
-    lassign [child_pins xcload8] load_box load_pins
     return [dict create bus_bottom $bus_bottom combiner_bottom $combiner_bottom paired $paired \
         combiner_box $combiner_box combiner_pins $combiner_pins load_box $load_box load_pins $load_pins]
 }
@@ -1230,9 +1167,9 @@ proc strap_span {rectangle} {
 }
 
 # Order of the bus levels from the bottom, or nothing if there is none: a tap whose line riser
-# would pass under another tap's pin riser takes the lower level. t8 rises to combiner_load beyond
-# the combiner's pins and the channel, so it takes the lowest levels and blocks no one. Paired, p and
-# n of a tap take neighbouring levels, so that every pair has the same neighbours. The clearance keeps a line
+# would pass under another tap's pin riser takes the lower level. t8 drops to combiner_load
+# beside line_stages, so it takes the lowest levels and blocks no one. Paired, p and n of a tap
+# take neighbouring levels, so that every pair has the same neighbours. The clearance keeps a line
 # riser from running alongside another tap's pin riser too: at 0.7 um (collisions only) t0p and t1n
 # ran 0.8 um apart over 22 um and t0p came out 4 fF heavier than t6p.
 set riser_clearance 1.7
@@ -1288,7 +1225,7 @@ proc level_order {taps target {paired 0}} {
 
 # Centre of every tap pin on the grid, since a label's centre may fall between grid points and a
 # via drawn there comes out too small to be written. Also the pin's width. The shift moves the
-# combiner and its load together.
+# combiner's pins only.
 proc tap_targets {taps combiner_pins load_pins shift} {
     dict for {net line} $taps {
         set load [string match t8* $net]
@@ -1296,7 +1233,7 @@ proc tap_targets {taps combiner_pins load_pins shift} {
         set pin [expr {$load ? [string map {t8 in} $net] : $net}]
         if {![dict exists $source $pin]} {error "no pin $pin on the combiner cells"}
         lassign [dict get $source $pin] x1 y1 x2 y2
-        dict set target $net [list [grid [expr {($x1 + $x2) / 2.0 + $shift}]] [grid [expr {($y1 + $y2) / 2.0}]] [expr {$x2 - $x1}]]
+        dict set target $net [list [grid [expr {($x1 + $x2) / 2.0 + ($load ? 0 : $shift)}]] [grid [expr {($y1 + $y2) / 2.0}]] [expr {$x2 - $x1}]]
     }
     return $target
 }
@@ -1327,11 +1264,11 @@ proc route_combiner {placement taps supply index} {
         set level [expr {$level + $bus_pitch}]
     }
     lappend shield_levels $level
-    if {$level > [lindex $load_box 1] - $bus_pitch - 1.0} {error "tap bus runs into combiner_load"}
+    if {$level > $combiner_bottom - $bus_pitch - 1.0} {error "tap bus runs into the combiner"}
 
     # Wire of each tap: the line riser up to its level, the level, and the pin riser up to the
-    # combiner or to combiner_load below it. t8 has less riser than the rest and makes it up on its
-    # level.
+    # combiner or down to combiner_load. t8 has far less riser than the rest and makes it up on
+    # its level.
     set longest 0
     foreach net $nets {
         lassign [dict get $taps $net] line_x line_top
@@ -1360,7 +1297,7 @@ proc route_combiner {placement taps supply index} {
         rect m5 [expr {$low - 0.2}] [expr {$level - 0.2}] [expr {$high + 0.2}] [expr {$level + 0.2}]
         via_stack $pin_x $level m4 m5
         set half [expr {$pin_width > 0 ? min(0.2, $pin_width / 2.0) : 0.1}]
-        set edge [expr {[string match t8* $net] ? [lindex $load_box 1] : $combiner_bottom}]
+        set edge [expr {$pin_y > $level ? $combiner_bottom : [lindex $load_box 3]}]
         rect m4 [expr {$pin_x - 0.2}] $level [expr {$pin_x + 0.2}] $edge
         rect m4 [expr {$pin_x - $half}] $level [expr {$pin_x + $half}] $pin_y
         if {abs($pin_x - $line_x) < 0.7} {rect m4 $line_x [expr {$level - 0.2}] $pin_x [expr {$level + 0.2}]}
@@ -1383,8 +1320,8 @@ proc route_combiner {placement taps supply index} {
     }
 
     # Supply risers: vcc on the left and gnd on the right up to the combiner, gnd across to
-    # combiner_load on the way, and a vcc riser beside the gnd one from the vcc strap under the line
-    # to combiner_load.
+    # combiner_load on the way, and a vcc riser between line_stages and combiner_load from the
+    # vcc strap under the line.
     set half [expr {$supply_width / 2.0}]
     foreach pins [list $combiner_pins $load_pins] {
         foreach net {vcc gnd} {if {![dict exists $pins $net]} {error "no supply pins on the combiner cells"}}
@@ -1405,17 +1342,15 @@ proc route_combiner {placement taps supply index} {
             via_row $x [grid [expr {($y1 + $y2) / 2.0}]] m4 m5 $supply_width
         }
     }
-    lassign [dict get $supply gnd] ground_x
-    set x [expr {$ground_x - 2 * $supply_width}]
-    lassign [dict get $supply vcc_strap] strap_right y1 y2
-    set y [grid [expr {($y1 + $y2) / 2.0}]]
-    rect m5 [expr {$strap_right - 0.5}] $y1 [expr {$x + $half}] $y2
+    lassign [dict get $supply vcc] x y strap_right
+    set x [expr {[lindex $load_box 0] - 1.5 * $supply_width}]
     lassign [strap_span [dict get $load_pins vcc]] x1 y1 x2 y2
     set load_y [grid [expr {($y1 + $y2) / 2.0}]]
+    rect m5 [expr {$strap_right - 0.5}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect m4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$load_y + $half}]
     via_row $x $y m4 m5 $supply_width
     via_row $x $load_y m4 m5 $supply_width
-    rect m5 [expr {$x2 - 0.5}] $y1 [expr {$x + $half}] $y2
+    rect m5 [expr {$x - $half}] $y1 [expr {$x1 + 0.5}] $y2
     return $index
 }
 
@@ -1443,14 +1378,9 @@ proc leaf_bounds {cell} {
 }
 
 proc reset_routing {} {
-    global column_use row_use net_columns net_trunk routing_net strap_rows
-    global leaf_box leaf_port leaf_row leaf_cell leaf_offset leaf_shift leaf_orient
+    global column_use row_use leaf_box leaf_port leaf_row leaf_cell leaf_offset leaf_shift leaf_orient
     set column_use {}
     set row_use {}
-    set net_columns {}
-    set net_trunk {}
-    set routing_net ""
-    set strap_rows {}
     array unset leaf_box
     array unset leaf_port
     array unset leaf_row
@@ -1474,40 +1404,8 @@ proc span_free {table index low high} {
 }
 
 proc take_column {index low high} {
-    global column_use net_columns routing_net
-    set span [list [expr {min($low, $high)}] [expr {max($low, $high)}]]
-    dict lappend column_use $index $span
-    if {$routing_net ne ""} {
-        dict lappend net_columns $index [list {*}$span $routing_net]
-    }
-}
-
-# The other side of a differential net, or nothing
-proc partner {net} {
-    if {![regexp {^(.+)([pn])$} $net -> stem side]} {return ""}
-    return $stem[expr {$side eq "p" ? "n" : "p"}]
-}
-
-# A column alongside couples about 0.1 fF/um at the next column and still 0.02 fF/um three columns
-# away, and Magic counts it out to 8 um. A fast net's column keeps the next columns free of other
-# nets' columns (others 1) and its partner's apart columns away, as far as the ends leave room.
-# Static nets may run beside each other.
-proc crowded {index low high others apart} {
-    global net_columns routing_net static_nets
-    if {$routing_net eq ""} {return 0}
-    set fast [expr {$routing_net ni $static_nets}]
-    set other [partner $routing_net]
-    for {set offset -$apart} {$offset <= $apart} {incr offset} {
-        set near [expr {$index + $offset}]
-        if {$offset == 0 || ![dict exists $net_columns $near]} continue
-        foreach column [dict get $net_columns $near] {
-            lassign $column used_low used_high net
-            if {$net eq $routing_net} continue
-            if {$net ne $other && (abs($offset) > $others || !($fast || $net ni $static_nets))} continue
-            if {$low < $used_high + 0.8 && $used_low < $high + 0.8} {return 1}
-        }
-    }
-    return 0
+    global column_use
+    dict lappend column_use $index [list [expr {min($low, $high)}] [expr {max($low, $high)}]]
 }
 
 proc take_row {index low high} {
@@ -1603,20 +1501,16 @@ proc pick_column {low_x high_x low_y high_y prefer} {
     set first [column_index $low_x]
     set last [column_index $high_x]
     if {[column_x $last] > $high_x} {incr last -1}
-    foreach {others apart} {1 10 1 6 1 3 0 3 0 0} {
-        set best ""
-        for {set index $first} {$index <= $last} {incr index} {
-            if {![span_free $column_use $index $low_y $high_y]} continue
-            if {[crowded $index $low_y $high_y $others $apart]} continue
-            set distance [expr {abs([column_x $index] - $prefer)}]
-            if {$best eq "" || $distance < $best_distance} {
-                set best $index
-                set best_distance $distance
-            }
+    set best ""
+    for {set index $first} {$index <= $last} {incr index} {
+        if {![span_free $column_use $index $low_y $high_y]} continue
+        set distance [expr {abs([column_x $index] - $prefer)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $index
+            set best_distance $distance
         }
-        if {$best ne ""} {return $best}
     }
-    return ""
+    return $best
 }
 
 proc end_via {layer x y} {
@@ -1635,7 +1529,7 @@ proc draw_row {y low high} {
 
 # Join ends on one column or a trunk. A trunk comes back as an m5 end, so that row trunks can be joined.
 proc route_ends {net ends {trunk 0}} {
-    global column_use row_use net_columns net_trunk static_nets trunk_trim
+    global column_use row_use static_nets trunk_stretch trunk_limit
     if {[llength $ends] < 2} {return [lindex $ends 0]}
     set low_x -1e9
     set high_x 1e9
@@ -1652,8 +1546,8 @@ proc route_ends {net ends {trunk 0}} {
     set bottom [tcl::mathfunc::min {*}$ys]
     set top [tcl::mathfunc::max {*}$ys]
 
-    # One column, unless the net takes a trim on its trunk
-    if {!$trunk && $low_x <= $high_x && ![dict exists $trunk_trim $net]} {
+    # One column
+    if {!$trunk && $low_x <= $high_x} {
         set index [pick_column $low_x $high_x $bottom $top [expr {max($low_x, min($high_x, $centre))}]]
         if {$index ne ""} {
             set x [column_x $index]
@@ -1671,9 +1565,7 @@ proc route_ends {net ends {trunk 0}} {
         set row [expr {$start + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
         set y [row_y $row]
         if {$y < 1.0} continue
-        if {[near_partner_trunk $net $row $ends] || [near_strap $net $y]} continue
         set saved $column_use
-        set saved_nets $net_columns
         set columns {}
         set failed 0
         foreach end $ends {
@@ -1688,12 +1580,20 @@ proc route_ends {net ends {trunk 0}} {
             take_column $index $end_y $y
             lappend columns [list $index [column_x $index] $end]
         }
-        if {$failed} {set column_use $saved; set net_columns $saved_nets; continue}
+        if {$failed} {set column_use $saved; continue}
         set xs {}
         foreach column $columns {lappend xs [lindex $column 1]}
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
-        if {![span_free $row_use $row $left $right]} {set column_use $saved; set net_columns $saved_nets; continue}
+        if {[dict exists $trunk_stretch $net]} {
+            set stretch [dict get $trunk_stretch $net]
+            if {$left + $stretch <= $trunk_limit} {
+                set right [expr {max($right, $left + $stretch)}]
+            } else {
+                set left [expr {min($left, $right - $stretch)}]
+            }
+        }
+        if {![span_free $row_use $row $left $right]} {set column_use $saved; continue}
         # Free rows either side keep fast trunks from coupling along their length, four for a long one
         if {$net in $static_nets} {
             set margin 1
@@ -1702,7 +1602,6 @@ proc route_ends {net ends {trunk 0}} {
         }
         for {set near -$margin} {$near <= $margin} {incr near} {take_row [expr {$row + $near}] $left $right}
         draw_row $y [expr {$left - 0.2}] [expr {$right + 0.2}]
-        dict set net_trunk $net [list $row $left $right]
         foreach column $columns {
             lassign $column index x end
             lassign $end layer low high end_y
@@ -1714,79 +1613,6 @@ proc route_ends {net ends {trunk 0}} {
         return [list m5 $left $right $y]
     }
     error "no route for $net"
-}
-
-# Dead end on a net's trunk, along its own row, p to the right and n to the left so that the two do not
-# run side by side, and the other way where the row is taken. The row is free only where no trunk runs
-# beside it, which keeps its neighbours a row away.
-proc extend_trunk {net length limit_low limit_high} {
-    global row_use net_trunk
-    if {![dict exists $net_trunk $net]} {error "no trunk on $net to trim"}
-    lassign [dict get $net_trunk $net] row left right
-    set room_left [expr {$left - $limit_low}]
-    set room_right [expr {$limit_high - $right}]
-    if {[dict exists $row_use $row]} {
-        foreach span [dict get $row_use $row] {
-            lassign $span low high
-            if {$low > $right} {set room_right [expr {min($room_right, $low - $right - 0.85)}]}
-            if {$high < $left} {set room_left [expr {min($room_left, $left - $high - 0.85)}]}
-        }
-    }
-    if {[string index $net end] eq "p"} {
-        set to_right [expr {max(0.0, min($length, $room_right))}]
-        set to_left [expr {max(0.0, min($length - $to_right, $room_left))}]
-    } else {
-        set to_left [expr {max(0.0, min($length, $room_left))}]
-        set to_right [expr {max(0.0, min($length - $to_left, $room_right))}]
-    }
-    set rest [expr {$length - $to_right - $to_left}]
-    set y [row_y $row]
-    if {$to_right > 0} {
-        draw_row $y $right [expr {$right + $to_right + 0.2}]
-        foreach near {-1 0 1} {take_row [expr {$row + $near}] $right [expr {$right + $to_right}]}
-    }
-    if {$to_left > 0} {
-        draw_row $y [expr {$left - $to_left - 0.2}] $left
-        foreach near {-1 0 1} {take_row [expr {$row + $near}] [expr {$left - $to_left}] $left}
-    }
-    set left [expr {$left - $to_left}]
-    set right [expr {$right + $to_right}]
-    dict set net_trunk $net [list $row $left $right]
-
-    # What the row cannot take hangs from it on a column, up or down
-    if {$rest < 0.05} return
-    foreach end [list [expr {$y + $rest}] [expr {$y - $rest}]] {
-        set column [pick_column $left $right $y $end [expr {($left + $right) / 2.0}]]
-        if {$column eq ""} continue
-        set x [column_x $column]
-        take_column $column $y $end
-        draw_column $x [expr {min($y, $end)}] [expr {max($y, $end)}]
-        via_stack $x $y m4 m5
-        return
-    }
-    error "no room to trim $net by $length um"
-}
-
-# A trunk keeps ten rows (8 um) from its partner's where the two could run side by side. With six rows
-# the pulse nets read 2.7 to 4.3 fF from p to n, with ten 2.7 to 3.2 fF.
-proc near_partner_trunk {net row ends} {
-    global net_trunk
-    set other [partner $net]
-    if {$other eq "" || ![dict exists $net_trunk $other]} {return 0}
-    lassign [dict get $net_trunk $other] other_row left right
-    if {abs($row - $other_row) > 9} {return 0}
-    set low [tcl::mathfunc::min {*}[lmap end $ends {lindex $end 1}]]
-    set high [tcl::mathfunc::max {*}[lmap end $ends {lindex $end 2}]]
-    return [expr {$low < $right && $left < $high}]
-}
-
-# A fast trunk keeps two free rows from a supply strap, since one on the next free row took up to
-# 2.6 fF from it
-proc near_strap {net y} {
-    global strap_rows static_nets
-    if {$net in $static_nets} {return 0}
-    foreach strap $strap_rows {if {abs($y - $strap) < 2.5} {return 1}}
-    return 0
 }
 
 # Ends in one leaf row meet on a trunk first, then the row trunks are joined.
@@ -1842,8 +1668,8 @@ proc route_supply {net end straps} {
 
 # Instances are {name cell x y row {port net ...}}. Pins are {net name port} in left to right
 # order, bottom (metal4 stubs down to y = 0) or top (stubs up to the cell's top edge).
-proc assemble {instances bottom_pins top_pins supply_rows right {taps {}} {bus {}}} {
-    global static_nets routing_net trunk_trim strap_rows
+proc assemble {instances bottom_pins top_pins supply_rows right {taps {}} {bus {}} {dead_ends {}}} {
+    global static_nets
     reset_routing
     foreach instance $instances {
         lassign $instance name cell x y row connections orient
@@ -1858,7 +1684,6 @@ proc assemble {instances bottom_pins top_pins supply_rows right {taps {}} {bus {
             rect m5 0 [expr {$strap_y - 0.6}] $right [expr {$strap_y + 0.6}]
             block_rows [expr {$strap_y - 0.6}] [expr {$strap_y + 0.6}] 0 $right
             lappend ${net}_straps $strap_y
-            lappend strap_rows $strap_y
         }
     }
     foreach net {vcc gnd} x [list 0.5 [expr {$right - 0.5}]] {
@@ -1920,15 +1745,17 @@ proc assemble {instances bottom_pins top_pins supply_rows right {taps {}} {bus {
         if {$net in {vcc gnd} || [dict exists $pin_ends $net]} continue
         set named {}
         foreach {name port} [dict get $nets $net] {lappend named $name [leaf_end $name $port]}
-        set routing_net $net
         if {[llength $named] > 2} {route_net $net $named}
-        set routing_net ""
     }
-    # Trims on the trunks
-    foreach {net length} $trunk_trim {
-        set routing_net $net
-        if {$length > 0} {extend_trunk $net $length 1.0 [expr {$right - 2.0}]}
-        set routing_net ""
+    # Dead ends that match a net to one that crosses a leaf row more
+    foreach dead_end $dead_ends {
+        lassign $dead_end name port length
+        lassign [leaf_end $name $port] layer low high y
+        set column [pick_column $low $high [expr {$y + $length}] $y [expr {($low + $high) / 2.0}]]
+        if {$column eq ""} {error "no room for the dead end on $name $port"}
+        take_column $column [expr {$y + $length}] $y
+        draw_column [column_x $column] [expr {$y + $length}] $y
+        end_via m3 [column_x $column] $y
     }
 
     foreach net {vcc gnd} {
@@ -2041,22 +1868,12 @@ proc route_taps {pins ground_x bottom low_limit high_limit centre {length 0}} {
 
 set static_nets {vb g4 g4c g2 g1 g2only sel4 sel4b sel2 sel2b only2 only2b}
 
-# Dead ends (um) on the combiner's trunks so that every net of one kind carries the same load, fitted by
-# layout/net_trim.tcl to the tt extraction of the whole block
-set combiner_trim {
-    b0n 17.4 b0p 53.2 b1n 19.3 b1p 20.2 b2n 3.0 b2p 11.7 b3n 11.4 b3p 14.0 b4n 56.4 b4p 103.8 b5n 10.4 b5p 26.5 b6n 5.2 b6p 0.0 b7n 10.0 b7p 26.6
-    a0n 54.6 a0p 75.7 a1n 53.5 a1p 24.5 a2n 16.3 a2p 39.9 a3n 0.0 a3p 29.5 c0n 22.8 c0p 39.3 c1n 61.3 c1p 66.9 c2n 30.8 c2p 34.6 c3n 33.1 c3p 4.9
-    a0ln 68.8 a0lp 95.7 a1ln 51.2 a1lp 87.1 a2ln 12.6 a2lp 26.3 a3ln 0.0 a3lp 12.2 c0ln 15.2 c0lp 31.2 c1ln 49.4 c1lp 56.4 c2ln 73.4 c2lp 62.7 c3ln 68.9 c3lp 80.9
-    p0n 2.6 p0p 18.2 p1n 3.7 p1p 11.1 p2n 0.0 p2p 56.7 p3n 7.0 p3p 7.3
-    p0ln 22.6 p0lp 94.6 p1ln 39.0 p1lp 15.0 p2ln 22.6 p2lp 0.0 p3ln 63.0 p3lp 76.2
-    q01n 0.0 q01p 13.6 q23n 43.0 q23p 37.1
-    q01ln 50.9 q01lp 34.0 q23ln 0.0 q23lp 31.5
-}
-set trunk_trim {}
+# Shortest trunk of a net, for nets that must carry as much wire as the rest of their set
+set trunk_stretch {}
+set trunk_limit 1e9
 
 array set port_order {
     combiner_bias {vb vcc gnd}
-    combiner_bias_flat {vb vcc gnd}
     combiner_decode {m0 m1 sel4 sel4b sel2 sel2b only2 only2b vcc gnd}
     combiner_gate {sel selb vb gate gnd}
     combiner_input {inp inn outp outn vb vcc gnd}
@@ -2064,8 +1881,8 @@ array set port_order {
     combiner_mux_pairs {xp xn yp yn outp outn tailx taily hold vcc gnd}
     combiner_mux_tails {tailx taily hold gx gy gc gnd}
     combiner_follower {inp inn outp outn vb vcc gnd}
+    combiner_follower_wide {inp inn outp outn vb vcc gnd}
     combiner_and {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
-    combiner_and_pulse {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
     combiner_and_out {xp xn xlp xln yp yn ylp yln outp outn vb vcc gnd}
 }
 
@@ -2106,10 +1923,11 @@ proc combiner_leaf {name x y row} {
         return [leaf_instance $name combiner_mux_tails $x $y $row [list {*}$tails {*}$select gnd]]
     }
     if {[regexp {^xshift(.*)$} $name -> net]} {
-        return [leaf_instance $name combiner_follower $x $y $row [list ${net}p ${net}n ${net}lp ${net}ln vb vcc gnd]]
+        set cell [expr {[string match {[pq]*} $net] ? "combiner_follower_wide" : "combiner_follower"}]
+        return [leaf_instance $name $cell $x $y $row [list ${net}p ${net}n ${net}lp ${net}ln vb vcc gnd]]
     }
     if {[regexp {^xpulse(\d)$} $name -> k]} {
-        return [leaf_instance $name combiner_and_pulse $x $y $row \
+        return [leaf_instance $name combiner_and $x $y $row \
             [list a${k}p a${k}n a${k}lp a${k}ln c${k}n c${k}p c${k}ln c${k}lp p${k}p p${k}n vb vcc gnd]]
     }
     switch $name {
@@ -2132,17 +1950,15 @@ proc combiner_leaf {name x y row} {
 # column at each end. Each mux is drawn as its pairs and its tails, half a mux wide, and sits in the
 # column of its x input: the lower tap's mux in the first row of pairs, the upper tap's in the second.
 # The upper inputs and their muxes are mirrored, since their y links run the other way round the ring.
-# The eight mux followers share one row at a pitch of their own, near the columns that they follow,
-# and each pulse gate spans the two columns of its muxes. The gates of the upper muxes (pulse 2 and 3)
-# are mirrored too, so that their a and c inputs face the columns that drive them. The pulse
-# followers sit beside the OR gate that they drive, and xor01 is mirrored so that p0 and p1 reach its
-# shifted inputs from their own side.
+# A column's two followers sit above it, and each pulse gate spans the two columns of its muxes. The
+# gates of the upper muxes (pulse 2 and 3) are mirrored too, so that their a and c inputs face the
+# columns that drive them. The pulse followers sit beside the OR gate that they drive, and xor01 is
+# mirrored so that p0 and p1 reach its shifted inputs from their own side.
 set pin_centre 136.2
 proc cell_combiner {} {
-    global level_pitch pin_centre combiner_trim trunk_trim
+    global level_pitch pin_centre trunk_stretch trunk_limit
     start_cell combiner
-    set right 283.0
-    set follower_x [lmap k {0 1 2 3 4 5 6 7} {expr {3.2 + 34.6 * $k}}]
+    set right 266.0
     set gap 1.0
     set columns {3.2 68.0 132.8 197.6}
     lassign $columns c0 c1 c2 c3
@@ -2155,7 +1971,8 @@ proc cell_combiner {} {
         [lmap name $upper_mux column $columns {list ${name}_tails [expr {$column + 4.0}] sideways}] \
         [lmap name $lower_mux column $columns {list ${name}_pairs $column}] \
         [lmap name $upper_mux column $columns {list ${name}_pairs $column sideways}] \
-        [lmap name {xshifta0 xshiftc3 xshiftc0 xshifta3 xshifta1 xshiftc2 xshiftc1 xshifta2} x $follower_x {list $name $x}] \
+        [list [list xshifta0 $c0] [list xshiftc3 [expr {$c0 + 31.0}]] [list xshiftc0 $c1] [list xshifta3 [expr {$c1 + 31.0}]] \
+              [list xshifta1 $c2] [list xshiftc2 [expr {$c2 + 31.0}]] [list xshiftc1 $c3] [list xshifta2 [expr {$c3 + 31.0}]]] \
         [list [list xpulse0 3.2] [list xpulse1 155.0]] \
         [list [list xpulse3 3.2 sideways] [list xpulse2 155.0 sideways]] \
         [list [list xshiftp0 38.0] [list xor01 73.7 sideways] [list xshiftp1 173.2] [list xshiftq01 208.4]] \
@@ -2195,58 +2012,75 @@ proc cell_combiner {} {
         lappend taps [list t${tap}p xin$tap inp] [list t${tap}n xin$tap inn]
     }
 
-    set trunk_trim $combiner_trim
+    # b0 and b4 close the ring within a column, so their trunks run as far as a link to the next column
+    set trunk_limit [expr {$right - 2.0}]
+    set trunk_stretch [dict create b0p 40.0 b0n 40.0 b4p 50.0 b4n 50.0]
+
+    # q01 crosses the row of xor23 on its way up, so q23 gets a dead end down about one row
     assemble $instances {{m0 xdecode m0} {m1 xdecode m1}} {{outp xorout outn} {outn xorout outp}} $supply $right \
-        $taps [list $band 2.0 [expr {$right - 2.0}] $pin_centre]
-    set trunk_trim {}
+        $taps [list $band 2.0 [expr {$right - 2.0}] $pin_centre] \
+        [lmap port {outp outn} {list xor23 $port -30.0}]
+    set trunk_stretch {}
 }
 
-# The t8 load: one input and one mux with both pairs on it, side by side, and its own bias laid flat
-# above them, so that the cell stays low under the combiner. Its tap runs as far inside the cell as
-# the combiner's taps, on a band of its own.
+# The t8 load: one input and one mux with both pairs on it, and its own bias. Its tap runs as far
+# inside the cell as the combiner's taps, on a band of its own.
 proc cell_combiner_load {} {
     global level_pitch tap_length
     start_cell combiner_load
     set band 1.0
     set input_bottom [expr {$band + 3 * $level_pitch + 2.5}]
-    lassign [lindex [leaf_bounds combiner_input] 0] - - input_width
-    set mux_x [expr {3.0 + $input_width + 1.0}]
-    lassign [lindex [leaf_bounds combiner_mux] 0] - - mux_width
-    set row_height [expr {max([leaf_height combiner_input], [leaf_height combiner_mux])}]
-    set bias_bottom [expr {$input_bottom + $row_height + 1.0}]
+    set input_height [leaf_height combiner_input]
+    set mux_bottom [expr {$input_bottom + $input_height + 1.0}]
+    set mux_height [leaf_height combiner_mux]
     set instances [list \
         [leaf_instance xin combiner_input 3 $input_bottom 0 {inp inn bp bn vb vcc gnd}] \
-        [leaf_instance xmux combiner_mux $mux_x $input_bottom 0 {bp bn bp bn outp outn vb gnd gnd vcc gnd}] \
-        [leaf_instance xbias combiner_bias_flat 3 $bias_bottom 1 {vb vcc gnd}]]
-    set supply [list [expr {$input_bottom + $row_height - 2.0}] [expr {$input_bottom + 1.5}] \
-        [expr {$bias_bottom + [leaf_height combiner_bias_flat] - 2.0}] [expr {$bias_bottom + 1.5}]]
-    set right [expr {max($mux_x + $mux_width + 3.0, $tap_length - $input_bottom + 8.0)}]
+        [leaf_instance xmux combiner_mux 3 $mux_bottom 1 {bp bn bp bn outp outn vb gnd gnd vcc gnd}] \
+        [leaf_instance xbias combiner_bias 108 $input_bottom 0 {vb vcc gnd}]]
+    set supply [list [expr {$input_bottom + $input_height - 2.0}] [expr {$input_bottom + 1.5}] \
+        [expr {$mux_bottom + $mux_height - 2.0}] [expr {$mux_bottom + 1.5}]]
+    set right [expr {max(123.0, $tap_length - $input_bottom + 8.0)}]
     assemble $instances {} {} $supply $right {{inp xin inp} {inn xin inn}} \
-        [list $band 2.0 [expr {$right - 2.0}] 8.0 $tap_length]
+        [list $band 2.0 [expr {$right - 2.0}] 40.0 $tap_length]
 }
 
 proc build {} {
-    global kit out
+    global kit out env
 
-    # KIT BIPOLAR CELL
+    # KIT BIPOLAR CELLS
     gds readonly true
     gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+    # The Nx = 2 tail comes from KLayout's PCell, written to a GDS under build/.
+    set script $out/npn13G2_nx2.py
+    set handle [open $script w]
+    puts $handle {import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("npn13G2_nx2")
+device = layout.create_cell("npn13G2", "SG13_dev", {"Nx": "2"})
+top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write(output)}
+    close $handle
+    set env(KLAYOUT_PATH) $kit/libs.tech/klayout
+    exec klayout -zz -rd output=$out/npn13G2_nx2.gds -r $script
+    gds read $out/npn13G2_nx2.gds
     gds readonly false
 
     # BUILD
     cell_stage
     cell_combiner_input
-    cell_combiner_follower combiner_follower 4
+    cell_combiner_follower combiner_follower 2
+    cell_combiner_follower combiner_follower_wide 4
     cell_combiner_mux
     cell_combiner_mux_pairs
     cell_combiner_mux_tails
     cell_combiner_cell combiner_cell 4
     cell_combiner_and combiner_and 8 600
-    cell_combiner_and combiner_and_pulse 8 400
     cell_combiner_and combiner_and_out 12 400
     cell_combiner_gate
     cell_combiner_bias
-    cell_combiner_bias_flat
     cell_combiner_decode
 
     # TOP CELL

@@ -3,7 +3,7 @@
 # shortfall of total capacitance plus p-n capacitance against the heaviest tap, over the capacitance of a
 # bus level per um, and the lightest trim is taken back to zero.
 #
-#   tclsh layout/tap_trim.tcl build/extracted/line_combiner.spice "CURRENT TAP_TRIM" 0.1
+#   tclsh layout/tap_trim.tcl build/extracted/line_combiner.spice "CURRENT TAP_TRIM" 0.07
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh layout/tap_trim.tcl NETLIST TRIMS FF_PER_UM"
@@ -12,8 +12,25 @@ if {[llength $argv] != 3} {
 lassign $argv path old slope
 
 # TAP LOADS
-source [file join [file dirname [info script]] pair_loads.tcl]
-lassign [pair_loads $path {^(t\d)[pn]$} tap_trim] total between
+set file [open $path]
+set total [dict create]
+set between [dict create]
+foreach line [split [read $file] \n] {
+    if {[string index $line 0] ne "C"} continue
+    lassign $line name first second value
+    if {![string is double -strict $value]} {
+        error "tap_trim: unreadable capacitor $line"
+    }
+    foreach net [list $first $second] {
+        set sum [expr {[dict exists $total $net] ? [dict get $total $net] : 0.0}]
+        dict set total $net [expr {$sum + $value * 1e15}]
+    }
+    if {[regexp {^(t\d)[pn]$} $first -> tap] && $second in [list ${tap}p ${tap}n]} {
+        set sum [expr {[dict exists $between $tap] ? [dict get $between $tap] : 0.0}]
+        dict set between $tap [expr {$sum + $value * 1e15}]
+    }
+}
+close $file
 set taps {}
 for {set index 0} {$index <= 8} {incr index} {
     foreach side {p n} {

@@ -8,20 +8,19 @@ module line(
     // temp            in   die temperature, 1 V a degree C
     // ibp             in   sinks the pump bias x I_band, as the transistor line does
     // t0p/n..t8p/n    out  taps, high at vcc, swing low, tap k at phase - k/8 of the line delay
-    // vmid vsearch    out  window centre and search point of linebias
-    // vwlo vwhi       out  comparator thresholds of linebias
+    // vmid vwlo vwhi  out  window centre and comparator thresholds of linebias
     // vcc gnd         in   tap high level and reference
     phase, vctrl, band0, band1, band2, temp, ibp,
     t0p, t0n, t1p, t1n, t2p, t2n, t3p, t3n, t4p, t4n, t5p, t5n, t6p, t6n, t7p, t7n, t8p, t8n,
-    vmid, vsearch, vwlo, vwhi, vcc, gnd);
+    vmid, vwlo, vwhi, vcc, gnd);
 
     input phase, vctrl, band0, band1, band2, temp, vcc, gnd;
     inout ibp;
     output t0p, t0n, t1p, t1n, t2p, t2n, t3p, t3n, t4p, t4n, t5p, t5n, t6p, t6n, t7p, t7n, t8p, t8n;
-    output vmid, vsearch, vwlo, vwhi;
+    output vmid, vwlo, vwhi;
     electrical phase, vctrl, band0, band1, band2, temp, ibp, vcc, gnd;
     electrical t0p, t0n, t1p, t1n, t2p, t2n, t3p, t3n, t4p, t4n, t5p, t5n, t6p, t6n, t7p, t7n, t8p, t8n;
-    electrical vmid, vsearch, vwlo, vwhi;
+    electrical vmid, vwlo, vwhi;
     electrical lagged, rate, flown;
 
     // CONTROL AND TAPS
@@ -46,9 +45,6 @@ module line(
     parameter real vmid_cold = 0.6;
     parameter real vmid_room = 0.6;
     parameter real vmid_hot = 0.6;
-    parameter real vsearch_cold = 0.532;              // vmid - 0.35 V_lin, half way to vwlo
-    parameter real vsearch_room = 0.5125;
-    parameter real vsearch_hot = 0.484;
     parameter real vwlo_cold = 0.464;                 // vmid - 0.7 V_lin, V_lin PTAT
     parameter real vwlo_room = 0.425;
     parameter real vwlo_hot = 0.368;
@@ -515,11 +511,9 @@ module line(
         // FLIGHT
         // An edge crosses the stages one by one and meets each stage's control as it passes, so with flight
         // set the delay follows the lagged vctrl through a further lag of that share of the delay. The pump
-        // bias takes vctrl without it, as linebias does. The lag's time constant divides the resistive part,
-        // so that the charge stays V(flown) itself: with the delay on the ddt term, Gear's step control stalled
-        // near 1e-17 s at the first tap crossing of a run started from .ic off the lock point.
+        // bias takes vctrl without it, as linebias does.
         if (flight > 0.0)
-            I(flown, gnd) <+ (V(flown, gnd) - V(lagged, gnd)) / (flight * delay) + ddt(V(flown, gnd));
+            I(flown, gnd) <+ V(flown, gnd) - V(lagged, gnd) + flight * delay * ddt(V(flown, gnd));
         else
             I(flown, gnd) <+ V(flown, gnd);
 
@@ -529,7 +523,6 @@ module line(
 
         // WINDOW
         V(vmid, gnd) <+ blend(cold, room, hot, vmid_cold, vmid_room, vmid_hot);
-        V(vsearch, gnd) <+ blend(cold, room, hot, vsearch_cold, vsearch_room, vsearch_hot);
         V(vwlo, gnd) <+ blend(cold, room, hot, vwlo_cold, vwlo_room, vwlo_hot);
         V(vwhi, gnd) <+ blend(cold, room, hot, vwhi_cold, vwhi_room, vwhi_hot);
     end

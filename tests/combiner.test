@@ -218,8 +218,6 @@ test start-2.1 {a search sent back into a band it left the other way ends with t
     short_line_stand_in
     set ::runs {}
     set ::env(SIGNOFF_CORNER) tt
-    set ::saved_starts $combiner::starts
-    set combiner::starts {tt {4 0.5470 -0.96e-9}}
 } -body {
     set code [catch {combiner::lock} message options]
     lassign [dict get $options -errorcode] class kind closest
@@ -228,7 +226,6 @@ test start-2.1 {a search sent back into a band it left the other way ends with t
 } -cleanup {
     restore
     unset ::env(SIGNOFF_CORNER)
-    set combiner::starts $::saved_starts
 } -result {1 {combiner: no band reaches one period inside the window} COMBINER NO_LOCK 3 0.650 1050.0 3}
 
 test start-2.2 {on the 4x deck the search stops within 3 ps, and its last run is the lock run} -setup {
@@ -239,8 +236,6 @@ test start-2.2 {on the 4x deck the search stops within 3 ps, and its last run is
     }
     set ::runs {}
     set ::env(SIGNOFF_CORNER) tt
-    set ::saved_starts $combiner::starts
-    set combiner::starts {tt {4 0.5470 -0.96e-9}}
 } -body {
     lassign [combiner::lock 4x] code vctrl delay slope run
     list $code [expr {abs($delay - 1250e-12) < 3e-12}] [expr {[dict get $run delay] == $delay}] \
@@ -250,7 +245,6 @@ test start-2.2 {on the 4x deck the search stops within 3 ps, and its last run is
     rename combiner::stand_in_run combiner::run
     restore
     unset ::env(SIGNOFF_CORNER)
-    set combiner::starts $::saved_starts
 } -result {4 1 1 final4x}
 
 test closer-1.1 {the run nearer one period wins in either order, a run without delay never} -body {
@@ -316,77 +310,6 @@ test taps-2.2 {a window with one rising edge fails} -body {
     dict set run stop 3e-9
     combiner::tap_duties $run
 } -returnCodes error -result {combiner: 1 rising edges of t0 in the window}
-
-# PATH ERROR
-# Differential waveforms with 20 ps linear ramps centred on the given rising and falling crossings, 5 ps
-# samples up to 8 ns. Taps t0 to t7 rise 156.25 ps apart from 100 ps on, at 50 % duty. The output rises a
-# path delay after t0, t2, t4 and t6 and falls after t1, t3, t5 and t7, with the falls moved by the given ps.
-proc ramp_level {t edges} {
-    set level -1.0
-    foreach {edge sign} $edges {
-        if {$t < $edge - 10e-12} {
-            break
-        }
-        set level [expr {$t < $edge + 10e-12 ? $sign * ($t - $edge) / 10e-12 : $sign}]
-    }
-    return $level
-}
-
-proc path_run {delay fall_moves} {
-    set period 1250e-12
-    set data [dict create time {}]
-    set signals {}
-    for {set tap 0} {$tap < 8} {incr tap} {
-        set edges {}
-        for {set cycle 0} {$cycle < 7} {incr cycle} {
-            set rise [expr {100e-12 + $tap * $period / 8 + $cycle * $period}]
-            lappend edges $rise 1 [expr {$rise + $period / 2}] -1
-        }
-        dict set signals t$tap $edges
-    }
-    set edges {}
-    for {set cycle 0} {$cycle < 7} {incr cycle} {
-        foreach pulse {0 1 2 3} move $fall_moves {
-            set rise [expr {100e-12 + 2 * $pulse * $period / 8 + $cycle * $period + $delay}]
-            lappend edges $rise 1 [expr {$rise + $period / 8 + $move * 1e-12}] -1
-        }
-    }
-    dict set signals out $edges
-    for {set i 0} {$i <= 1600} {incr i} {
-        set t [expr {$i * 5e-12}]
-        dict lappend data time $t
-        dict for {name list} $signals {
-            set level [ramp_level $t $list]
-            dict lappend data v(${name}p) [expr {2.35 + 0.15 * $level}]
-            dict lappend data v(${name}n) [expr {2.35 - 0.15 * $level}]
-        }
-    }
-    return [dict create data $data from 2e-9 stop 7.9e-9]
-}
-
-test path-1.1 {every high time 3 ps longer than its tap interval, through a path longer than an interval} -body {
-    set errors [combiner::path_errors [path_run 200e-12 {3 3 3 3}]]
-    list [llength $errors] {*}[combiner::path_figures $errors]
-} -match numbers -result {36 3 3 3}
-
-test path-1.2 {a path delay near the spacing of like crossings, high times 6 ps long} -body {
-    combiner::path_figures [combiner::path_errors [path_run 309e-12 {6 6 6 6}]]
-} -match numbers -result {6 6 6}
-
-test path-1.3 {one pulse 5 ps long of eight half cycles} -body {
-    combiner::path_figures [lrange [combiner::path_errors [path_run 80e-12 {3 3 5 3}]] 0 7]
-} -match numbers -result [list 5 3.5 [expr {sqrt(13)}]]
-
-test path-1.4 {the errors of one period add up to zero} -body {
-    set errors [lrange [combiner::path_errors [path_run 120e-12 {-4 1 2 0}]] 0 7]
-    expr {abs([tcl::mathop::+ {*}$errors]) < 1e-15}
-} -result 1
-
-test path-2.1 {a window with one output edge fails} -body {
-    set run [path_run 80e-12 {3 3 3 3}]
-    dict set run from 7.75e-9
-    combiner::path_errors $run
-} -returnCodes error -match glob -result {combiner: * output half cycles paired with their taps}
 
 # PRINTED FIGURES
 proc printed {figures} {

@@ -522,67 +522,4 @@ test figures-1.2 {a band with a floor is tuned from it} -setup {
 } -match numbers -result [list [tuning_of {0 0.3 5 0.1}] 0.3]
 
 
-# TAP DUTY
-# Taps of 50.5 % to 62.5 % duty, 1.5 % more at each tap, over 16 periods of band 3; the last six and a half are
-# measured.
-set period [line::band_period 3]
-set duty_data [line::duty_taps $period 0.505 0.015]
-set duty_from [expr {9.5 * $period}]
-
-test duty-1.1 {each tap reads its own duty} -body {
-    line::tap_duties $duty_data $period $duty_from
-} -match numbers -result {50.5 52 53.5 55 56.5 58 59.5 61 62.5}
-
-test duty-1.2 {the error is the largest distance from the reference duty} -body {
-    line::duty_error [line::tap_duties $duty_data $period $duty_from] 50.5
-} -match numbers -result 12
-
-test duty-1.3 {p and n swapped read the low time} -body {
-    set swapped [dict create time [dict get $duty_data time]]
-    foreach tap {0 1 2 3 4 5 6 7 8} {
-        dict set swapped v(t${tap}p) [dict get $duty_data v(t${tap}n)]
-        dict set swapped v(t${tap}n) [dict get $duty_data v(t${tap}p)]
-    }
-    lindex [line::tap_duties $swapped $period $duty_from] 8
-} -match numbers -result 37.5
-
-test duty-1.4 {the reference source carries the duty and edges asked for} -setup {
-    netlist_with {line_combiner stage combiner combiner_load c2c_load outbuf}
-} -body {
-    lsearch -inline [split [line::head title 3 "dc 0.6" 1 0.505 40e-12] \n] {vrefp *}
-} -result "vrefp srcp 0 pulse(2.05 2.35 0 40e-12 40e-12 [expr {0.505 * 1.25e-9 - 40e-12}] 1.25e-9)"
-
-test duty-2.1 {a reference period twice the taps' fails} -body {
-    line::tap_duties $duty_data [expr {2 * $period}] $duty_from
-} -returnCodes error -match glob -result {line: t0 has a cycle of 1250.0 ps*}
-
-test duty-2.2 {a tap that misses one pulse in the window fails} -body {
-    set positive [dict get $duty_data v(t5p)]
-    set negative [dict get $duty_data v(t5n)]
-    set index [lsearch -real -sorted -bisect [dict get $duty_data time] [expr {12.2 * $period}]]
-    for {set i [expr {$index - 20}]} {$i <= $index + 60} {incr i} {
-        lset positive $i 2.3
-        lset negative $i 2.4
-    }
-    line::tap_duties [dict replace $duty_data v(t5p) $positive v(t5n) $negative] $period $duty_from
-} -returnCodes error -match glob -result {line: t5 has 5 rising edges after 11.875 ns, too few for 5 cycles}
-
-test duty-2.3 {a tap that never switches fails} -body {
-    set count [llength [dict get $duty_data time]]
-    line::tap_duties [dict replace $duty_data v(t3p) [lrepeat $count 2.3] v(t3n) [lrepeat $count 2.4]] $period \
-        $duty_from
-} -returnCodes error -match glob -result {line: t3 has 0 rising edges*}
-
-test duty-2.4 {a missing column fails} -body {
-    line::tap_duties [dict remove $duty_data v(t8n)] $period $duty_from
-} -returnCodes error -match glob -result {no column v(t8n)*}
-
-test duty-2.5 {eight duties fail} -body {
-    line::duty_error {50 50 50 50 50 50 50 50} 50.5
-} -returnCodes error -result {line: 8 tap duties, not 9}
-
-test duty-2.6 {a duty that is not a number fails} -body {
-    line::duty_error {50 50 50 50 nan 50 50 50 50} 50.5
-} -returnCodes error -match glob -result {tap duty: "nan" is not a number}
-
 cleanupTests

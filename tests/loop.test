@@ -459,51 +459,6 @@ test aid-1.1 {the aid that a trial deck was written with is the one that served}
     removeDirectory aids
 } -result {{.option rshunt=1e10} fallback {.option rshunt=1e12 @NODESET@}}
 
-# SEARCH
-# The samplers' decision on a line of 0.6 to 2.6 periods: too fast from half a period to one, too slow above,
-# where the harmonic flop keeps lines of 4/3 to 8/3 periods on the slow side.
-test fast-1.1 {the logic's decision against the line delay} -body {
-    lmap ratio {0.6 0.99 1.0 1.2 1.4 1.6 2.6} {fit::too_fast [expr {$ratio * 1.25e-9}] 1.25e-9}
-} -result {1 1 0 0 0 0 0}
-
-# Trials that read (1400 - 40 code) ps at vsearch and hold vctrl 1 to 3 mV under it.
-proc search_setup {} {
-    set loop::period 1.25e-9
-    set loop::levels [dict create]
-    foreach name {simulate_line line_state_deck line_state_only output_state read_state trial} {
-        rename loop::$name loop::real_$name
-    }
-    proc loop::simulate_line {name deck} {}
-    proc loop::line_state_deck {args} {}
-    proc loop::line_state_only {args} {}
-    proc loop::output_state {dir} {}
-    proc loop::read_state {path} {}
-    proc loop::trial {dir code} {
-        variable levels
-        dict set levels vsearch 0.51
-        dict lappend levels hold_offsets [expr {-1e-3 * (1 + $code % 3)}]
-        lappend ::search_trials $code
-        return [expr {1e-12 * (1400 - 40 * $code)}]
-    }
-    set ::search_trials {}
-}
-
-proc search_cleanup {} {
-    foreach name {simulate_line line_state_deck line_state_only output_state read_state trial} {
-        rename loop::$name {}
-        rename loop::real_$name loop::$name
-    }
-}
-
-test search-1.1 {the fastest band still slower than the period at vsearch, and the worst hold offset} -setup {
-    search_setup
-} -body {
-    set code [loop::search .]
-    list $code $::search_trials
-} -cleanup {
-    search_cleanup
-} -result {3 {4 2 3}} -match glob -output "*search_hold_offset_mv = -3.00\n"
-
 # DRIFT AFTER THE SEARCH
 # Each band's curve is a line: rise delay = base(code) - 0.4 ns/V * vctrl, with the window from 0.4 to 0.8 V.
 proc drift_setup {bases} {

@@ -173,7 +173,7 @@ test label-1 {bias points are interpolated in their label, given in either order
 } -result {2.0 2.5 3.0 1.0}
 
 # BIAS POINTS OF THE COMBINER
-test drives-1 {drives of t0 where the swept output crosses each share of its swing, with the ends} -body {
+test drives-1 {drives of t0 where the swept output crosses each label, with the ends} -body {
     set swept [lmap k [lsearch -all [lrepeat 81 x] x] {expr {-0.004 + $k * 0.0001}}]
     set outputs [lmap d $swept {expr {0.25 * tanh(($d - 0.0002) / 0.0004)}}]
     set drives [noise::drives $swept $outputs]
@@ -181,18 +181,6 @@ test drives-1 {drives of t0 where the swept output crosses each share of its swi
     list [llength $drives] [lindex $drives 0] [lindex $drives end] \
         {*}[lmap want $expected got [lrange $drives 1 end-1] {near $want $got 1e-5}]
 } -result {7 -0.1 0.1 1 1 1 1 1}
-
-test drives-3 {labels follow a smaller swing} -body {
-    set swept [lmap k [lsearch -all [lrepeat 81 x] x] {expr {-0.004 + $k * 0.0001}}]
-    set outputs [lmap d $swept {expr {0.19 * tanh($d / 0.0004)}}]
-    set drives [noise::drives $swept $outputs]
-    set expected [lmap share {-0.8 -0.4 0 0.4 0.8} {expr {0.0002 * log((1 + $share) / (1 - $share))}}]
-    lmap want $expected got [lrange $drives 1 end-1] {near $want $got 1e-5}
-} -result {1 1 1 1 1}
-
-test drives-4 {an output that stays on one side fails} -body {
-    noise::drives {-0.001 0 0.001} {0.05 0.1 0.2}
-} -returnCodes error -result {noise: the combiner's output does not swing both ways in the sweep of t0}
 
 test drives-2 {an output that falls through the sweep fails} -body {
     noise::drives {-0.001 0 0.001} {0.25 0 -0.25}

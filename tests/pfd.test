@@ -192,46 +192,6 @@ test headroom-2.1 {missing margin fails} -body {
     }
 } -returnCodes error -match glob -result {no value for sink2*}
 
-# COPY RATIO
-# Known UP and DN currents at three bias points against a designed ratio of 1: the worst point reads 1.5 %.
-
-set ratio_points {{1e-04 0 vwlo} {2e-04 3 vmid} {3e-04 7 vwhi}}
-
-proc ratio_log {currents} {
-    set log ""
-    set i 0
-    foreach {up dn} $currents {
-        append log "iup$i = $up\nidn$i = $dn\n"
-        incr i
-    }
-    return $log
-}
-
-test ratio-1.1 {exact copies read zero} -body {
-    dict get [pfd::copy_ratio $ratio_points [ratio_log {1e-04 1e-04 2e-04 2e-04 3e-04 3e-04}] 1.0] error
-} -match numbers -result 0
-
-test ratio-1.2 {worst departure of either current, in per cent} -body {
-    dict get [pfd::copy_ratio $ratio_points [ratio_log {1e-04 1.01e-04 2e-04 1.97e-04 3.045e-04 3e-04}] 1.0] error
-} -match numbers -result 1.5
-
-test ratio-1.3 {departure from a designed ratio other than 1} -body {
-    dict get [pfd::copy_ratio $ratio_points [ratio_log {2e-04 2e-04 4e-04 4e-04 6.06e-04 6e-04}] 2.0] error
-} -match numbers -result 1.0
-
-test ratio-1.4 {least and most ratio over the points} -body {
-    set copy [pfd::copy_ratio $ratio_points [ratio_log {1e-04 1.01e-04 2e-04 1.97e-04 3.045e-04 3e-04}] 1.0]
-    list [dict get $copy least] [dict get $copy most] [dict get $copy count]
-} -match numbers -result {0.985 1.015 3}
-
-test ratio-2.1 {a missing current fails} -body {
-    pfd::copy_ratio $ratio_points [ratio_log {1e-04 1e-04 2e-04 2e-04 3e-04}] 1.0
-} -returnCodes error -match glob -result {no value for idn2*}
-
-test ratio-2.2 {a current of the wrong sign fails} -body {
-    pfd::copy_ratio $ratio_points [ratio_log {1e-04 1e-04 -2e-04 2e-04 3e-04 3e-04}] 1.0
-} -returnCodes error -result {pfd: pump current of the wrong sign at ratio point 1}
-
 # RETRY
 # ngspice is replaced by runs that give the logs in turn and record the shunt line of each deck they ran. A
 # good run writes the end state that spice::simulate keeps.

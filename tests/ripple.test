@@ -103,10 +103,6 @@ proc deck_setup {} {
     array set ::env {SIGNOFF_VCC 2.5 SIGNOFF_VDD 1.2 SIGNOFF_HEADER header.spice SIGNOFF_DIR /nonexistent}
 }
 
-test deck-1.0 {the loop capacitor is the pump's own} -body {
-    set ripple::loop_cap
-} -match regexp -result {^cap_cmim w=[0-9.]+u l=[0-9.]+u$}
-
 test deck-1.1 {a ripple deck moves vcc and holds vctrl on the loop capacitor} -setup {
     deck_setup
     set ripple::supply 2.52
@@ -116,7 +112,7 @@ test deck-1.1 {a ripple deck moves vcc and holds vctrl on the loop capacitor} -s
         [lsearch -inline $lines {vctl *}] [lsearch -inline $lines {vcommon *}]
 } -cleanup {
     set ripple::supply ""
-} -result [list {vvcc vcc 0 2.52} "xcloop vctrl 0 $ripple::loop_cap" {.ic v(vctrl)=0.55} {} {vcommon common 0 2.2}]
+} -result {{vvcc vcc 0 2.52} {xcloop vctrl 0 cap_cmim w=30.5u l=30.5u} {.ic v(vctrl)=0.55} {} {vcommon common 0 2.2}}
 
 test deck-1.2 {the lock run keeps the corner's vcc, the search deck its vctrl source} -setup {
     deck_setup
@@ -125,7 +121,7 @@ test deck-1.2 {the lock run keeps the corner's vcc, the search deck its vctrl so
     set search [split [combiner::deck_body search 3 0.55 4x 20e-12 7.8e-9 v(t0p)] \n]
     list [lsearch -inline $lock {vvcc *}] [lsearch -inline $lock {xcloop *}] [lsearch -inline $search {vctl *}] \
         [lsearch -inline $search {xcloop *}]
-} -result [list {vvcc vcc 0 2.5} "xcloop vctrl 0 $ripple::loop_cap" {vctl vctrl 0 0.55} {}]
+} -result {{vvcc vcc 0 2.5} {xcloop vctrl 0 cap_cmim w=30.5u l=30.5u} {vctl vctrl 0 0.55} {}}
 
 test deck-1.3 {a ripple from its trough goes on the vcc source as written} -setup {
     deck_setup

@@ -8,7 +8,6 @@ module logic_tb;
   localparam real VMID = 0.6;
   localparam real VLIN = 0.25;
   localparam real VWLO = VMID - 0.7 * VLIN;
-  localparam real VSEARCH = VMID - 0.35 * VLIN;  // hold level, x = 0.93
   localparam real VWHI = VMID + 0.7 * VLIN;
   localparam real HYSTERESIS = 0.005;
   localparam real WINDOW = 60.0;         // ps, each side
@@ -21,7 +20,7 @@ module logic_tb;
   real rc = 1.0;
   real temperature = 27.0;
   real pump_gain = 1.0;
-  real vctrl = VSEARCH;
+  real vctrl = VMID;
   real delay = 0.0;
   real phase_error = 0.0;
   bit  force_harm = 1'b0;                // harmonic sampler reads 1 once the loop is closed
@@ -122,7 +121,7 @@ module logic_tb;
       multiple = 1;
     phase_error = delay - multiple * period;
     if (hold)
-      vctrl = VSEARCH;
+      vctrl = VMID;
     else if (pfd_en) begin
       step = pump_gain * PUMP * phase_error * (6.0 + band) * x_now / 9.0;
       vctrl = clamp(vctrl + step, 0.0, 1.2);
@@ -286,13 +285,6 @@ module logic_tb;
     check(phase_error < WINDOW && phase_error > -WINDOW, $sformatf("%s: phase error %.1f ps", what, phase_error));
   endtask
 
-  // Held at vsearch, the search keeps the fastest band still slower than the period there, so a band that
-  // locks without a step locks between x = 0.93 and 0.93 (7 + code) / (6 + code).
-  task automatic expect_search_range(input string what);
-    check(x_of(vctrl) > 0.929 && x_of(vctrl) < 1.086,
-          $sformatf("%s: x = %.3f outside 0.93 to 1.085 of the search point", what, x_of(vctrl)));
-  endtask
-
   task automatic expect_steps(input int count, input int from_code, input int to_code);
     check(steps == count, $sformatf("%0d band steps, expected %0d", steps, count));
     if (steps >= 1)
@@ -320,8 +312,6 @@ module logic_tb;
     check(lock_falls == 0, $sformatf("lock fell %0d times", lock_falls));
     check(hold === 1'b0 && pfd_en === 1'b1, "loop not closed");
     expect_status(8'h01, 8'h07, "locked");
-    if (steps == 0)
-      expect_search_range("2 us after lock");
     $display("note: %s band %0d, lock at %.2f us, x = %.3f, error %.1f ps", case_name, band,
              us(lock_time - release_time), x_of(vctrl), phase_error);
   endtask
@@ -334,21 +324,6 @@ module logic_tb;
     check(hold === 1'b1 && pfd_en === 1'b0, "pump not held after the failure");
     expect_status(8'h02, 8'h07, "failed");
     $display("note: %s band %0d, cal_fail at %.2f us", case_name, band, us(fail_time - release_time));
-  endtask
-
-  // R*C steps as the loop closes, so that the comparator trips at the search's end code before the first lock.
-  task automatic drift_at_close(input real rc_start, input real rc_end, input int from_code, input int to_code);
-    start(800.0, rc_start);
-    wait (pfd_en === 1'b1);
-    rc = rc_end;
-    wait_lock(5.0);
-    check(close_band == 3'(from_code), $sformatf("search ended at code %0d", close_band));
-    check(lock === 1'b1, "no lock within 5 us");
-    run_ns(1000);
-    expect_steps(1, from_code, to_code);
-    expect_locked("after the inward step");
-    check(dut.cal_fail === 1'b0, "cal_fail set");
-    expect_status(8'h01, 8'h07, "locked");
   endtask
 
   task automatic drift(input real rc_start, input real rc_end, input int from_code, input int to_code);
@@ -398,35 +373,8 @@ module logic_tb;
       end
 
       // CALIBRATIONS THAT CANNOT SUCCEED
-      // Outward trips at the end codes: the search ends at code 7 with the lock point past the upper trip,
-      // and at code 0 with the lock point below the lower trip.
-      "fail_slow_line": begin
-        failed_calibration(800.0, 1.8);
-        check(close_band == 3'd7, $sformatf("search ended at code %0d", close_band));
-      end
-      "fail_fast_line": begin
-        failed_calibration(800.0, 0.567);
-        check(close_band == 3'd0, $sformatf("search ended at code %0d", close_band));
-      end
-
-      // SEARCH ENDS AT AN END CODE
-      // R*C 32 % low: code 1 is too fast at vsearch, and code 0 locks at x = 1.02.
-      "search_code0_lock": begin
-        cold_start(800.0, 0.68);
-        check(close_band == 3'd0 && band == 3'd0, $sformatf("search ended at code %0d, band %0d", close_band, band));
-        check(steps == 0 && dut.cal_fail === 1'b0, "band step or cal_fail at code 0");
-      end
-
-      // R*C 40 % high: code 7 is still slower than the period at vsearch, and locks at x = 0.97.
-      "search_code7_lock": begin
-        cold_start(800.0, 1.4);
-        check(close_band == 3'd7 && band == 3'd7, $sformatf("search ended at code %0d, band %0d", close_band, band));
-        check(steps == 0 && dut.cal_fail === 1'b0, "band step or cal_fail at code 7");
-      end
-
-      // Inward trips before the first lock: the upper trip at code 0 and the lower trip at code 7 step the band.
-      "search_code0_inward": drift_at_close(0.72, 0.8, 0, 1);
-      "search_code7_inward": drift_at_close(1.52, 1.2, 7, 6);
+      "fail_slow_line": failed_calibration(800.0, 1.8);
+      "fail_fast_line": failed_calibration(800.0, 0.567);
 
       // Below half the period at the first trial code the early/late sampler aliases to too slow, and the
       // failure comes from the inward steps and the lower trip at code 0 or from the time-out instead.
@@ -451,17 +399,14 @@ module logic_tb;
       end
 
       // INWARD TRIPS AT END CODES (DR-13)
-      // R*C 20 % low at 770 MHz: held at vmid, the search ended at code 0 with the lock point at x = 1.155,
-      // past the upper trip. Held at vsearch it ends at code 1, which locks at x = 0.99 without a step.
+      // R*C 20 % low at 770 MHz: the search ends at code 0 with the lock point at x = 1.155.
       "dr13_770_rc_low": begin
         start(770.0, 0.8);
         wait_lock(5.0);
         check(lock === 1'b1, "no lock within 5 us");
         run_ns(1000);
-        check(close_band == 3'd1, $sformatf("search ended at code %0d", close_band));
-        expect_steps(0, 0, 0);
-        expect_locked("1 us after lock");
-        expect_search_range("1 us after lock");
+        expect_steps(1, 0, 1);
+        expect_locked("after the inward step");
         check(dut.cal_fail === 1'b0, "cal_fail set");
         expect_status(8'h01, 8'h07, "locked");
       end

@@ -2,9 +2,8 @@
 
 titdll is an edge-combining multiplying delay-locked loop in IHP SG13G2. It makes the 3.2 GHz forwarded clock
 of a chiplet die-to-die transmitter from an 800 MHz differential reference, and divides its own output for an
-on-chip edge-count monitor. An eight-stage CML delay line on npn13G2, two poles a stage so that every stage
-settles within half a period, is locked to one reference period, and a CML combiner builds 0.8, 1.6 or 3.2 GHz
-from the rising crossings of its taps.
+on-chip edge-count monitor. An eight-stage CML delay line on npn13G2 is locked to one reference period, and a
+CML combiner builds 0.8, 1.6 or 3.2 GHz from the rising crossings of its taps.
 
 The line is ratio-set. The stage swing, the v2i range and the comparator window all come from one PTAT unit
 current through matched rppd resistors, and the stage delay is an rppd times the node capacitance, which

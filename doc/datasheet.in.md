@@ -2,8 +2,8 @@
 
 titdll is an edge-combining multiplying delay-locked loop in IHP SG13G2. It makes the 0.8, 1.6 or 3.2 GHz
 forwarded clock of a chiplet die-to-die transmitter from an 800 MHz differential reference. An eight-stage
-CML delay line on npn13G2, two poles a stage, is locked to one reference period, and a CML combiner builds the
-output from the rising crossings of its taps. A start-up sequencer searches the line's eight bands before the loop closes,
+CML delay line on npn13G2 is locked to one reference period, and a CML combiner builds the output from the
+rising crossings of its taps. A start-up sequencer searches the line's eight bands before the loop closes,
 flags lock and loss of lock, and steps the band when the control voltage reaches the edge of its window. An
 on-chip monitor divides the output by 32 and counts it against the reference before the link trains.
 
@@ -57,10 +57,9 @@ The corners of every result are tt (27 °C, 1.2 V and 2.5 V, typical models), ss
 ## Start-up
 
 After reset release the logic waits 1 µs for the bias, searches the eight bands by successive approximation
-with the control voltage held at vsearch, half way from the middle of its window to the lower threshold, so
-that every band locks between about 0.92 and 1.08 of its middle current, closes the loop and raises lock after
-16 samples inside the detector's window. A trip of the window comparator steps the band one code towards the
-centre, and an outward trip at an end code raises cal_fail before the first lock and the range alarm after it.
+with the control voltage held at the middle of its window, closes the loop and raises lock after 16 samples
+inside the detector's window. A trip of the window comparator steps the band one code towards the centre,
+and an outward trip at an end code raises cal_fail before the first lock and the range alarm after it.
 
 ## Results
 

@@ -23,10 +23,3 @@ At tt and 760 MHz band 3 holds 1304 ps at vmid, short of the 1316 ps period, so 
 The lock point near the upper trip is the case that the search point vsearch, half a band step below vmid, is meant to remove, so every code would lock between x ≈ 0.93 and 1.08.
 
 Runs: `signoff sim signoff/titdll.toml fit --corner CORNER` and `signoff sim signoff/titdll.toml loop --corner CORNER` at tt, ss and ff, extraction; the figures before are those of the CI run of 65caea4.
-
-## Search point
-
-The pump now holds vctrl at vsearch during the search, and the loop, fit and sweep benches take their trials
-there with the sequencer's own decision, the harmonic flop included (`fit::too_fast`). The loop bench's trials
-hold vctrl with the pump's hold follower. The bands and lock points that this gives are in
-loop-search-point.md.
