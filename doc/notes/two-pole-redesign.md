@@ -36,7 +36,7 @@ Every one of the eighteen mismatch samples found its band, where the single-pole
 - Noise bench: the pump deck found no operating point at tt and ff (both switches on, ibias pin held at vctrl), and at ss the combiner's output swung under the 0.2 V bias labels. Both are mended in 6e211e6 and were not run through CI.
 - Drawn bench at ff: no operating point for the search deck with any aid.
 - Pump: its sink gate filter trades three failures. At 3.7 ns a -0.4 T step gave a wrong charge sign at ss; at 50 ns the settling run crept from 33 to 24 ps over 60 cycles and never locked; at 10 ns the settling run locked at every corner.
-- CPU: the loop bench took about 27 CPU minutes a corner against 6, and the combiner about 15 a corner against 4, so the whole CI would take well over 150 CPU minutes here, past what a two-core machine of the slowest kind can run in 120 minutes.
+- CPU: the loop bench took about 27 CPU minutes a corner against 6, and the combiner about 15 a corner against 4 (nominal runs of 220 s and about 110 s a sample), so the whole CI would take well over 150 CPU minutes here, past what a two-core machine of the slowest kind can run in 120 minutes.
 
 ## Next
 
