@@ -262,19 +262,22 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - Benches ``loop``, ``fit`` and ``noise`` pick the band by the logic's search and drift tracking
        (``loop::search``, ``loop::drift_band``, ``fit::lock_band``; ``tests/loop.test`` and the fit
        bench's self-test). Open: the search point vsearch with its logic cases, and the combiner, drawn and
-       ripple benches, which start from a band of their own (``signoff/pending``).
+       ripple benches, which start from a band of their own (``signoff/pending``). A first build of the
+       redesign and its CI run are in ``doc/notes/two-pole-redesign.md``.
    * - DR-35
      - The duty budget did not close: the static terms added to 12 ps against the 8 ps used elsewhere, and
        3 ps sigma from the line and 3 ps from the combiner give a short cycle of about 56.6 %.
      - serious
      - Static terms summing to 8 ps; 2.1 ps sigma an interval from the line and 2.1 ps from the paths.
      - Open: the combiner bench's ``duty_3g2`` at every corner after the redesign; ``static_phase_error``.
+       First attempt: ``doc/notes/two-pole-redesign.md``.
    * - DR-36
      - More tail current at the same delay raises the pump's copy of it, and so the loop bandwidth and the
        pump's peak current, with 34 mV of headroom at ss.
      - serious
      - Pump ratio and MIM set again from the final stage current, headroom checked again.
      - Open: fit bench ``bandwidth`` and ``bandwidth_window``, pfd bench ``pump_headroom`` after the redesign.
+       First attempt: ``doc/notes/two-pole-redesign.md``.
    * - DR-37
      - At one vctrl the model's line card sat 22 to 55 ps from the whole deck, so the two sides of the
        comparison could not start from both the same error and the same vctrl, and a start on the far side
@@ -302,14 +305,15 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
        settles comes with the redesign.
      - Bench ``combiner``: every sample reported with its tap duties, and a sample without a band as a run
        without a value, which fails ``duty_3g2``; the tap duties of sample 6 in
-       ``doc/notes/combiner-sample-offset.md``. The line itself is open.
+       ``doc/notes/combiner-sample-offset.md``. The line itself is open; a first attempt is in
+       ``doc/notes/two-pole-redesign.md``.
    * - DR-40
      - Without mismatch the drawn block's duty reads 47.6, 45.6 and 48.3 % at tt, ss and ff, because each
        pulse keeps one series-gated level's difference between its rising and falling delay.
      - serious
      - A combiner symmetric by structure, with the OR tree kept for the monitor.
      - Open: bench ``drawn`` (``duty_3g2_drawn``) and the combiner bench's runs without mismatch after the
-       redesign.
+       redesign. First attempt: ``doc/notes/two-pole-redesign.md``.
    * - DR-41
      - In a run that the search sent to band 6 at ss, the bias deck's DC solution failed under every shunt
        on a NaN in an HBT's self-heating node, and the loop bench ended without a figure.

@@ -38,6 +38,10 @@ Every one of the eighteen mismatch samples found its band, where the single-pole
 - Pump: its sink gate filter trades three failures. At 3.7 ns a -0.4 T step gave a wrong charge sign at ss; at 50 ns the settling run crept from 33 to 24 ps over 60 cycles and never locked; at 10 ns the settling run locked at every corner.
 - CPU: the loop bench took about 27 CPU minutes a corner against 6, and the combiner about 15 a corner against 4 (nominal runs of 220 s and about 110 s a sample), so the whole CI would take well over 150 CPU minutes here, past what a two-core machine of the slowest kind can run in 120 minutes.
 
+## Model step
+
+On the new lock bands the model's side of the tenth-period step stalled near 20 ps of simulated time, with steps near 1e-17 s, at every corner. The Verilog-A line's flight lag had the line delay on its ddt term, so its charge moved with the state it sets; Gear's step control rejected every step at the first tap crossing of a run started from .ic off the lock point. Writing the lag with the time constant on the resistive part, so that the charge is V(flown) itself, is the same equation and ran the same deck in 0.65 s (model/line.va in 6e211e6). The tree's model/line.va still has the first form, which has run on every band of lock of the single-pole line so far.
+
 ## Next
 
 - Find the node that keeps the line moving after the state run and preset it, then rerun the cycles at every corner.
