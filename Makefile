@@ -4,9 +4,10 @@ CONFIG := signoff/titdll.toml
 export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
-BENCHES := line pfd combiner divider comparator fit model noise ripple logic reset
+BENCHES := line pfd combiner divider comparator fit model noise ripple bandwidth logic reset
 
-.PHONY: all setup test gds layout loop loop-whole bands signoff plots clean $(BENCHES) loop-closure crossings flow
+.PHONY: all setup test gds layout loop loop-whole bands bandwidth-references signoff plots clean $(BENCHES) loop-closure \
+	crossings flow
 
 all: test loop
 
@@ -50,6 +51,20 @@ bands: layout
 		signoff sim benches/bands.toml bands --corner $$corner --out build/bands/$$corner -j 1 || status=1; \
 	done; \
 	tclsh benches/bands.tcl report build/bands doc/results/bands.md || status=1; \
+	exit $$status
+
+# The closed loop's bandwidth at every reference of the bandwidth row at tt, ss and ff, each point a run of its
+# own and all nine side by side, recorded in doc/results/bandwidth-references.md. A long run kept out of CI,
+# which runs one reference a corner. A point without a figure fails the target after the record is written.
+BANDWIDTH_POINTS := tt-760 tt-800 tt-840 ss-760 ss-800 ss-840 ff-760 ff-800 ff-840
+
+bandwidth-references: layout
+	@mkdir -p build/bandwidth; pids=""; for point in $(BANDWIDTH_POINTS); do \
+		corner=$${point%-*}; rm -rf build/bandwidth/$$point; \
+		TITDLL_REFERENCES=$${point#*-}e6 signoff sim benches/sweeps.toml bandwidth_references --corner $$corner \
+			--out build/bandwidth/$$point -j 1 > build/bandwidth/$$point.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tclsh benches/loop.tcl bandwidth -record build/bandwidth -out doc/results/bandwidth-references.md || status=1; \
 	exit $$status
 
 # The behavioural-first closure: the loop at tt with every block behavioural, then with one block after another

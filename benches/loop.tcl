@@ -397,12 +397,14 @@ proc loop::trial {dir code} {
 proc loop::search {dir} {
     variable period
     variable search_state
-    set reference $line::reference
-    set line::reference ""
-    simulate_line search [line_state_deck $dir 4 0.6 search_state]
-    set line::reference $reference
-    line_state_only [file join $dir search_state.ic] [output_state $dir]
-    set search_state [read_state [file join $dir search_state.ic]]
+    if {![info exists search_state]} {
+        set reference $line::reference
+        set line::reference ""
+        simulate_line search [line_state_deck $dir 4 0.6 search_state]
+        set line::reference $reference
+        line_state_only [file join $dir search_state.ic] [output_state $dir]
+        set search_state [read_state [file join $dir search_state.ic]]
+    }
     set delays [dict create]
     set code 0
     foreach bit {4 2 1} {
@@ -997,7 +999,7 @@ proc loop::read_state {path} {
 # point, because the internal nodes of each HBT then start at 0 V, and node sets alone do not converge at ss. The reference rests for
 # 100 ps as it did in the state run and then runs. Band and enable come from sources as the sequencer drives
 # them: band fixed after the search, hold low, the detector enabled a few reference cycles after the start.
-proc loop::run_deck {dir name code vctrl state stop step enable behavioural model} {
+proc loop::run_deck {dir name code vctrl state stop step enable behavioural model {stimulus ""}} {
     variable period
     variable rest
     set vdd [env SIGNOFF_VDD]
@@ -1032,6 +1034,7 @@ vvdd vdd 0 $vdd
 [reference $rest]
 $control
 [instance]
+$stimulus
 $ic.ic v(vctrl)=$vctrl
 .control
 set num_threads=1
@@ -1309,10 +1312,10 @@ proc loop::state_for {dir name code vctrl behavioural model} {
     return $state
 }
 
-proc loop::run_from {dir name code vctrl state stop step enable behavioural model} {
+proc loop::run_from {dir name code vctrl state stop step enable behavioural model {stimulus ""}} {
     variable rest
     simulate $name [run_deck $dir $name $code $vctrl $state [expr {$rest + $stop}] $step $enable $behavioural \
-        $model]
+        $model $stimulus]
     return [measure::read_wrdata [file join $dir $name.dat]]
 }
 
@@ -1463,14 +1466,11 @@ proc loop::cycle_figures {data fit} {
         fit_rms_ps [expr {1e12 * [dict get $fit rms]}]]]
 }
 
-# PREPARATION
-# Band search, the lock band's curve at the loop's reference, the start points and their check, the bias run
-# and the behavioural line fitted to the transistor line.
-proc loop::prepare {dir} {
+# LOCK BAND
+# The logic's search and drift tracking at the loop's reference, and the lock point on the band's curve, or ""
+# where the band does not reach one period.
+proc loop::lock_band {dir} {
     variable period
-    variable start_delay
-    variable min_start_ps
-    variable offset
     set line::fixed_period $period
     set line::reference [reference 0]
     set line::curves [dict create]
@@ -1481,8 +1481,18 @@ proc loop::prepare {dir} {
     set code [drift_band $dir $code]
     puts "lock_code = $code"
     set line::reference ""
+    return [list $code [vctrl_for $code $period]]
+}
 
-    set vlock [vctrl_for $code $period]
+# PREPARATION
+# Band search, the lock band's curve at the loop's reference, the start points and their check, the bias run
+# and the behavioural line fitted to the transistor line.
+proc loop::prepare {dir} {
+    variable period
+    variable start_delay
+    variable min_start_ps
+    variable offset
+    lassign [lock_band $dir] code vlock
     set vstart [vctrl_for $code [expr {$start_delay * $period}]]
     set voffset [vctrl_for $code [expr {$period - $offset}]]
     if {$vlock eq ""} {
@@ -1797,7 +1807,7 @@ proc loop::main {argv} {
     }
     switch -- $entry {
         loop - whole {}
-        fit - model {
+        fit - model - bandwidth {
             set path [file join $::benches $entry.tcl]
             if {![file exists $path]} {
                 error "loop: entry $entry is not built yet"

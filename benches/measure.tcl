@@ -565,6 +565,103 @@ proc measure::step_fit {errors} {
     return [dict create e_s $final e_0 $start a $factor rms $rms]
 }
 
+# CLOSED-LOOP BANDWIDTH
+
+# Transform of the answer at w = 2 pi f / f_ref, with the tail after its last value carried on as h_N q^k,
+# as {real imaginary}.
+proc measure::answer_transform {values tail omega} {
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach h $values {
+        set re [expr {$re + $h * cos($n * $omega)}]
+        set im [expr {$im - $h * sin($n * $omega)}]
+        incr n
+    }
+
+    # sum of h_N q^k e^(-jw(N + k)) over k >= 1
+    set last [lindex $values end]
+    set nr [expr {$last * $tail * cos($n * $omega)}]
+    set ni [expr {-$last * $tail * sin($n * $omega)}]
+    set dr [expr {1.0 - $tail * cos($omega)}]
+    set di [expr {$tail * sin($omega)}]
+    set dd [expr {$dr * $dr + $di * $di}]
+    return [list [expr {$re + ($nr * $dr + $ni * $di) / $dd}] [expr {$im + ($ni * $dr - $nr * $di) / $dd}]]
+}
+
+# A charge Q put on the loop filter moves the phase error by (Q / I_cp) t_n, where t_n is the impulse response
+# of the closed loop's tracking transfer L / (1 + L), latency included. The phase errors after the charge,
+# referred to those without it, therefore give T(f) = R(f) / R(0), with R the transform of the answer, and
+# this returns the -3 dB frequency of |T|, the sum R(0) and the part of it that the tail carries on, in the
+# answer's unit. A leading or trailing delay does not move it. The
+# last tail_count values give the ratio q that carries the tail on; a tail that does not decay geometrically
+# must lie under tail_floor of the peak and is then taken as settled. |T| is scanned up to half the reference
+# and its first crossing of 1/sqrt(2) refined by bisection.
+proc measure::tracking_bandwidth {answer frequency {tail_count 4} {tail_floor 0.02}} {
+    set values [error_values $answer]
+    check_numbers $values tracking_bandwidth
+    check_numbers [list $frequency] "tracking_bandwidth reference"
+    set n [llength $values]
+    if {$n < 8} {
+        error "tracking_bandwidth needs eight errors after the charge, got $n"
+    }
+    if {$frequency <= 0} {
+        error "tracking_bandwidth: the reference must be positive"
+    }
+    set peak 0.0
+    foreach value $values {
+        if {abs($value) > abs($peak)} {
+            set peak $value
+        }
+    }
+    if {$peak == 0} {
+        error "tracking_bandwidth: the errors do not move"
+    }
+    set values [lmap value $values {expr {double($value) / $peak}}]
+
+    set last [lindex $values end]
+    set earlier [lindex $values end-$tail_count]
+    if {$last * $earlier > 0 && abs($last) < abs($earlier)} {
+        set tail [expr {pow($last / $earlier, 1.0 / $tail_count)}]
+    } elseif {abs($last) < $tail_floor} {
+        set tail 0.0
+    } else {
+        error "tracking_bandwidth: the error does not settle, [format %.3f $last] of its peak at the end\
+               against [format %.3f $earlier] $tail_count cycles before"
+    }
+    set sum [lindex [answer_transform $values $tail 0.0] 0]
+    if {$sum <= 0} {
+        error "tracking_bandwidth: the answer sums to [format %.3g $sum] of its peak, no loop that settles"
+    }
+
+    set target [expr {sqrt(0.5) * $sum}]
+    set steps 2000
+    set below ""
+    for {set i 1} {$i <= $steps} {incr i} {
+        set omega [expr {acos(-1) * $i / $steps}]
+        if {[tcl::mathfunc::hypot {*}[answer_transform $values $tail $omega]] < $target} {
+            set below $i
+            break
+        }
+    }
+    if {$below eq ""} {
+        error "tracking_bandwidth: the tracking transfer stays above -3 dB up to half the reference"
+    }
+    set low [expr {acos(-1) * ($below - 1) / $steps}]
+    set high [expr {acos(-1) * $below / $steps}]
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[tcl::mathfunc::hypot {*}[answer_transform $values $tail $middle]] < $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set carried [expr {$last * $tail / (1.0 - $tail)}]
+    return [list [expr {0.5 * ($low + $high) * $frequency / (2 * acos(-1))}] [expr {$sum * $peak}] \
+        [expr {$carried * $peak}]]
+}
+
 # DETRENDED JITTER
 
 # Peak-to-peak residual of the edges against t0 + k P plus a trend that a settling loop adds. The trend

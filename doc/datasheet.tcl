@@ -22,6 +22,8 @@ namespace eval datasheet {
         model_agreement "0.1-period transistor cycles, extraction, against the model"
         rj_3g2 "estimate from simulated sensitivities and device noise, extraction"
         ripple_dj "transistors, extraction"
+        bandwidth "open-loop estimate K · I_cp · f_ref / (2π C) from the extraction's loop gain"
+        bandwidth_window "open-loop estimate K · I_cp / (2π C D) from the extraction's loop gain"
     }
     # Figures of the benches that no row judges, printed beside the rows: bench, figure, what it is, source.
     # They are read from the runs without mismatch.
@@ -42,6 +44,9 @@ namespace eval datasheet {
         noise rj_bias_ps "random jitter of the line bias (ps rms)" "estimate"
         noise rj_pump_ps "random jitter of the pump, upper bound (ps rms)" "estimate"
         noise loop_bw_mhz "loop bandwidth at the noise bench's lock point (MHz)" "loop gain from the extraction"
+        bandwidth closed_code "band of the closed-loop bandwidth run" "band search, extraction"
+        bandwidth closed_correction_pct "correction a cycle of the closed loop's answer from its peak, one-exponential fit (%)" "closed transistor loop, extraction"
+        bandwidth closed_pump_ua "charge on vctrl over the phase error it corrects, closed loop (uA)" "closed transistor loop, extraction"
         flow cells "cells of the routed logic" "routed netlist"
         flow area_um2 "area of the routed logic (um2)" "routed netlist"
     }
@@ -52,6 +57,7 @@ namespace eval datasheet {
         combiner "extraction"
         drawn "extraction"
         fit "loop gain from the extraction"
+        bandwidth "closed transistor loop, extraction"
         pfd "schematic"
         divider "schematic"
         comparator "schematic"

@@ -615,6 +615,112 @@ test step-2.8 {garbled error fails} -body {
     measure::step_fit {40e-12 20e-12 1O.5e-12 8e-12 6e-12}
 } -returnCodes error -match glob -result {step_fit: "1O.5e-12" is not a number}
 
+# CLOSED-LOOP BANDWIDTH
+# A loop that corrects a of the error each cycle answers a charge on its filter with t_n = a (1 - a)^(n - 1),
+# the impulse response of a z^-1 / (1 - (1 - a) z^-1), which falls to 1/sqrt(2) where
+# cos w = (1 + b^2 - 2 a^2) / (2 b), b = 1 - a.
+
+proc one_pole {a} {
+    set b [expr {1 - $a}]
+    return [expr {acos((1 + $b * $b - 2 * $a * $a) / (2 * $b)) / (2 * acos(-1))}]
+}
+
+# Answer in seconds: lead values, then peak (1 - a)^n for count cycles, in ps
+proc answer {peak a count {lead {}}} {
+    set values [lmap value $lead {expr {$value * 1e-12}}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend values [expr {$peak * pow(1 - $a, $n) * 1e-12}]
+    }
+    return $values
+}
+
+# A loop with two cycles of latency, L = a z^-2 / (1 - z^-1): its impulse response by recursion, and |T| at
+# a frequency from T = a z^-2 / (1 - z^-1 + a z^-2).
+proc latent {a count} {
+    set values [list 0.0 0.0 $a]
+    for {set n 3} {$n < $count} {incr n} {
+        lappend values [expr {[lindex $values end] - $a * [lindex $values end-1]}]
+    }
+    return [lmap value $values {expr {$value * 1e-10}}]
+}
+
+proc latent_magnitude {a w} {
+    set re [expr {1 - cos($w) + $a * cos(2 * $w)}]
+    set im [expr {sin($w) - $a * sin(2 * $w)}]
+    return [expr {$a / hypot($re, $im)}]
+}
+
+proc bandwidth_of {answer frequency} {
+    return [lindex [measure::tracking_bandwidth $answer $frequency] 0]
+}
+
+test tracking-1.1 {one-pole loop at 13.9 % a cycle, 800 MHz} -body {
+    expr {[bandwidth_of [answer 110 0.139 24] 800e6] / 800e6}
+} -match numbers -result [one_pole 0.139]
+
+test tracking-1.2 {twice the correction is not the same bandwidth} -body {
+    expr {[bandwidth_of [answer 110 0.278 24] 800e6] / 800e6}
+} -match numbers -result [one_pole 0.278]
+
+test tracking-1.3 {the frequency scales with the reference} -body {
+    expr {[bandwidth_of [answer 110 0.11 24] 760e6] / 760e6}
+} -match numbers -result [one_pole 0.11]
+
+test tracking-1.4 {an early answer gives the same bandwidth} -body {
+    expr {[bandwidth_of [answer -90 0.139 24] 800e6] / 800e6}
+} -match numbers -result [one_pole 0.139]
+
+test tracking-1.5 {the sum is the charge over the pump current, in the answer's unit} -body {
+    expr {[lindex [measure::tracking_bandwidth [answer 110 0.139 24] 800e6] 1] * 1e12}
+} -match numbers -result [expr {110 / 0.139}]
+
+test tracking-1.9 {the tail carried on is its geometric sum} -body {
+    expr {[lindex [measure::tracking_bandwidth [answer 110 0.2 10] 800e6] 2] * 1e12}
+} -match numbers -result [expr {110 * pow(0.8, 10) / 0.2}]
+
+test tracking-1.6 {a delay before the answer does not move the bandwidth} -body {
+    expr {[bandwidth_of [answer 110 0.139 24 {0 0}] 800e6] / 800e6}
+} -match numbers -result [one_pole 0.139]
+
+test tracking-1.7 {the tail carried on equals a long answer} -body {
+    set short [bandwidth_of [answer 110 0.12 20 {40}] 800e6]
+    set long [bandwidth_of [answer 110 0.12 400 {40}] 800e6]
+    expr {abs($short - $long) < 1e-6 * $long}
+} -result 1
+
+test tracking-1.8 {two cycles of latency, against the loop's own transfer} -body {
+    set f [bandwidth_of [latent 0.12 400] 800e6]
+    latent_magnitude 0.12 [expr {2 * acos(-1) * $f / 800e6}]
+} -match numbers -result [expr {sqrt(0.5)}]
+
+test tracking-2.1 {seven errors fail} -body {
+    measure::tracking_bandwidth [answer 110 0.139 7] 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth needs eight errors after the charge, got 7}
+
+test tracking-2.2 {no errors fail} -body {
+    measure::tracking_bandwidth {} 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth needs eight errors after the charge, got 0}
+
+test tracking-2.3 {a growing error fails} -body {
+    measure::tracking_bandwidth [lreverse [answer 110 0.139 24]] 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth: the error does not settle*}
+
+test tracking-2.4 {constant errors fail} -body {
+    measure::tracking_bandwidth [lrepeat 12 0.0] 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth: the errors do not move}
+
+test tracking-2.5 {an answer that sums to nothing fails} -body {
+    measure::tracking_bandwidth [concat [answer 120 0.5 4] [answer -80 0.1 20]] 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth: the answer sums to*}
+
+test tracking-2.6 {garbled error fails} -body {
+    measure::tracking_bandwidth {110e-12 95e-12 8l.2e-12 70e-12 60e-12 52e-12 45e-12 39e-12} 800e6
+} -returnCodes error -match glob -result {tracking_bandwidth: "8l.2e-12" is not a number}
+
+test tracking-2.7 {a missing reference fails} -body {
+    measure::tracking_bandwidth [answer 110 0.139 24] {}
+} -returnCodes error -match glob -result {*is not a number}
+
 # DETRENDED JITTER
 # The stencil {1 -3 3 -1} of a third difference is orthogonal to 1, k and k^2, so the linear trend
 # leaves it whole, and {-r 1+2r -(2+r) 1} is orthogonal to 1, k and r^k in the same way.

@@ -31,8 +31,10 @@ run) use its line view, which leaves out the combiner's gates two levels and mor
 (doc/notes/line_combiner-line-view.md). "schematic" means the netlists alone, "model" the behavioural model
 (`model/`: the Verilog-A line fitted at the corner, XSPICE blocks, the logic of `rtl/` in d_cosim), "settling
 run" the fitted behavioural line, combiner and dividers with transistor converters, detector, pump and
-comparator and the logic in d_cosim, and "transistor cycles" ten reference cycles of the whole transistor deck
-with the whole extracted block. Random jitter is an estimate from simulated impulse sensitivities and the
+comparator and the logic in d_cosim, "transistor cycles" ten reference cycles of the whole transistor deck
+with the whole extracted block, and "closed transistor loop" the same deck in lock answering a charge step on
+vctrl (doc/notes/loop-closed-bandwidth.md). An "open-loop estimate" is K · I_cp · f_ref / (2π C) from the line
+gain, pump current and vctrl capacitance of transistor runs, and no run of the closed loop. Random jitter is an estimate from simulated impulse sensitivities and the
 devices' .noise, since ngspice has no periodic noise analysis and its devices are silent in transient. tt is
 27 °C at 1.2 V and 2.5 V, ss 125 °C at 1.14 V and 2.375 V with the slow bipolar, resistor and MIM models,
 ff −40 °C at 1.26 V and 2.625 V with the fast ones.
@@ -173,12 +175,13 @@ fingers and drops the rppd body nodes); every bench target runs it first, and `m
 
 | Target | What it runs |
 |---|---|
-| `make line`, `pfd`, `combiner`, `divider`, `comparator`, `fit`, `model`, `noise`, `ripple` | one bench at one corner (`CORNER=ss` for another) |
+| `make line`, `pfd`, `combiner`, `divider`, `comparator`, `fit`, `model`, `noise`, `ripple`, `bandwidth` | one bench at one corner (`CORNER=ss` for another) |
 | `make logic`, `reset`, `flow` | the logic bench, the reset test, and the logic through the stock OpenROAD flow (`flow/logic.tcl`) |
 | `make signoff` | `signoff run signoff/titdll.toml`, whole |
 | `make bands` | the loop bench's line state and bias decks in all eight bands at tt, ss and ff (`doc/results/bands.md`) |
 | `make crossings` | each block's shortest bench at the crossing corners of `benches/crossings.corners.toml` (`doc/results/crossings.md`) |
 | `make sweep-band`, `sweep-reference`, `sweep-mode` | sweeps over band, reference and mode at one corner (`doc/results/sweep-*.md`) |
+| `make bandwidth-references` | the closed loop's bandwidth at 760, 800 and 840 MHz at tt, ss and ff (`doc/results/bandwidth-references.md`) |
 | `make loop-whole CORNER=ss` | the whole transistor loop in one run (`doc/results/loop-whole-ss.md`) |
 | `make loop-closure` | the behavioural-first closure, whose figures print as `closure_*` so that no row is judged on them |
 | `make plots RUNS=build/signoff/titdll/spec` | the plots of `doc/plots` from the runs of a whole sign-off |

@@ -74,6 +74,8 @@ names the netlist behind each figure:
 - schematic: the hand-written netlists alone.
 - settling run: the behavioural line, combiner and dividers fitted at the corner, with transistor converters, detector, pump and comparator and the logic in d_cosim.
 - transistor cycles: ten reference cycles of the whole transistor deck with the extracted block.
+- closed transistor loop: the whole transistor deck with the extracted block in lock, answering a charge step on vctrl.
+- open-loop estimate: K · I_cp · f_ref / (2π C) from the line gain, the pump current and the vctrl capacitance of transistor runs with the extracted block, not a run of the closed loop.
 - model: the behavioural model (Verilog-A line fitted at the corner, XSPICE blocks, the logic in d_cosim).
 - estimate: random jitter from simulated impulse sensitivities and the devices' .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 - RTL and routed netlist: the logic in Verilator or Icarus, and its stock OpenROAD flow.
