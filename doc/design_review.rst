@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan.
 They worked concrete cases through it and reported the faults they could show. A second reading of the plan
 later added DR-12 to DR-14, the review of the first transistor loop added DR-15 to DR-26, the drawn line and
-combiner added DR-27 to DR-32, and the review of the drawn block added DR-33 to DR-41. Each row gives the
-failing case, its severity, the fix and the test or run that covers it now. Where the covering part is not
-built yet, the row says that it is open, and the part stands in ``signoff/pending``.
+combiner added DR-27 to DR-32, the review of the drawn block added DR-33 to DR-41, and the closed-loop
+bandwidth bench added DR-42. Each row gives the failing case, its severity, the fix and the test or run that
+covers it now. Where the covering part is not built yet, the row says that it is open, and the part stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +324,9 @@ built yet, the row says that it is open, and the part stands in ``signoff/pendin
      - ``make bands``: the loop bench's line state and bias decks in all eight bands at tt, ss and ff, all 24
        with an operating point, recorded in ``doc/results/bands.md``. The bias deck first settles its own
        circuit from the line state (``doc/notes/loop-bands.md``).
+   * - DR-42
+     - The bandwidth rows are open-loop estimates. Read from a charge step, the closed loop has a slow pole
+       from the pump's replica loop and reads 5.7 to 10.2 MHz.
+     - serious
+     - Open: a pump source as fast as its sink. Four attempts in ``doc/notes/loop-closed-bandwidth.md``.
+     - Bench ``bandwidth``, row ``bandwidth_closed_loop``; ``make bandwidth-references``.

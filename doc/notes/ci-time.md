@@ -32,3 +32,12 @@ Runs: `bash .ci/run` on a clean clone of each commit; the side-by-side copies we
 The CI run of 0c6aeb5 on a machine of the project's kind took 148 CPU minutes in 44.8 minutes of wall time and ended SIGNOFF FAIL for titdll, where the run of 37b1d5a here ended SIGNOFF OPEN on the same benches. The part of its log that we have shows only the two listed rows failing, with the faults passing, and the same CPU spread over fewer and slower cores, 1.75 times the CPU of the run here. The benches' own time-outs (minutes) had been set near twice the time of one run on eight cores, 4 minutes for ripple and 7 for noise against 1.0 and 2.8 CPU minutes a run here, so a run on a core shared by two benches at that speed passes them. A time-out counts as a failed check, which is our reading of the FAIL.
 
 Fix: every bench's time-out is now set for a machine 2.8 times slower than this one with two benches a core, about six times a run's CPU here, and never under 10 minutes (noise 40, ripple 20, flow 40, loop and model 80). A time-out is a guard against a run that hangs, not a gate on the design.
+
+## Closed-loop bandwidth
+
+Bench `bandwidth` runs the whole transistor deck at one reference a corner, two runs of 53 reference cycles
+at 5 ps after a band search and a state run. One point took 11 to 15 CPU minutes in `make
+bandwidth-references`, nine runs side by side on eight cores, which took 124 CPU minutes in all (18 minutes of
+wall time). CI therefore runs the reference nearest the limit at each corner, about 40 CPU minutes, and the
+nine points stay a make target with a recorded result (doc/results/bandwidth-references.md). The bench's
+time-out is 80 minutes, as for loop and model.
