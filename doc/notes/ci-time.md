@@ -12,6 +12,7 @@ CI may take 200 CPU minutes, so that a machine of two cores finishes it within 1
 | 65caea4 | 89.2 | 25.9 | the model's step pump gain and line flight, crossing mends of the pfd, comparator and line benches |
 | 37b1d5a | 84.5 | 24.5 | loop, fit and noise benches pick the band by the logic's rule |
 | b34e77c | 174.0 | 49.3 | the code of 37b1d5a with the time-outs below; every bench took about twice its wall minutes of 37b1d5a |
+| 639df7d | 179.7 | 53.7 | the closed-loop bandwidth bench, 33.9 CPU minutes at one reference a corner |
 
 Cause: every deck that holds the line carried the extracted combiner switching at 3.2 GHz (doc/notes/line_combiner-line-view.md), and on the day of the last two runs the machine ran the same decks about a third slower than on the day of the first: the ten transistor cycles at tt took 403 to 416 CPU s in the run of 697e45a against 302 to 322 s in the run of b6eb1c0, on the same netlist and step.
 
