@@ -7,7 +7,8 @@ namespace eval ::bandwidth {
     variable corner_references {tt 760e6 ss 840e6 ff 840e6}
 
     # The step: this charge is taken off vctrl in one run and put onto it in the other, in a pulse of this
-    # length with edges of this time. On the 1.5 to 1.7 pF of vctrl 150 fC moves the line by about 0.1 T.
+    # length with edges of this time. On the 1.5 to 1.7 pF of vctrl 150 fC moved the line by 42 to 113 ps at
+    # the points of doc/results/bandwidth-references.md.
     variable charge 150e-15
     variable pulse 1e-9
     variable ramp 50e-12

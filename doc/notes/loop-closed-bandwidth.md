@@ -78,7 +78,9 @@ The line and vctrl hold still in open loop, so the slow part comes from the pump
 follows a move of vctrl at once, because its current follows its drain (doc/notes/pump-exact-copy.md). The
 source follows only through the replica amplifier, whose 0.5 pF Miller capacitor sets its unity gain near
 30 MHz, and through the 25 kohm gate filter of the main source. A 50 mV step of vctrl on the pump alone left
-the replica's drain 18 to 23 mV off vctrl after 10 ns at ss. Until the source catches up, UP and DN differ,
+the replica's drain 18 to 23 mV off vctrl after 10 ns at ss. That deck is not part of a bench: circuits/pump.sp
+with the corner's header of the bench's run folder, ibias 150 uA from a current source, UP and DN off, hold
+low, and vctrl forced from 0.40 or 0.80 V down by 50 mV in 20 ps, run with ngspice at 5 ps for 55 ns. Until the source catches up, UP and DN differ,
 and each cycle's overlap of the two and the dummy node, whose follower must sink the difference, carry that
 into vctrl.
 

@@ -11,7 +11,7 @@ Both copies run their devices at drain voltages other than the reference's own:
 
 ## Measured copy
 
-The copy ratio is DN current over ibias, from a development deck with the pump alone, ibias from an ideal current into the pin, vctrl forced and DN held on. UP follows within 0.2 %. The bench's own points (pump_points in benches/pfd.tcl) agree with this deck at ff.
+The copy ratio is DN current over ibias, from a development deck that is not part of a bench: the pump alone with the corner's header, ibias from an ideal current into the pin, vctrl forced and DN held on, a DC run in ngspice. UP follows within 0.2 %. The bench's own points (pump_points in benches/pfd.tcl) agree with this deck at ff.
 
 | Corner | ibias | vwlo | vmid | vwhi |
 |---|---|---|---|---|
